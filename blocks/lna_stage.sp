@@ -1,0 +1,48 @@
+* Osarel cascode stage with inductive source degeneration
+* Junction areas come from the kit's device card (as=0 lets it compute them per finger).
+* Lg, Ls and Ld are outside this cell: rf is the gate coil's inner end, s the source coil's top,
+* d the tank node that Ld feeds from vdd.
+
+.subckt lna_stage rf s d out vb vdd vss
+
+* INPUT
+XCin rf g cap_cmim w=40u l=40u
+* 2.4 pF DC block, -27 ohm at 2.44 GHz, absorbed in the gate resonance
+XRbias vb g vss rppd w=0.5u l=40u
+* 20 kohm, well above the 50 ohm source so it adds little noise
+XCex g s cap_cmim w=10u l=10u
+* 0.15 pF on top of Cgs puts the input resonance at 2.44 GHz with Lg + Ls, Re(Zin) = gm Ls / Ctot
+
+* CASCODE
+XM1 x g s vss sg13_lv_nmos w=245u l=0.13u ng=35
+* 3.5 mA at 14.3 uA/um, gm/ID 12 (tt, L 0.13, VDS 0.6), gm 42 mS; 35x the mirror diode
+XM2 d vdd x vss sg13_lv_nmos w=245u l=0.13u ng=35
+* same density as M1 so the cascode node sits near vdd - 0.52 V
+
+* TANK LOADING
+XRq d vdd vss rppd w=0.5u l=2u
+* 1 kohm across Ld keeps the drain swing near 0.4 V peak at -20 dBm for cascode headroom
+
+* OUTPUT TAP
+XCout d out cap_cmim w=22u l=22u
+* 0.73 pF into 50 ohm and the pad, about 300 ohm across the tank
+
+* SUPPLY DECOUPLING
+XCdec1 vdd vss cap_cmim w=130u l=130u
+XCdec2 vdd vss cap_cmim w=130u l=130u
+XCdec3 vdd vss cap_cmim w=130u l=130u
+XCdec4 vdd vss cap_cmim w=130u l=130u
+* 100 pF beside the supply end of Ld returns the tank current on chip, not through the feed
+XRdamp vdd damp vss rppd w=60u l=0.5u
+XCdamp1 damp vss cap_cmim w=130u l=130u
+XCdamp2 damp vss cap_cmim w=130u l=130u
+XCdamp3 damp vss cap_cmim w=130u l=130u
+XCdamp4 damp vss cap_cmim w=130u l=130u
+* 2.2 ohm and 100 pF damp the feed resonance (0.5 nH with 200 pF, near 500 MHz)
+
+* WIRE ESTIMATES
+Cw_g g vss 15f
+Cw_x x vss 10f
+Cw_d d vss 30f
+Cw_s s vss 10f
+.ends

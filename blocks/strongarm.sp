@@ -1,0 +1,62 @@
+* Osarel StrongARM comparator with input swap
+* q is high when inp is above inn with swap low, and when inn is above inp with swap high.
+* Junction areas come from the kit's device card (as=0).
+
+.subckt strongarm inp inn swap cmp_en q vdd vss
+
+* CONTROL INPUTS
+XIs1 swap sw_n vdd vss sa_inv wn=0.5u wp=1u
+XIs2 sw_n sw_p vdd vss sa_inv wn=0.5u wp=1u
+XIc1 cmp_en clk_n vdd vss sa_inv wn=0.5u wp=1u
+XIc2 clk_n clk vdd vss sa_inv wn=1u wp=2u
+
+* SWAP NETWORK
+XTa inp ina sw_n sw_p vdd vss sa_tg
+XTb inn inb sw_n sw_p vdd vss sa_tg
+XTc inp inb sw_p sw_n vdd vss sa_tg
+XTd inn ina sw_p sw_n vdd vss sa_tg
+
+* LATCH
+XMtail tl clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMin1 xa ina tl vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMin2 xb inb tl vss sg13_lv_nmos w=4u l=0.5u ng=2
+* 2 um2 each holds sigma(offset) near 3 mV with the swap's own mismatch
+XMn1 outa outb xa vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMn2 outb outa xb vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMp1 outa outb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMp2 outb outa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMr1 outa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMr2 outb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMr3 xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMr4 xb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* SR LATCH
+* outa falls first when ina is higher, which sets q
+XNs qi outa qbi vdd vss sa_nand
+XNr qbi outb qi vdd vss sa_nand
+XIq1 qi qn vdd vss sa_inv wn=0.5u wp=1u
+XIq2 qn q vdd vss sa_inv wn=1u wp=2u
+
+* WIRE ESTIMATES
+Cw_ina ina vss 3f
+Cw_inb inb vss 3f
+Cw_outa outa vss 2f
+Cw_outb outb vss 2f
+.ends
+
+.subckt sa_inv in out vdd vss wn=0.5u wp=1u
+XMn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+XMp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends
+
+.subckt sa_tg a b on on_n vdd vss
+XMn a on b vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMp a on_n b vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends
+
+.subckt sa_nand a b y vdd vss
+XMn1 y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMn2 mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends
