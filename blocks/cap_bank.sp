@@ -12,21 +12,22 @@ XMsw n gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 .subckt cap_bank d b0 b1 b2 b3 b4 vdd vss
 
 * FIXED PART
-XCfix d vss cap_cmim w=18u l=18u
+XCfix d vss cap_cmim w=12u l=12u
 * 0.5 pF centres code 16 near 2.44 GHz with Ld and the stage's own capacitance
 
 * BIT 0
 XIa0 b0 bn0 vdd vss bank_inv wn=0.5u wp=1u
 XIb0 bn0 g0 vdd vss bank_inv wn=1u wp=2u
-XRpu0 n0 vdd vss rppd w=0.5u l=40u
-* 20 kohm holds the open switch node at vdd, which reverse-biases its junction
+XRpu0 n0 bn0 vss rppd w=0.5u l=40u
+* 20 kohm from the inverted bit holds an open switch node at vdd, reverse-biasing
+* its junction, and draws no current while the switch is closed
 XU0_0 d n0 g0 vss bank_unit
 Cw_n0 n0 vss 2f
 
 * BIT 1
 XIa1 b1 bn1 vdd vss bank_inv wn=0.5u wp=1u
 XIb1 bn1 g1 vdd vss bank_inv wn=1u wp=2u
-XRpu1 n1 vdd vss rppd w=0.5u l=40u
+XRpu1 n1 bn1 vss rppd w=0.5u l=40u
 XU1_0 d n1 g1 vss bank_unit
 XU1_1 d n1 g1 vss bank_unit
 Cw_n1 n1 vss 4f
@@ -34,7 +35,7 @@ Cw_n1 n1 vss 4f
 * BIT 2
 XIa2 b2 bn2 vdd vss bank_inv wn=0.5u wp=1u
 XIb2 bn2 g2 vdd vss bank_inv wn=1u wp=2u
-XRpu2 n2 vdd vss rppd w=0.5u l=40u
+XRpu2 n2 bn2 vss rppd w=0.5u l=40u
 XU2_0 d n2 g2 vss bank_unit
 XU2_1 d n2 g2 vss bank_unit
 XU2_2 d n2 g2 vss bank_unit
@@ -44,7 +45,7 @@ Cw_n2 n2 vss 8f
 * BIT 3
 XIa3 b3 bn3 vdd vss bank_inv wn=0.5u wp=1u
 XIb3 bn3 g3 vdd vss bank_inv wn=2u wp=4u
-XRpu3 n3 vdd vss rppd w=0.5u l=40u
+XRpu3 n3 bn3 vss rppd w=0.5u l=40u
 XU3_0 d n3 g3 vss bank_unit
 XU3_1 d n3 g3 vss bank_unit
 XU3_2 d n3 g3 vss bank_unit
@@ -58,7 +59,7 @@ Cw_n3 n3 vss 16f
 * BIT 4
 XIa4 b4 bn4 vdd vss bank_inv wn=0.5u wp=1u
 XIb4 bn4 g4 vdd vss bank_inv wn=2u wp=4u
-XRpu4 n4 vdd vss rppd w=0.5u l=40u
+XRpu4 n4 bn4 vss rppd w=0.5u l=40u
 XU4_0 d n4 g4 vss bank_unit
 XU4_1 d n4 g4 vss bank_unit
 XU4_2 d n4 g4 vss bank_unit

@@ -1,0 +1,82 @@
+Osarel tuning bench: gain peak and Rollett K over all 32 bank codes
+
+.include "$ROOT/blocks/lna_core.sp"
+.include "$ROOT/blocks/osarel.sp"
+
+* SUPPLY AND REFERENCE
+Vsup vdd_s 0 {vdd}
+Lfeed vdd_s vdd_f 0.5n
+Rfeed vdd_f vdd 0.5
+Iref 0 iref_s 100u
+Rref iref_s 0 100k
+Rref_s iref_s iref 1
+
+* PORTS
+Vin src 0 dc 0 ac 1
+Rsrc src rfin 50
+Cpad_in rfin 0 0.2p
+Vout load 0 dc 0 ac 0
+Rload load rfout 50
+Cpad_out rfout 0 0.2p
+
+* CONTROLS
+Vb0 b0_s 0 0
+Vb1 b1_s 0 0
+Vb2 b2_s 0 0
+Vb3 b3_s 0 0
+Vb4 b4_s 0 0
+Vden den_s 0 0
+Rb0 b0_s b0 1k
+Rb1 b1_s b1 1k
+Rb2 b2_s b2 1k
+Rb3 b3_s b3 1k
+Rb4 b4_s b4 1k
+Rden den_s det_en 1k
+Vlow low_s 0 0
+Rsmp low_s smp 1k
+Rswap low_s swap 1k
+Rcmp low_s cmp_en 1k
+
+Xdut rfin rfout iref b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 osarel
+
+.control
+set wr_vecnames
+set wr_singlescale
+foreach detector 0 1
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let vhigh = @Vsup[dc]
+    let level = $detector * vhigh
+    alter Vden dc = level
+    let level = vhigh * (floor($code / 1) - 2 * floor($code / 2))
+    alter Vb0 dc = level
+    let level = vhigh * (floor($code / 2) - 2 * floor($code / 4))
+    alter Vb1 dc = level
+    let level = vhigh * (floor($code / 4) - 2 * floor($code / 8))
+    alter Vb2 dc = level
+    let level = vhigh * (floor($code / 8) - 2 * floor($code / 16))
+    alter Vb3 dc = level
+    let level = vhigh * floor($code / 16)
+    alter Vb4 dc = level
+
+    alter Vin ac = 1
+    alter Vout ac = 0
+    ac lin 201 2.0e9 3.0e9
+    set file = "band_fwd_{$detector}_{$code}.txt"
+    wrdata $file v(rfin) v(rfout)
+    ac dec 40 0.1e9 10e9
+    set file = "wide_fwd_{$detector}_{$code}.txt"
+    wrdata $file v(rfin) v(rfout)
+
+    alter Vin ac = 0
+    alter Vout ac = 1
+    ac lin 201 2.0e9 3.0e9
+    set file = "band_rev_{$detector}_{$code}.txt"
+    wrdata $file v(rfin) v(rfout)
+    ac dec 40 0.1e9 10e9
+    set file = "wide_rev_{$detector}_{$code}.txt"
+    wrdata $file v(rfin) v(rfout)
+    destroy all
+  end
+end
+.endc
+.end
