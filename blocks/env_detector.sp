@@ -3,39 +3,45 @@
 
 .subckt env_detector d env hold smp det_en vbd vdd vss
 
-* CONTROL INPUTS
+* ENABLE BUFFER
 XMen_n en_n det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMen_p en_n det_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMen2_n en en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMen2_p en en_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMsm_n smp_n smp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMsm_p smp_n smp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMsm2_n smp_p smp_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMsm2_p smp_p smp_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* SAMPLE BUFFER
+* The pMOS gate (smp_n) is the last stage, so the pMOS switch opens after the nMOS.
+* Its charge then lands on hold with nothing left to return it to env, which keeps the
+* hold error positive.
+XMsm_n smp_b smp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsm_p smp_b smp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMsm2_n smp_p smp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsm2_p smp_p smp_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMsm3_n smp_n smp_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsm3_p smp_n smp_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * COUPLING AND FOLLOWER
 XCc d gf cap_cmim w=3.6u l=3.6u
-* 20 fF against about 3 fF at gf passes 85 % of the tank swing
-XRg vdd gf vss rppd w=0.5u l=200u
-* 100 kohm with 20 fF puts the high-pass corner near 80 MHz
+* 20 fF against about 7 fF at gf passes 75 % of the tank swing (tt, 2.44 GHz)
+XRg vdd gf vss rppd w=0.5u l=40u
+* about 20 kohm, short so that its own capacitance stays off gf, corner near 300 MHz
 XMf vdd gf env vss sg13_lv_nmos w=2u l=0.13u ng=1
-* 3 uA/um, weak inversion, so the averaged current follows I0(A/nUT)
+* gm/ID 16.5 at 7.7 uA, VGS 0.54 V (nmos tt, L 0.13, VDS 0.54), near weak inversion so env follows the peaks
 
 * TAIL
 XMsw env en tail vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMt tail vbd vss vss sg13_lv_nmos w=1u l=2u ng=1
-* long device mirrors vbd to about 6 uA and keeps its output resistance high
-XCenv env vss cap_cmim w=36u l=36u
-* 2 pF with 6 uA keeps the carrier ripple under 1 mV
+* gm/ID 6.4 at 7.7 uA (nmos tt, L 2, VDS 0.56), long for output resistance
+XCenv env vss cap_cmim w=44u l=44u
+* 3 pF holds the carrier ripple near 0.7 mV with 7.7 uA
 
 * HOLD SWITCH
 XMhn env smp_p hold vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMhp env smp_n hold vdd sg13_lv_pmos w=3u l=0.13u ng=1
-* pMOS wider than nMOS so the opening edge leaves hold a few mV high, never low
 XMdn hold smp_n hold vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* half-size dummy cancels the nMOS charge only
-XChold hold vss cap_cmim w=36u l=36u
-* equal to Cenv, so sampling moves env by at most half the step
+* half-size dummy takes back the nMOS charge
+XChold hold vss cap_cmim w=44u l=44u
+* equal to Cenv, the least that the pedestal and kickback allow
 
 * WIRE ESTIMATES
 Cw_gf gf vss 2f

@@ -18,7 +18,8 @@ class MeasurementError(Exception):
 # NGSPICE RUNS
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|cannot open|unknown subckt|"
-                        r"could not find|no such (vector|file)|timestep too small", re.IGNORECASE)
+                        r"could not find|no such (vector|file)|timestep too small|"
+                        r"not available or has zero length|^\s*meas\b.*\bfailed!", re.IGNORECASE)
 
 
 def run_ngspice(deck, folder, outputs=(), limit=600):
@@ -166,6 +167,8 @@ def s_from_runs(forward_path, reverse_path, port1, port2, source=1.0):
     """Frequencies and S-parameters from the wrdata files of the forward and reverse runs."""
     forward = read_wrdata(forward_path, [port1, port2])
     reverse = read_wrdata(reverse_path, [port1, port2])
+    for path, sweep in ((forward_path, forward), (reverse_path, reverse)):
+        _check_ac(path, sweep, (port1, port2))
     if forward.scale.shape != reverse.scale.shape or not np.allclose(forward.scale, reverse.scale, rtol=1e-9):
         raise MeasurementError(f"{forward_path} and {reverse_path} have different frequency points")
     s = s_from_voltages(forward[port1], forward[port2], reverse[port1], reverse[port2], source)
@@ -174,15 +177,22 @@ def s_from_runs(forward_path, reverse_path, port1, port2, source=1.0):
 
 def s_from_sp(path):
     """Frequencies and S-parameters from wrdata of an sp analysis (S_1_1 S_2_1 S_1_2 S_2_2)."""
-    sweep = read_wrdata(path, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
+    names = ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]
+    sweep = read_wrdata(path, names)
+    _check_ac(path, sweep, names)
     s = np.empty((len(sweep.scale), 2, 2), dtype=complex)
     for row in (1, 2):
         for column in (1, 2):
-            values = sweep[f"s_{row}_{column}"]
-            if not np.iscomplexobj(values):
-                raise MeasurementError(f"{path}: s_{row}_{column} has one column, expected real and imaginary")
-            s[:, row - 1, column - 1] = values
+            s[:, row - 1, column - 1] = sweep[f"s_{row}_{column}"]
     return sweep.scale, s
+
+
+def _check_ac(path, sweep, names):
+    if sweep.scale_name != "frequency":
+        raise MeasurementError(f"{path}: scale is {sweep.scale_name}, expected frequency")
+    for name in names:
+        if not np.iscomplexobj(sweep[name]):
+            raise MeasurementError(f"{path}: {name} has one column, expected real and imaginary")
 
 
 def db(values):
@@ -308,8 +318,12 @@ def noise_figure(onoise_total, onoise_source, source_kelvin=T0):
     Its part is rescaled to 290 K. An instance temp= is avoided because ngspice 45 then gives
     the resistor 27 K more noise temperature than asked (temp=16.85 gives 317 K).
     """
-    total = np.asarray(onoise_total, dtype=float) ** 2
-    source = np.asarray(onoise_source, dtype=float) ** 2
+    total = _spectrum(onoise_total, "total output noise")
+    source = _spectrum(onoise_source, "source output noise")
+    if total.shape != source.shape:
+        raise MeasurementError("total and source noise spectra differ in length")
+    _check_kelvin(source_kelvin)
+    total, source = total ** 2, source ** 2
     if np.any(source <= 0):
         raise MeasurementError("source resistor makes no output noise (is it noisy=0?)")
     if np.any(total < source):
@@ -323,9 +337,28 @@ def noise_figure_from_input(inoise, source_ohms, source_kelvin=T0):
 
     Valid only when the .noise input source sits in series with that resistor.
     """
-    total = np.asarray(inoise, dtype=float) ** 2
+    total = _spectrum(inoise, "input noise") ** 2
+    _check_kelvin(source_kelvin)
+    if not source_ohms > 0 or not math.isfinite(source_ohms):
+        raise MeasurementError(f"source resistance must be positive, not {source_ohms}")
     source = 4 * BOLTZMANN * source_kelvin * source_ohms
     source_at_t0 = 4 * BOLTZMANN * T0 * source_ohms
     if np.any(total < source * (1 - 1e-6)):
         raise MeasurementError("input noise is below the source resistor's own noise")
     return 10 * np.log10((total - source + source_at_t0) / source_at_t0)
+
+
+def _spectrum(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.ndim > 1 or values.size == 0:
+        raise MeasurementError(f"{what} has no points")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{what} contains a non-finite value")
+    if np.any(values < 0):
+        raise MeasurementError(f"{what} contains a negative density")
+    return values
+
+
+def _check_kelvin(kelvin):
+    if not kelvin > 0 or not math.isfinite(kelvin):
+        raise MeasurementError(f"source temperature must be above 0 K, not {kelvin}")

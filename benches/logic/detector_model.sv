@@ -1,9 +1,7 @@
 `timescale 1ns / 1ps
 
-// Envelope detector, hold capacitor and StrongARM comparator seen by the
-// search logic. Levels are in volts.
 module detector_model #(
-  parameter real START_LEVEL = 1.2
+  parameter real START_LEVEL = 1.2  // follower and hold before tracking, V
 ) (
   input  logic [4:0] code,
   input  logic       det_en,
@@ -13,9 +11,9 @@ module detector_model #(
   output logic       q
 );
 
-  real level [32];  // gain profile, loaded by the testbench
-  real offset;      // comparator input offset, signed
-  real hold_bias;   // hold minus envelope after tracking, signed
+  real level [32];  // detector level per code, V, loaded by the testbench
+  real offset;      // comparator input offset, signed, V
+  real hold_bias;   // hold minus envelope after tracking, signed, V
   real env;
   real hold;
   real difference;

@@ -36,8 +36,8 @@ module peak_search_reset_tb;
     end
   endtask
 
-  // Flops power up unknown and q stays unknown throughout, so nothing but
-  // the reset can make the outputs known.
+  // Flops power up unknown and q is kept at x or z throughout, so only the
+  // reset can make the outputs known.
   initial begin
     repeat (3) @(negedge clk);
     #3 rst_n = 1'b0;

@@ -1,4 +1,4 @@
-3 dB resistive pi attenuator between 50 ohm ports
+6 dB resistive pi attenuator between 50 ohm ports
 
 * PORTS
 vs1 s1 0 dc 0 ac 1
@@ -7,15 +7,15 @@ vs2 s2 0 dc 0 ac 0
 rs2 s2 p2 50 noisy=0
 
 * ATTENUATOR
-ra p1 0 292.402179640268
-rb p1 p2 17.61479400596541
-rc p2 0 292.402179640268
+ra p1 0 150.47602375372455
+rb p1 p2 37.35187703354018
+rc p2 0 150.47602375372455
 
-* The whole deck runs at 290 K, so the noise figure equals the 3 dB loss. An instance
+* The whole deck runs at 290 K, so the noise figure equals the 6 dB loss. An instance
 * temp= is avoided because ngspice 45 gives a resistor 27 K too much noise temperature with it.
 .temp 16.85
 
-* KLU breaks .noise
+* Pin the sparse solver because .noise is not supported with KLU
 .option sparse
 
 .control

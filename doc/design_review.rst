@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before any design work. The reviewers worked concrete cases through it by
+hand (headroom, tuning range, stability and start-up at the worst corner, the search sequence and
+the CPU time of the longest run). Each finding below gives the failing case, its severity, the fix
+that the design carries, and the test or run that covers it. A second reading of the plan and the
+specification added cases C1 and C2, which were not simulated when they were raised.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Ld returns the tank current through the 0.5 nH supply feed of the bench. Without on-chip
+       decoupling the tank sees 3.5 nH and sits 7.4 % low at typical, and a few pF resonate with
+       the feed between 2.4 and 5 GHz.
+     - high
+     - 100 pF of cap_cmim from vdd to vss beside the supply end of Ld in the stage, and a second
+       100 pF leg behind 2.2 ohm (rppd) that damps the feed resonance near 500 MHz.
+     - tuning bench (peak_err_pct, k_min) with the feed in every bench, stage bench
+       (z_supply_ohm at 2.44 GHz)
+   * - R2
+     - A hold that reads low makes the keep test accept every slightly worse code. At ss_hot a
+       hold 1.5 mV low walks the search from code 9 to code 31 and loses 1.7 to 1.9 dB.
+     - high
+     - The hold error is positive by design. The pMOS side of the complementary hold switch is
+       wider than the nMOS side, the nMOS charge has a half-size dummy, and Chold equals Cenv.
+       swap returns on its own cycle, away from smp.
+     - detector bench (signed hold error from the disabled operating point), function_tt and
+       function rows from the startup bench
+   * - R3
+     - The transient starts with det_en low, so env and hold sit near vdd. One sample cycle
+       leaves hold about 0.15 V high, no code is kept, and the search returns code 0.
+     - high
+     - det_en and smp rise together at reset release and stay high for 20 cycles (400 ns).
+     - logic bench (sequence checks), startup bench from reset, detector bench from the disabled
+       operating point
+   * - R4
+     - A model that keeps the carrier needs 0.2 to 0.5 million time points a search, so the
+       200-sample Monte Carlo cannot finish in CI.
+     - high
+     - The model searches at envelope level and keeps its AC part for S21. Faults are aimed at
+       short benches.
+     - startup bench CPU time at typical (recorded in the README); the model and mc benches are
+       not built yet
+   * - R5
+     - The mc command would run 200 samples while sign-off already runs it 200 times.
+     - high
+     - The mc command evaluates the one sample given by its seed.
+     - not built yet (listed as pending)
+   * - R6
+     - A gate-to-load coupling of 0.02 gives S12 near -25 dB, and K falls to 0.85 at ff_cold for
+       some codes.
+     - medium
+     - Couplings are held to \|k\| <= 0.005 (Lg-Ld) and <= 0.014 (Ls-Ld) by placement. The coil
+       tool prints both and its tests check them.
+     - coil tool output (k(lg,ld) = -0.00116, k(ls,ld) = -0.00110) and tests, tuning bench k_min
+       over all codes with the detector on and off
+   * - R7
+     - At coil_rs 1.318 and 85 C the resistance of Lg rises about 1.5 times, so Lg costs about
+       2 dB of noise figure at ss_hot.
+     - medium
+     - Lg noise budget 2.1 dB at ss_hot and a Q target of 12. The coil tool prints Q at ss_hot
+       resistance and temperature too. The drawn Lg reaches Q 10.1 at tt and 8.6 at ss_hot, which
+       misses the target (see the note on Lg quality factor).
+     - startup bench nf_db at ss_hot, coil tool output
+   * - C1
+     - The rows for the extracted core can be judged on schematics. Nothing brings an extracted
+       lna_core into the startup or tuning benches, so 0.25 pF of layout capacitance at d could
+       push a corner that needs code 0 below the band while the rows still pass.
+     - high
+     - Once lna_core is drawn, the startup and tuning benches must take lna_core from its
+       extracted netlist only and fail when that netlist is missing, and lna_core gets its own
+       configuration with DRC, LVS and extraction. Until then the rows for the extracted core
+       stay on the pending list.
+     - not built yet (listed as pending)
+   * - C2
+     - The model agreement row would compare both sides at the model's code. A transistor search
+       that picks another code and loses 0.8 dB would still report agreement.
+     - high
+     - The transistor side of model_agree takes S21 at the code that the transistor startup
+       search chose at the same corner, and the model side keeps its own code.
+     - not built yet (listed as pending)

@@ -1,0 +1,131 @@
+// Searches the 32 tuning codes for the highest detector level.
+`timescale 1ns / 1ps
+
+module peak_search (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       q,
+  output logic [4:0] code,
+  output logic       det_en,
+  output logic       smp,
+  output logic       swap,
+  output logic       cmp_en,
+  output logic       done
+);
+
+  localparam int TRACK_CYCLES = 20;
+  localparam logic [4:0] RESET_CODE = 5'd16;
+  localparam logic [4:0] LAST_CODE = 5'd31;
+
+  typedef enum logic [3:0] {
+    START,
+    TRACK,
+    SET,
+    COMPARE_A,
+    SWAP,
+    COMPARE_B,
+    DECIDE,
+    SAMPLE,
+    RELEASE,
+    FINISH
+  } state_t;
+
+  state_t     state;
+  logic [4:0] count;
+  logic [4:0] best;
+  logic       a;
+  logic       b;
+
+  // SEQUENCER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state  <= START;
+      count  <= '0;
+      best   <= '0;
+      a      <= 1'b0;
+      b      <= 1'b0;
+      code   <= RESET_CODE;
+      det_en <= 1'b0;
+      smp    <= 1'b0;
+      swap   <= 1'b0;
+      cmp_en <= 1'b0;
+      done   <= 1'b0;
+    end else begin
+      case (state)
+        // Code 0 is tracked straight from reset. smp rises on the same edge
+        // as the code because nothing is held yet.
+        START: begin
+          state  <= TRACK;
+          count  <= '0;
+          code   <= '0;
+          best   <= '0;
+          det_en <= 1'b1;
+          smp    <= 1'b1;
+        end
+
+        TRACK: begin
+          count <= count + 5'd1;
+          if (count == 5'(TRACK_CYCLES - 1)) begin
+            state <= RELEASE;
+            smp   <= 1'b0;
+          end
+        end
+
+        SET: begin
+          state  <= COMPARE_A;
+          cmp_en <= 1'b1;
+        end
+
+        COMPARE_A: begin
+          state  <= SWAP;
+          cmp_en <= 1'b0;
+          a      <= q;
+          swap   <= 1'b1;
+        end
+
+        SWAP: begin
+          state  <= COMPARE_B;
+          cmp_en <= 1'b1;
+        end
+
+        COMPARE_B: begin
+          state  <= DECIDE;
+          cmp_en <= 1'b0;
+          b      <= q;
+          swap   <= 1'b0;
+        end
+
+        // keep only a code that wins both compares
+        DECIDE: begin
+          state <= SAMPLE;
+          if (a && !b) begin
+            best <= code;
+            smp  <= 1'b1;
+          end
+        end
+
+        SAMPLE: begin
+          state <= RELEASE;
+          smp   <= 1'b0;
+        end
+
+        RELEASE: begin
+          if (code == LAST_CODE) begin
+            state  <= FINISH;
+            code   <= best;
+            det_en <= 1'b0;
+            done   <= 1'b1;
+          end else begin
+            state <= SET;
+            code  <= code + 5'd1;
+          end
+        end
+
+        FINISH: state <= FINISH;
+
+        default: state <= START;
+      endcase
+    end
+  end
+
+endmodule
