@@ -1,0 +1,46 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/osarel.toml
+
+COILS = build/coils/coils.sp
+COSIM = build/logic/peak_search_cosim.vvp
+GMID = build/gmid/sg13_lv_nmos_tt.csv
+
+.PHONY: all coils logic gmid test typical signoff corners clean
+
+all: coils logic gmid
+
+coils: $(COILS)
+logic: $(COSIM)
+gmid: $(GMID)
+
+$(COILS): tools/coilgen.py coils/coils.toml
+	$(PYTHON) tools/coilgen.py coils/coils.toml -o $@
+
+$(COSIM): rtl/peak_search.sv rtl/peak_search_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/peak_search_cosim.sv rtl/peak_search.sv
+
+$(GMID): tools/gmid.py
+	$(PYTHON) tools/gmid.py
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# The amplifier at typical: the start-up search with its figures
+typical: all
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+# Every bench at every corner, outside CI
+corners: all
+	for bench in stage tuning power detector comparator startup; do \
+	  for corner in tt ss_hot ss_cold ff_cold; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

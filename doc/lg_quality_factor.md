@@ -1,0 +1,18 @@
+# Gate coil quality factor below the plan's target
+
+The gate coil (6 turns, 14 um TopMetal2, 292 um outer size) reaches 9.99 nH with Q 10.1 at typical
+and Q 8.6 at ss_hot resistance and temperature (tools/coilgen.py on coils/coils.toml). The noise
+budget of the plan asks for Q of at least 12.
+
+## Cause
+
+We swept width, spacing and outer size with the coil tool. Wider turns lower the metal loss but add
+oxide capacitance to the 50 ohm cm substrate, and at 10 nH the substrate branch takes over above
+about 12 um of width. The best Q found on TopMetal2 over a plain substrate is near 10.
+
+## Fix
+
+None in this version. The startup bench gives an NF of 1.8 dB at typical with this coil, inside the
+specification's 5 dB and the stretch 3.5 dB. The NF at ss_hot will show whether the shortfall
+matters. A patterned ground shield under Lg would cut the substrate loss, and it is the first remedy
+if the corner runs miss the NF row.
