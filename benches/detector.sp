@@ -39,16 +39,10 @@ Xcmp env hold swap cmp_en q vdd 0 strongarm
 set num_threads=1
 
 * NOMINAL TONE
+* The detector starts from its disabled operating point (det_en and smp low at time 0).
 tran 10p 4620n 0 10p
-set vhigh = "$&v(vdd)[0]"
-let env_v = 1e99
-let hold_v = 1e99
-let ripple = 1e99
-let tank_pp = 1e99
-let env_end = 1e99
-let hold_end = 1e99
-let env_kept = 1e99
-let hold_kept = 1e99
+let vh = v(vdd)[0]
+set vhigh = "$&vh"
 meas tran env_v avg v(env) from=548n to=556.197n
 meas tran hold_v avg v(hold) from=548n to=556.197n
 meas tran ripple pp v(env) from=548n to=556.197n
@@ -57,75 +51,60 @@ meas tran env_end avg v(env) from=4468n to=4476.197n
 meas tran hold_end avg v(hold) from=4468n to=4476.197n
 meas tran env_kept avg v(env) from=4608n to=4616.197n
 meas tran hold_kept avg v(hold) from=4608n to=4616.197n
-let lost = (env_v > 1e98) + (hold_v > 1e98) + (ripple > 1e98) + (tank_pp > 1e98)
-let lost = lost + (env_end > 1e98) + (hold_end > 1e98) + (env_kept > 1e98) + (hold_kept > 1e98)
-set lost = "$&lost"
-foreach name env_v hold_v ripple tank_pp env_end hold_end env_kept hold_kept
-  set $name = "$&$name"
-end
+set env_v = "$&env_v"
+set hold_v = "$&hold_v"
+set ripple = "$&ripple"
+set tank_pp = "$&tank_pp"
+set env_end = "$&env_end"
+set hold_end = "$&hold_end"
+set env_kept = "$&env_kept"
+set hold_kept = "$&hold_kept"
 
 * ONE DB UP
 alterparam amp=0.4488
 reset
 tran 10p 560n 0 10p
-let env_up = 1e99
 meas tran env_up avg v(env) from=548n to=556.197n
-let lost = (env_up > 1e98) + $lost
-set lost = "$&lost"
 set env_up = "$&env_up"
 
 * LARGEST TONE
 alterparam amp=0.6
 reset
 tran 10p 560n 0 10p
-let env_large = 1e99
-let hold_large = 1e99
 meas tran env_large avg v(env) from=548n to=556.197n
 meas tran hold_large avg v(hold) from=548n to=556.197n
-let lost = (env_large > 1e98) + (hold_large > 1e98) + $lost
-set lost = "$&lost"
 set env_large = "$&env_large"
 set hold_large = "$&hold_large"
 
 * DETECTOR OFF AND ON
 op
 ac lin 601 2.3e9 2.6e9
-let f_off = 1e99
 meas ac f_off when vp(d)=0
-let lost = (f_off > 1e98) + $lost
-set lost = "$&lost"
 set f_off = "$&f_off"
 alter vden dc = $vhigh
 alter vsmp dc = $vhigh
 op
 set env_quiet = "$&v(env)"
 ac lin 601 2.3e9 2.6e9
-let f_on = 1e99
 meas ac f_on when vp(d)=0
-let lost = (f_on > 1e98) + $lost
 
 * FIGURES
-if lost > 0
-  echo "ERROR: $&lost detector measurements failed"
-else
-  let tank_pk_v = $tank_pp / 2
-  let env_quiet_v = $env_quiet
-  let env_v = $env_v
-  let env_rise_v = $env_v - $env_quiet
-  let env_large_v = $env_large
-  let env_rise_large_v = $env_large - $env_quiet
-  let env_ripple_mv = 1000 * $ripple
-  let slope_mv_db = 1000 * ($env_up - $env_v)
-  let hold_err_mv = 1000 * ($hold_v - $env_v)
-  let hold_err_end_mv = 1000 * ($hold_end - $env_end)
-  let hold_err_large_mv = 1000 * ($hold_large - $env_large)
-  let hold_err_kept_mv = 1000 * ($hold_kept - $env_kept)
-  let hold_drift_mv = 1000 * ($hold_end - $hold_v)
-  let tank_shift_pct = 100 * (f_on - $f_off) / $f_off
-  print tank_pk_v env_quiet_v env_v env_rise_v env_large_v env_rise_large_v
-  print env_ripple_mv slope_mv_db
-  print hold_err_mv hold_err_end_mv hold_err_large_mv hold_err_kept_mv hold_drift_mv
-  print tank_shift_pct
-end
+* A measurement that fails leaves its figure unprinted, which the sign-off reads as a failure.
+let tank_pk_v = $tank_pp / 2
+let env_quiet_v = $env_quiet
+let env_rise_v = $env_v - $env_quiet
+let env_rise_large_v = $env_large - $env_quiet
+let env_ripple_mv = 1000 * $ripple
+let slope_mv_db = 1000 * ($env_up - $env_v)
+let hold_err_mv = 1000 * ($hold_v - $env_v)
+let hold_err_end_mv = 1000 * ($hold_end - $env_end)
+let hold_err_large_mv = 1000 * ($hold_large - $env_large)
+let hold_err_kept_mv = 1000 * ($hold_kept - $env_kept)
+let hold_drift_mv = 1000 * ($hold_end - $hold_v)
+let tank_shift_pct = 100 * (f_on - $f_off) / $f_off
+print tank_pk_v env_quiet_v env_rise_v env_rise_large_v
+print env_ripple_mv slope_mv_db
+print hold_err_mv hold_err_end_mv hold_err_large_mv hold_err_kept_mv hold_drift_mv
+print tank_shift_pct
 .endc
 .end

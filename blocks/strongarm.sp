@@ -31,11 +31,19 @@ XMr3 xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMr4 xb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * SR LATCH
-* outa falls first when ina is higher, which sets q
-XNs qi outa qbi vdd vss sa_nand
-XNr qbi outb qi vdd vss sa_nand
+* outa and outb drive only the two equal inverters, so the latch state does not reach
+* them. A NAND latch on outa and outb loads the armed side with its Miller capacitance and
+* held the last decision with about 7 mV of hysteresis.
+XIa outa sa vdd vss sa_inv wn=1u wp=0.5u
+XIb outb sb vdd vss sa_inv wn=1u wp=0.5u
+* threshold near 0.45 V, below the 0.65 V that both outputs reach before they part
+XRs sb qbi qi vdd vss sa_nor
+XRr sa qi qbi vdd vss sa_nor
+* outa falls first when ina is higher: sa rises, qbi falls, qi rises
 XIq1 qi qn vdd vss sa_inv wn=0.5u wp=1u
 XIq2 qn q vdd vss sa_inv wn=1u wp=2u
+XIqd qbi qdn vdd vss sa_inv wn=0.5u wp=1u
+* dummy load keeps the two latch nodes equal
 
 * WIRE ESTIMATES
 Cw_ina ina vss 3f
@@ -54,9 +62,10 @@ XMn a on b vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMp a on_n b vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends
 
-.subckt sa_nand a b y vdd vss
-XMn1 y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMn2 mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.subckt sa_nor a b y vdd vss
+XMn1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMp1 mid a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMp2 y b mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* series pMOS four times the nMOS width, for a threshold near mid-rail
 .ends

@@ -22,8 +22,11 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|cannot ope
                         r"not available or has zero length|^\s*meas\b.*\bfailed!", re.IGNORECASE)
 
 
-def run_ngspice(deck, folder, outputs=(), limit=600):
-    """Run one deck in batch mode inside folder and return its log."""
+def run_ngspice(deck, folder, outputs=()):
+    """Run one deck in batch mode inside folder and return its log.
+
+    There is no time limit here: the sign-off that runs a bench bounds its time.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -34,11 +37,9 @@ def run_ngspice(deck, folder, outputs=(), limit=600):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder,
-                                capture_output=True, text=True, timeout=limit, env=environment)
+                                capture_output=True, text=True, env=environment)
     except FileNotFoundError as error:
         raise MeasurementError("ngspice is not installed or not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise MeasurementError(f"ngspice did not finish {deck} within {limit} s") from error
 
     log = result.stdout + result.stderr
     (folder / (Path(deck).stem + ".log")).write_text(log)

@@ -1,7 +1,6 @@
 import os
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -152,6 +151,11 @@ Rdet_en det_en_o det_en 1k
 Rswap swap_o swap 1k
 Rcmp_en cmp_en_o cmp_en 1k
 
+* The carrier sets the time step. The trapezoidal rule with reltol 1e-3 takes a quarter
+* of the points of gear with 1e-4 and moves the detector levels by under 1 mV, the same
+* for every code (300 ns from reset at tt, compared by reading both traces).
+.option reltol=1e-3 method=trap
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -167,10 +171,10 @@ wrdata search.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(smp) v(det_en) v(xdut.
 
 # RUNS
 
-def simulate(folder, name, deck, outputs, limit):
+def simulate(folder, name, deck, outputs):
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    rfmeas.run_ngspice(path, folder, outputs, limit)
+    rfmeas.run_ngspice(path, folder, outputs)
 
 
 def gain_at_centre(path):
@@ -179,7 +183,7 @@ def gain_at_centre(path):
 
 
 def small_signal(folder, code):
-    simulate(folder, "small_signal", small_signal_deck(code), ["band_fwd.txt", "band_rev.txt", "noise.txt"], 600)
+    simulate(folder, "small_signal", small_signal_deck(code), ["band_fwd.txt", "band_rev.txt", "noise.txt"])
     freq, s = rfmeas.s_from_runs(folder / "band_fwd.txt", folder / "band_rev.txt", "v(rfin)", "v(rfout)")
     s21_db = float(rfmeas.db(rfmeas.value_at(freq, s[:, 1, 0], CENTRE)))
     s11_db, _, s11_freq = rfmeas.worst(rfmeas.db(s[:, 0, 0]), "max", freq)
@@ -193,7 +197,7 @@ def small_signal(folder, code):
 
 def search(folder):
     stop = 45e-9 + 240 * 20e-9
-    simulate(folder, "search", search_deck(stop), ["search.txt"], 1800)
+    simulate(folder, "search", search_deck(stop), ["search.txt"])
     trace = rfmeas.read_wrdata(folder / "search.txt", ["v(done)", "v(xdut.xcore.env)"])
     high = float(os.environ["SIGNOFF_VDD"]) / 2
     if trace["v(done)"][-1] < high:
@@ -203,15 +207,17 @@ def search(folder):
 
 def every_code(folder):
     outputs = [f"code_{code}.txt" for code in CODES]
-    simulate(folder, "all_codes", all_codes_deck(), outputs, 600)
+    simulate(folder, "all_codes", all_codes_deck(), outputs)
     return [gain_at_centre(folder / name) for name in outputs]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    start = time.process_time()
+    # ngspice runs as a child process, so its CPU time is the children's
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     code = search(folder)
-    search_cpu = time.process_time() - start
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    search_cpu = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
     gains = every_code(folder)
     best, best_code, _ = rfmeas.worst(gains, "max")
     s21_db, s11_db, s11_freq, nf_db = small_signal(folder, code)
