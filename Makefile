@@ -6,9 +6,12 @@ COILS = build/coils/coils.sp
 COSIM = build/logic/peak_search_cosim.vvp
 GMID = build/gmid/sg13_lv_nmos_tt.csv
 
-.PHONY: all coils logic gmid test typical signoff corners clean
+.PHONY: all deps coils logic gmid test typical signoff corners clean
 
 all: coils logic gmid
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
 coils: $(COILS)
 logic: $(COSIM)
@@ -24,11 +27,11 @@ $(COSIM): rtl/peak_search.sv rtl/peak_search_cosim.sv
 $(GMID): tools/gmid.py
 	$(PYTHON) tools/gmid.py
 
-test: all
+test: deps all
 	$(PYTHON) -m pytest -q tests
 
 # The amplifier at typical: the start-up search with its figures
-typical: all
+typical: deps all
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
 signoff: all

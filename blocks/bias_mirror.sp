@@ -1,7 +1,5 @@
-* Osarel bias mirror
-* Junction areas come from the kit's device card (as=0).
-
 .subckt bias_mirror iref vb vbd vdd vss
+* The kit's device card computes junction areas per finger, so no ad or as is given.
 
 * DIODE
 XMd iref iref vss vss sg13_lv_nmos w=7u l=0.13u ng=1

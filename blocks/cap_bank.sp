@@ -1,7 +1,3 @@
-* Osarel 5-bit binary-weighted load bank
-* Code 0 leaves every switch open and gives the highest tank frequency.
-* Junction areas come from the kit's device card (as=0).
-
 .subckt bank_unit d n gate vss
 XCu d n cap_cmim w=3.6u l=3.6u
 * 20 fF unit, 16 fF of tuning step after the open switch's junction
@@ -10,10 +6,12 @@ XMsw n gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 .ends
 
 .subckt cap_bank d b0 b1 b2 b3 b4 vdd vss
+* The kit's device card computes junction areas per finger, so no ad or as is given.
+* Code 0 leaves every switch open and gives the highest tank frequency.
 
 * FIXED PART
 XCfix d vss cap_cmim w=12u l=12u
-* 0.5 pF centres code 16 near 2.44 GHz with Ld and the stage's own capacitance
+* 0.22 pF centres code 15 near 2.44 GHz with Ld and the stage's own capacitance
 
 * BIT 0
 XIa0 b0 bn0 vdd vss bank_inv wn=0.5u wp=1u

@@ -1,7 +1,5 @@
-* Osarel envelope detector with switched hold
-* Junction areas come from the kit's device card (as=0).
-
 .subckt env_detector d env hold smp det_en vbd vdd vss
+* The kit's device card computes junction areas per finger, so no ad or as is given.
 
 * ENABLE BUFFER
 XMen_n en_n det_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

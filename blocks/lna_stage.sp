@@ -1,9 +1,5 @@
-* Osarel cascode stage with inductive source degeneration
-* Junction areas come from the kit's device card (as=0 lets it compute them per finger).
-* Lg, Ls and Ld are outside this cell: rf is the gate coil's inner end, s the source coil's top,
-* d the tank node that Ld feeds from vdd.
-
 .subckt lna_stage rf s d out vb vdd vss
+* The kit's device card computes junction areas per finger, so no ad or as is given.
 
 * INPUT
 XCin rf g cap_cmim w=40u l=40u

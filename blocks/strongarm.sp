@@ -1,8 +1,6 @@
-* Osarel StrongARM comparator with input swap
-* q is high when inp is above inn with swap low, and when inn is above inp with swap high.
-* Junction areas come from the kit's device card (as=0).
-
 .subckt strongarm inp inn swap cmp_en q vdd vss
+* The kit's device card computes junction areas per finger, so no ad or as is given.
+* q is high when inp is above inn with swap low, and when inn is above inp with swap high.
 
 * CONTROL INPUTS
 XIs1 swap sw_n vdd vss sa_inv wn=0.5u wp=1u

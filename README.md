@@ -1,0 +1,117 @@
+# Osarel
+
+Osarel is a 2.44 GHz low-noise amplifier for the radio of a sensor-hub chip on IHP SG13G2. It is a
+cascode common-source stage with inductive source degeneration and a tuned load. At power-up it
+searches the 32 codes of a 5-bit cap_cmim bank on its load for the highest output level and keeps
+the best, so the gain peak stays in the band over process, 1.08 to 1.32 V and -20 to 85 C.
+
+The gate, source and load coils sit outside the core. tools/coilgen.py builds each of them segment
+by segment from its geometry and the kit's metal stack (partial self and mutual inductance of every
+straight segment, skin-effect resistance, oxide and substrate branches), and the couplings of the
+gate and source coils to the load coil follow from where the coils are placed. Every simulation of
+the amplifier carries those couplings.
+
+## Block diagram
+
+```
+              Lg                 Ld (to vdd)
+ rfin ──────/\/\/──┬──────────────/\/\/──┬───────────── d ──┬── Cout ── rfout
+                   │                     │                   │
+             ┌─────┴─────────────────────┴──┐          ┌────┴─────┐
+             │ lna_stage                    │          │ cap_bank │ 5 bits, b0..b4
+             │ M1 common source, M2 cascode │          └──────────┘
+             └─────┬────────────────────────┘                │
+                   │ s                              ┌─────────┴──────────┐
+                   Ls (to vss)                      │ env_detector       │ env, hold
+                                                    └─────────┬──────────┘
+ iref ── bias_mirror ── vb, vbd                     ┌─────────┴──────────┐
+                                                    │ strongarm          │── q
+                                                    └────────────────────┘
+                     q ── peak_search (SystemVerilog, 50 MHz) ── b0..b4, det_en, smp, swap, cmp_en
+```
+
+| Block | File | Function |
+|---|---|---|
+| lna_stage | blocks/lna_stage.sp | cascode stage, input match, output tap and supply decoupling |
+| cap_bank | blocks/cap_bank.sp | 5-bit binary-weighted cap_cmim bank with sg13_lv nMOS switches |
+| bias_mirror | blocks/bias_mirror.sp | diode and filters from the 100 uA reference |
+| env_detector | blocks/env_detector.sp | source-follower peak detector with a switched hold capacitor |
+| strongarm | blocks/strongarm.sp | StrongARM comparator with an input swap network |
+| lna_core | blocks/lna_core.sp | the core that will be drawn (the four blocks above) |
+| osarel | blocks/osarel.sp | core, bias mirror and the coils |
+| peak_search | rtl/peak_search.sv | the search sequence |
+| coils | coils/coils.toml | coil geometry and placement for tools/coilgen.py |
+
+## Search sequence
+
+After reset, det_en and smp rise together and the detector tracks code 0 for 20 cycles, so the
+hold starts from a real level. Each later code takes seven 20 ns cycles: set the code, compare env
+with hold, swap the comparator inputs, compare again, decide, sample and release. A code is kept
+and the hold resampled only when both compares say that env is above hold. After code 31 the best
+code is applied, det_en falls and done rises. A whole search takes 238 cycles (4.76 us).
+
+## Results
+
+Every figure below is from the schematic (transistors, kit passives, junction areas and estimated
+wire loads, the generated coil models) and names the bench and corner that made it. Nothing has
+been drawn or extracted yet, and the Verilog-A model is not built.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| S21 at 2.44 GHz, calibrated code | at least 10 dB | 16.00 dB | startup, tt |
+| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB) | 1.81 dB | startup, tt |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -12.7 dB | startup, tt |
+| Gain lost by the chosen code | at most 1 dB | 0.03 dB (code 15, best 19) | startup, tt |
+| Peak distance from 2.44 GHz, best code | at most 1 % | 0.08 % | tuning, tt |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 4.52 | tuning, tt |
+| Power, detector off | at most 11 mW | 4.24 mW | power, tt |
+| Input P1dB (stretch) | at least -20 dBm | -11.8 dBm | p1db, tt |
+
+The tuning bench also meets its rows at ss_hot (peak 0.19 %, K 5.49), ss_cold (0.08 %, 5.76) and
+ff_cold (0.10 %, 3.84). The rows that are not met or not built yet are in signoff/pending, which
+CI prints, with the reason for each.
+
+The coil tool gives these figures at 2.44 GHz:
+
+| Coil | L (tt) | Q (tt) | Q (ss_hot) |
+|---|---|---|---|
+| Lg | 9.99 nH | 10.1 | 8.6 |
+| Ls | 0.39 nH | 11.4 | 9.2 |
+| Ld | 2.95 nH | 15.6 | 12.9 |
+
+The couplings are k(Lg, Ld) = -0.0012 and k(Ls, Ld) = -0.0011.
+
+## Simulation time
+
+The startup bench runs the whole circuit at transistor level from reset with the search logic in
+Icarus through d_cosim, with the carrier in every time step. At tt its search transient took
+776 s of CPU time (search_cpu_s of the startup bench), and the AC, noise and all-code runs that
+follow it take well under a minute. The search deck uses the trapezoidal rule with reltol 1e-3
+and a 25 ps maximum step. Against gear with reltol 1e-4, the same first 300 ns took a quarter of the
+time points and moved the detector levels by less than 1 mV.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
+Icarus Verilog and Python 3 with NumPy. Only a `signoff run` whose last line is SIGNOFF PASS is
+signed off. Until every row is met and built, it ends SIGNOFF OPEN.
+
+On a fresh machine, these two commands set up and run the project:
+
+```
+make typical    # builds the coil models and the logic, then runs the startup bench at tt
+make test       # the project's tests, as CI runs them
+```
+
+`make signoff` runs `signoff run signoff/osarel.toml` whole, as CI does after the tests, and
+`make corners` runs every bench at every corner outside CI.
+
+| Path | Contents |
+|---|---|
+| blocks/ | the hand-written subcircuits |
+| benches/ | ngspice benches and the scripts that measure them |
+| rtl/ | the peak search and its d_cosim wrapper |
+| tools/ | coil generator, gm/ID tables, RF measurements |
+| signoff/ | sign-off configuration, locked limits, pending rows |
+| doc/ | design review and design notes |
+| tests/ | tests, their cases and the planted faults |
