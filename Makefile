@@ -11,7 +11,7 @@ GMID = build/gmid/sg13_lv_nmos_tt.csv
 all: coils logic gmid
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --no-cache-dir -r requirements.txt
 
 coils: $(COILS)
 logic: $(COSIM)
@@ -39,7 +39,7 @@ signoff: all
 
 # Every bench at every corner, outside CI
 corners: all
-	for bench in stage tuning power detector comparator startup; do \
+	for bench in stage bank bias detector comparator tuning power startup; do \
 	  for corner in tt ss_hot ss_cold ff_cold; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \

@@ -41,7 +41,9 @@ Findings
      - The transient starts with det_en low, so env and hold sit near vdd. One sample cycle
        leaves hold about 0.15 V high, no code is kept, and the search returns code 0.
      - high
-     - det_en and smp rise together at reset release and stay high for 20 cycles (400 ns).
+     - det_en and smp rise together at reset release and stay high for 20 cycles (400 ns). While
+       the detector is off, the tail holds env at vss, so tracking starts from below and a hold
+       that has not settled reads low (see the note on the search that kept no code at ss_hot).
      - logic bench (sequence checks), startup bench from reset, detector bench from the disabled
        operating point
    * - R4

@@ -62,14 +62,24 @@ been drawn or extracted yet, and the Verilog-A model is not built.
 | NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB) | 1.81 dB | startup, tt |
 | S11, 2.40 to 2.48 GHz | at most -7 dB | -12.7 dB | startup, tt |
 | Gain lost by the chosen code | at most 1 dB | 0.03 dB (code 15, best 19) | startup, tt |
-| Peak distance from 2.44 GHz, best code | at most 1 % | 0.08 % | tuning, tt |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 4.52 | tuning, tt |
+| Peak distance from 2.44 GHz, best code | at most 1 % | 0.06 % | tuning, tt |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 4.51 | tuning, tt |
 | Power, detector off | at most 11 mW | 4.24 mW | power, tt |
 | Input P1dB (stretch) | at least -20 dBm | -11.8 dBm | p1db, tt |
 
-The tuning bench also meets its rows at ss_hot (peak 0.19 %, K 5.49), ss_cold (0.08 %, 5.76) and
-ff_cold (0.10 %, 3.84). The rows that are not met or not built yet are in signoff/pending, which
-CI prints, with the reason for each.
+The startup and tuning benches meet their rows at the other three corners too:
+
+| Corner | Code (best) | S21 | NF | Worst S11 | Gain lost | Peak distance | Least K |
+|---|---|---|---|---|---|---|---|
+| tt | 15 (19) | 16.00 dB | 1.81 dB | -12.7 dB | 0.03 dB | 0.06 % | 4.51 |
+| ss_hot | 10 (11) | 14.42 dB | 2.38 dB | -12.6 dB | 0.03 dB | 0.21 % | 5.49 |
+| ss_cold | 13 (15) | 15.59 dB | 1.61 dB | -11.7 dB | 0.01 dB | 0.10 % | 5.76 |
+| ff_cold | 22 (27) | 17.51 dB | 1.34 dB | -12.2 dB | 0.13 dB | 0.08 % | 3.84 |
+
+The best code is the one with the highest small-signal gain at 2.44 GHz. The search works on the
+-20 dBm tone, and the gain curve is flat near its peak, so it can stop a few codes short at a
+cost of hundredths of a dB. The rows that are not met or not built yet are in signoff/pending,
+which CI prints, with the reason for each.
 
 The coil tool gives these figures at 2.44 GHz:
 
@@ -85,10 +95,10 @@ The couplings are k(Lg, Ld) = -0.0012 and k(Ls, Ld) = -0.0011.
 
 The startup bench runs the whole circuit at transistor level from reset with the search logic in
 Icarus through d_cosim, with the carrier in every time step. At tt its search transient took
-776 s of CPU time (search_cpu_s of the startup bench), and the AC, noise and all-code runs that
-follow it take well under a minute. The search deck uses the trapezoidal rule with reltol 1e-3
+652 s of CPU time (search_cpu_s of the startup bench), and the whole bench took 11 minutes. The
+searches at the other corners took 612 to 653 s. The search deck uses the trapezoidal rule with reltol 1e-3
 and a 25 ps maximum step. Against gear with reltol 1e-4, the same first 300 ns took a quarter of the
-time points and moved the detector levels by less than 1 mV.
+time points and moved the detector level at code 0 by less than 1 mV.
 
 ## Use
 

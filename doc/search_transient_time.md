@@ -24,6 +24,7 @@ detector levels read at 100, 200 and 300 ns.
 | trap | 1e-4 | 40,055 | 108 s | 0.80664 V | 0.7586 V |
 | trap | 1e-3 | 16,298 | 43 s | 0.80728 V | 0.7632 V |
 
-The chosen setting moves env by 0.75 mV and the swing by 0.6 %, alike for every code, while gear
-at 1e-3 damps the tank. The whole search at typical then took 776 s of CPU time and chose code 15,
-0.03 dB from the best code (startup, tt).
+The chosen setting moves env by 0.75 mV and the swing by 0.6 % at code 0, while gear at 1e-3
+damps the tank. Only code 0 was compared this way. The all-code AC run of the same bench, which
+sets the gain lost, does not depend on the setting. The whole search at typical then took 776 s of CPU time and chose code 15,
+0.03 dB from the best code (startup, tt, first detector version).
