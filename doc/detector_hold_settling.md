@@ -1,9 +1,9 @@
 # Hold reads low after a large step
 
-The detector bench at typical (schematic, tt) gives a hold error of +0.14 mV after the 20 tracking
-cycles and +1.07 mV at the end of a 4.5 us search-length hold. Both are positive, but the first is
+The detector bench at typical (schematic, tt) gives a hold error of +0.12 mV after the 20 tracking
+cycles and +1.06 mV at the end of a 4.5 us search-length hold. Both are positive, but the first is
 below the +0.5 to +3 mV that the design review asks for. When the tone is raised by 1 dB and the hold is resampled for one 20 ns cycle, the
-hold ends 3.3 mV below env.
+hold ends 3.3 mV below env. At the largest tone (0.6 V peak at the tank) it ends 0.03 mV below.
 
 ## Cause
 
