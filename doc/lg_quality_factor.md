@@ -12,7 +12,7 @@ about 12 um of width. The best Q found on TopMetal2 over a plain substrate is ne
 
 ## Fix
 
-None in this version. The startup bench gives an NF of 1.8 dB at typical with this coil, inside the
-specification's 5 dB and the stretch 3.5 dB. The NF at ss_hot will show whether the shortfall
-matters. A patterned ground shield under Lg would cut the substrate loss, and it is the first remedy
-if the corner runs miss the NF row.
+None in this version. The startup bench gives an NF of 1.81 dB at tt and 2.38 dB at ss_hot with
+this coil (schematic), inside the specification's 5 dB and the stretch 3.5 dB, so the shortfall
+costs no row. A patterned ground shield under Lg would cut the substrate loss, and it is the first
+remedy if the extracted core misses the NF row.
