@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work. The reviewers worked concrete cases through it by
-hand (headroom, tuning range, stability and start-up at the worst corner, the search sequence and
-the CPU time of the longest run). Each finding below gives the failing case, its severity, the fix
+The plan was reviewed before any design work, by working concrete cases through it by hand
+(headroom, tuning range, stability and start-up at the worst corner, the search sequence and the
+CPU time of the longest run). Each finding below gives the failing case, its severity, the fix
 that the design carries, and the test or run that covers it. A second reading of the plan and the
 specification added cases C1 and C2, which were not simulated when they were raised.
 
@@ -72,8 +72,8 @@ Findings
        2 dB of noise figure at ss_hot.
      - medium
      - Lg noise budget 2.1 dB at ss_hot and a Q target of 12. The coil tool prints Q at ss_hot
-       resistance and temperature too. The drawn Lg reaches Q 10.1 at tt and 8.6 at ss_hot, which
-       misses the target (see the note on Lg quality factor).
+       resistance and temperature too. By the coil tool, the Lg geometry reaches Q 10.1 at tt and
+       8.6 at ss_hot, which misses the target (see the note on Lg quality factor).
      - startup bench nf_db at ss_hot, coil tool output
    * - C1
      - The rows for the extracted core can be judged on schematics. Nothing brings an extracted

@@ -3,14 +3,11 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from tools import rfmeas
 
 CENTRE = 2.44e9
-BAND = (2.40e9, 2.48e9)
 TONE_DBM = -20
 CODES = range(32)
 SOURCE_OHMS = 50
@@ -160,7 +157,7 @@ Rcmp_en cmp_en_o cmp_en 1k
 set wr_vecnames
 set wr_singlescale
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(smp) v(det_en) v(swap) v(cmp_en) v(q)
-+ v(xdut.xcore.env) v(xdut.xcore.hold) v(xdut.xcore.d)
++ v(xdut.xcore.env) v(xdut.xcore.hold)
 tran 10n {stop:g} 0 25p
 linearize
 wrdata search.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(smp) v(det_en) v(xdut.xcore.env) v(xdut.xcore.hold)
@@ -198,11 +195,12 @@ def small_signal(folder, code):
 def search(folder):
     stop = 45e-9 + 240 * 20e-9
     simulate(folder, "search", search_deck(stop), ["search.txt"])
-    trace = rfmeas.read_wrdata(folder / "search.txt", ["v(done)", "v(xdut.xcore.env)"])
+    bits = [f"v(c{bit})" for bit in range(5)]
+    trace = rfmeas.read_wrdata(folder / "search.txt", ["v(done)"] + bits)
     high = float(os.environ["SIGNOFF_VDD"]) / 2
     if trace["v(done)"][-1] < high:
         raise rfmeas.MeasurementError("the search did not finish (done is low at the end)")
-    return sum(1 << bit for bit in range(5) if trace[f"v(c{bit})"][-1] > high)
+    return sum(1 << bit for bit, name in enumerate(bits) if trace[name][-1] > high)
 
 
 def every_code(folder):
