@@ -1,5 +1,8 @@
 Osarel bank bench: capacitance and Q at 2.44 GHz for every code
 
+* The block's own schematic, for design work: this bench carries no row.
+.include "$ROOT/blocks/cap_bank.sp"
+
 * SUPPLY
 Vsup vdd 0 {vdd}
 

@@ -1,5 +1,8 @@
 Osarel bias bench: mirror levels, ratio into the stage and reference filtering
 
+* The block's own schematic, for design work: this bench carries no row.
+.include "$ROOT/blocks/lna_stage.sp"
+
 * SUPPLY AND REFERENCE
 Vsup vdd 0 {vdd}
 Iref 0 iref_s dc 100u ac 1

@@ -1,5 +1,8 @@
 Osarel comparator bench: offset with and without swap, decision time and output hold
 
+* The block's own schematic, for design work: this bench carries no row.
+.include "$ROOT/blocks/strongarm.sp"
+
 .param cm={vdd-0.43}
 
 * SUPPLY

@@ -1,5 +1,9 @@
 Osarel detector bench: envelope level, slope, ripple and hold error through a search
 
+* The block's own schematic, for design work: this bench carries no row.
+.include "$ROOT/blocks/env_detector.sp"
+.include "$ROOT/blocks/strongarm.sp"
+
 .param amp=0.4 rtank=400 ftone=2.44e9
 .param tstep={10932/ftone}
 

@@ -1,6 +1,5 @@
 Osarel input compression bench at 2.44 GHz
 
-.include "$ROOT/blocks/lna_core.sp"
 .include "$ROOT/blocks/osarel.sp"
 
 * SUPPLY AND REFERENCE

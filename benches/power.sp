@@ -1,6 +1,5 @@
 Osarel power bench: supply power with the detector off, from a transient
 
-.include "$ROOT/blocks/lna_core.sp"
 .include "$ROOT/blocks/osarel.sp"
 
 * SUPPLY AND REFERENCE

@@ -1,6 +1,5 @@
 Osarel stage bench: bias, gain and supply impedance at code 16
 
-.include "$ROOT/blocks/lna_core.sp"
 .include "$ROOT/blocks/osarel.sp"
 
 * SUPPLY AND REFERENCE

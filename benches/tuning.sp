@@ -1,6 +1,5 @@
 Osarel tuning bench: gain peak and Rollett K over all 32 bank codes
 
-.include "$ROOT/blocks/lna_core.sp"
 .include "$ROOT/blocks/osarel.sp"
 
 * SUPPLY AND REFERENCE

@@ -19,7 +19,6 @@ def preamble(title):
     return f"""{title}
 .include "{os.environ['SIGNOFF_HEADER']}"
 .include "{os.environ['SIGNOFF_NETLIST']}"
-.include "{ROOT}/blocks/lna_core.sp"
 .include "{ROOT}/blocks/osarel.sp"
 
 * SUPPLY AND REFERENCE
