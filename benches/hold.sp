@@ -1,0 +1,65 @@
+Osarel hold bench: signed hold error after tracking and after a 1 dB step
+
+.param itone=2.9m ftone=2.44e9 tsample=20n
+.param tstep={517/ftone}
+
+* SUPPLY AND BIAS
+Vsup vdd 0 {vdd}
+Iref 0 iref 100u
+Rref iref 0 100k
+Xbias iref vb vbd vdd 0 bias_mirror
+
+* TANK
+* The stage is off (vb at vss) and a tone current into d stands in for it, against a 3 nH
+* load coil with the loss of the stage's own tank. The second source raises the tone by
+* 1 dB in phase with the first, as a better code does during a search.
+Ltank d vdd 3n
+Rtank d vdd 600
+Itone vdd d dc 0 sin(0 {itone} {ftone} 0)
+Istep vdd d dc 0 sin(0 {0.122*itone} {ftone} {tstep})
+Rsrc rf 0 50
+Rout out 0 50
+Cpad out 0 0.2p
+
+* CONTROLS
+* det_en and smp are high from the operating point, smp falls after 180 ns of tracking and
+* rises again 100 ns after the step, as in the SAMPLE cycle of a kept code.
+Vhigh high_s 0 {vdd}
+Vlow low_s 0 0
+Rb0 low_s b0 1k
+Rb1 low_s b1 1k
+Rb2 low_s b2 1k
+Rb3 low_s b3 1k
+Rb4 high_s b4 1k
+Rden high_s det_en 1k
+Vsmp smp_s 0 dc {vdd} pwl(0 {vdd} 180n {vdd} 180.1n 0 312n 0 312.1n {vdd} {312n+tsample} {vdd} {312.1n+tsample} 0)
+Rsmp smp_s smp 1k
+Rswap low_s swap 1k
+Rcmp low_s cmp_en 1k
+Rvb low_s vb_off 1k
+
+Xcore rf s d out vb_off vbd b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 lna_core
+Rs s 0 1
+
+* The carrier sets the time step, so the search deck's setting serves here too.
+.option reltol=1e-3 method=trap
+
+.control
+set num_threads=1
+let width = 20e-9
+let start = 332e-9 + width
+let stop = start + 20.082e-9
+tran 10p $&stop 0 25p
+meas tran env_track avg v(xcore.env) from=190n to=210.082n
+meas tran hold_track avg v(xcore.hold) from=190n to=210.082n
+meas tran tank_pp pp v(d) from=190n to=210.082n
+meas tran env_step avg v(xcore.env) from=$&start to=$&stop
+meas tran hold_step avg v(xcore.hold) from=$&start to=$&stop
+let tank_pk_v = tank_pp / 2
+let env_v = env_track
+let hold_err_track_mv = 1000 * (hold_track - env_track)
+let hold_err_step_mv = 1000 * (hold_step - env_step)
+let env_step_mv = 1000 * (env_step - env_track)
+print tank_pk_v env_v env_step_mv hold_err_track_mv hold_err_step_mv
+.endc
+.end
