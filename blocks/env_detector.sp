@@ -17,34 +17,46 @@ XMsm3_n smp_n smp_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsm3_p smp_n smp_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * COUPLING AND FOLLOWER
-XCc d gf cap_cmim w=3.6u l=3.6u
-* 20 fF against about 7 fF at gf passes 75 % of the tank swing (tt, 2.44 GHz)
+XCc d gf cap_cmim w=7u l=7u
+* 75 fF against about 50 fF at gf passes 60 % of the tank swing (tt, 2.44 GHz)
 XRg vdd gf vss rppd w=0.5u l=40u
 * about 20 kohm, short so that its own capacitance stays off gf, corner near 300 MHz
-XMhd fd en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMhd fd en_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 * The header cuts the follower while the detector is off, and the tail then pulls env to
-* vss. Tracking then starts from below, where the follower charges fast and a hold that has
-* not settled reads low. From above, the tail alone pulled env down at 0.7 mV/ns at ss_hot,
-* and the hold was still 14 mV high after 20 cycles.
-XMf fd gf env vss sg13_lv_nmos w=2u l=0.13u ng=1
-* gm/ID 16.5 at 7.7 uA, VGS 0.54 V (nmos tt, L 0.13, VDS 0.54), near weak inversion so env follows the peaks
+* vss. Tracking then starts from below, where the follower charges fast. From above, the
+* tail alone pulled env down at 0.7 mV/ns at ss_hot, and the hold was still 14 mV high
+* after 20 cycles.
+XMf fd gf fs vss sg13_lv_nmos w=36u l=0.13u ng=9
+* 3.2 uA/um at 115 uA, so the carrier peaks stay near weak inversion and the recharge
+* time constant stays near C n UT / I
 
-* TAIL
-XMt env vbd vss vss sg13_lv_nmos w=1u l=2u ng=1
-* gm/ID 6.4 at 7.7 uA (nmos tt, L 2, VDS 0.56), long for output resistance
-XCenv env vss cap_cmim w=44u l=44u
-* 3 pF holds the carrier ripple near 0.7 mV with 7.7 uA
+* TAIL AND RIPPLE FILTER
+XMt fs vbd vss vss sg13_lv_nmos w=15u l=2u ng=15
+* 15 copies of the mirror's 1 um by 2 um diode, 115 uA
+XC1 fs vss cap_cmim w=38u l=38u
+XRf fs env vss rppd w=1u l=3.5u
+XCenv env vss cap_cmim w=31u l=31u
+* The tail is 15 times the 1 mV ripple budget's current, so env and hold recharge
+* within one SAMPLE cycle. 2.2 pF at fs leaves 15 to 19 mV of ripple, and about 0.9 kohm
+* into 1.45 pF takes it below 1 mV at env.
 
 * HOLD SWITCH
-XMhn env smp_p hold vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMhp env smp_n hold vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XMdn hold smp_n hold vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMhn env smp_p hold vss sg13_lv_nmos w=4u l=0.13u ng=1
+XMhp env smp_n hold vdd sg13_lv_pmos w=24u l=0.13u ng=4
+* the pMOS carries the switch at env of 0.6 to 0.95 V, 24 um to settle Cenv and Chold in one cycle
+XMdn hold smp_n hold vss sg13_lv_nmos w=2u l=0.13u ng=1
 * half-size dummy takes back the nMOS charge
-XChold hold vss cap_cmim w=44u l=44u
+XMdp hold smp_p hold vdd sg13_lv_pmos w=24u l=0.13u ng=4
+* Full-size dummy: it takes back more than the pMOS leaves, equally at every corner, where
+* half size left +2.4 mV at ff_cold and -0.1 mV at ss_cold.
+XCk smp_n hold cap_cmim w=2.6u l=2.6u
+* 10 fF kick from the last edge of smp_n sets the hold error near +1 to +2.4 mV at every corner
+XChold hold vss cap_cmim w=31u l=31u
 * equal to Cenv, the least that the pedestal and kickback allow
 
 * WIRE ESTIMATES
 Cw_gf gf vss 2f
+Cw_fs fs vss 10f
 Cw_env env vss 10f
 Cw_hold hold vss 10f
 .ends
