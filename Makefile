@@ -47,3 +47,12 @@ corners: all
 
 clean:
 	rm -rf build
+
+# LAYOUT RULES AND PICTURE
+.PHONY: rules png
+
+rules:
+	$(PYTHON) tools/layout_rules.py build/gds/lna_core.gds
+
+png:
+	$(PYTHON) tools/plot_layout.py build/gds/lna_core.gds -o doc/lna_core_layout.png
