@@ -254,6 +254,28 @@ def test_tm2_line_of_5um_is_not_wide(tmp_path):
     assert measure(tmp_path, shapes)["space_tm2_wide"] == 0
 
 
+# PROBE OF THE KIT'S DECK
+
+def probe_shapes():
+    metal1 = [(0, 0, 5, 0.5), (0, 0.71, 5, 1.21), (0, 10, 5, 10.5), (1, 10.71, 3, 10.87)]
+    topmetal2 = [(0, 30, 60, 36), (0, 40.9, 60, 46.9)]
+    nplus_areas = [(115.5, 15.5, 116.5, 16.5), (206, 0, 226, 1), (322, 0, 323, 1)]
+    shapes = [("Metal1.drawing", box) for box in metal1] + [("TopMetal2.drawing", box) for box in topmetal2]
+    for x in (100, 200, 300):
+        shapes += tie(x)
+    return shapes + [("Activ.drawing", box) for box in nplus_areas]
+
+
+def test_probe_layout(tmp_path):
+    # Six cases, of which the kit's deck flags the wide and narrow Metal1 pair and the two
+    # N+ squares only
+    figures = measure(tmp_path, probe_shapes(), base=False)
+    assert figures["lub_violations"] == 3
+    assert figures["space_m1_wide"] == 2
+    assert figures["space_tm2_wide"] == 1
+    assert figures["space_mx_wide"] == figures["space_m1_wide10"] == figures["space_mx_wide10"] == 0
+
+
 # COMMAND LINE
 
 def test_clean_layout_prints_every_figure(tmp_path):
@@ -338,6 +360,26 @@ def test_hierarchy_is_flattened(tmp_path):
     path = tmp_path / "hierarchy.gds"
     layout.write(str(path))
     assert layout_rules.measure(path, out=io.StringIO())["lub_violations"] == 1
+
+
+@pytest.mark.parametrize("text, passes", [
+    (".subckt lna_core rfin rfout vdd vss\nm1 d g s b sg13_lv_nmos\n.ends\n", True),
+    (".SUBCKT LNA_CORE rfin rfout vdd vss\n.ENDS\n", True),
+    (".subckt lna_stage rfin d s vdd vss\n.ends\n* .subckt lna_core\n", False),
+    ("", False),
+])
+def test_netlist_must_define_the_top_cell(tmp_path, text, passes):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(text)
+    result = run_tool(write_gds(tmp_path / "core.gds", tie()), "--netlist", netlist)
+    assert (result.returncode == 0) == passes, result.stderr
+    assert (figures_of(result.stdout) != {}) == passes
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = run_tool(write_gds(tmp_path / "core.gds", tie()), "--netlist", tmp_path / "absent.spice")
+    assert result.returncode != 0
+    assert figures_of(result.stdout) == {}
 
 
 # KIT LAYER MAP

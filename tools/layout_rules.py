@@ -126,6 +126,21 @@ def wide_space(layout, metal, width_um, run_um, space_um):
     return pairs.polygons(1).merged()
 
 
+# NETLIST
+
+def check_netlist(path, top_name):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such netlist")
+    names = set()
+    for line in path.read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            names.add(fields[1].lower())
+    if top_name.lower() not in names:
+        raise LayoutError(f"{path}: no subcircuit {top_name}, so the layout is not the cell under sign-off")
+
+
 # REPORT
 
 def box_text(layout, box):
@@ -133,8 +148,10 @@ def box_text(layout, box):
     return f"({dbox.left:.3f}, {dbox.bottom:.3f}) to ({dbox.right:.3f}, {dbox.top:.3f}) um"
 
 
-def measure(path, top_name=None, out=sys.stdout):
+def measure(path, top_name=None, out=sys.stdout, netlist=None):
     layout, top = load(path, top_name)
+    if netlist is not None:
+        check_netlist(netlist, top.name)
     shapes = regions(layout, top)
     figures = {}
 
@@ -149,7 +166,7 @@ def measure(path, top_name=None, out=sys.stdout):
             markers = wide_space(layout, shapes[name], width_um, run_um, space_um)
             for polygon in markers.each():
                 print(f"{figure}: {name.split('.')[0]} below {space_um:g} um beside a line wider than "
-                      f"{width_um:g} um at {box_text(layout, polygon.bbox())}", file=out)
+                      f"{width_um:g} um at {box_text(layout, polygon.bbox().enlarged(-1, -1))}", file=out)
             count += markers.count()
         figures[figure] = count
 
@@ -162,9 +179,10 @@ def main():
     parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of a drawn SG13G2 layout")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell (default: the only top cell)")
+    parser.add_argument("--netlist", help="SPICE netlist that must define the top cell as a subcircuit")
     arguments = parser.parse_args()
     try:
-        measure(arguments.gds, arguments.top)
+        measure(arguments.gds, arguments.top, netlist=arguments.netlist)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1

@@ -121,7 +121,7 @@ make test       # the project's tests, as CI runs them
 | blocks/ | the hand-written subcircuits |
 | benches/ | ngspice benches and the scripts that measure them |
 | rtl/ | the peak search and its d_cosim wrapper |
-| tools/ | coil generator, gm/ID tables, RF measurements |
+| tools/ | coil generator, gm/ID tables, RF measurements, own layout rules and the layout picture |
 | signoff/ | sign-off configuration, locked limits, pending rows |
 | doc/ | design review and design notes |
 | tests/ | tests, their cases and the planted faults |
