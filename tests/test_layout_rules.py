@@ -128,6 +128,18 @@ def test_lub_pplus_in_nwell_is_no_tie(tmp_path):
     assert measure(tmp_path, shapes)["lub_violations"] == 1
 
 
+@pytest.mark.parametrize("inner, expected", [(38.0, 0), (42.0, 1)])
+def test_lub_inside_a_tie_ring(tmp_path, inner, expected):
+    # An N+ square of 1 um in the middle of a 1 um wide ring, its centre 19 or 21 um from the ring
+    half = inner / 2
+    ring = [(-half - 1, -half - 1, half + 1, -half), (-half - 1, half, half + 1, half + 1),
+            (-half - 1, -half, -half, half), (half, -half, half + 1, half)]
+    shapes = [("Activ.drawing", box) for box in ring]
+    shapes += [("pSD.drawing", (left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)) for left, bottom, right, top in ring]
+    shapes += nplus(-0.5, -0.5)
+    assert measure(tmp_path, shapes)["lub_violations"] == expected
+
+
 def test_lub_no_tie_at_all(tmp_path):
     assert measure(tmp_path, nplus(0))["lub_violations"] == 1
 
