@@ -64,9 +64,9 @@ through.
 
 ## Drawn core
 
-On the drawn core (build/gds/lna_core.gds from tools/draw_core.py, 608.7 by 657.2 um, 106 N+
-areas and 85 ties) every figure was 0 (`make rules`, drawn layout, no corner). The run took
-0.6 s. tools/plot_layout.py wrote the picture below from the same GDS with the kit's
+On the drawn core (build/gds/lna_core.gds from tools/draw_core.py, 634.0 by 685.4 um, 106 N+
+areas and 54 ties) every figure was 0 (`make rules`, drawn layout, no corner). The run took
+0.4 s. tools/plot_layout.py wrote the picture below from the same GDS with the kit's
 layer colours (`make png`).
 
 ![lna_core layout](lna_core_layout.png)
