@@ -173,6 +173,12 @@ def test_m1_short_run_is_not_counted(tmp_path):
     assert measure(tmp_path, shapes)["space_m1_wide"] == 0
 
 
+@pytest.mark.parametrize("run, expected", [(1.0, 0), (1.01, 1)])
+def test_m1_run_must_exceed_1um(tmp_path, run, expected):
+    shapes = pair("Metal1.drawing", 0.5, 0.16, 0.21, run, start=1.0)
+    assert measure(tmp_path, shapes)["space_m1_wide"] == expected
+
+
 def test_m1_run_is_the_overlap(tmp_path):
     # The neighbour is 2 um long but overlaps the wide line by 0.8 um only
     shapes = pair("Metal1.drawing", 0.5, 0.16, 0.21, 2.0, start=4.2)
