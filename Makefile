@@ -6,7 +6,7 @@ COILS = build/coils/coils.sp
 COSIM = build/logic/peak_search_cosim.vvp
 GMID = build/gmid/sg13_lv_nmos_tt.csv
 
-.PHONY: all deps coils logic gmid test typical signoff corners clean
+.PHONY: all deps coils logic gmid test typical signoff corners crossings clean
 
 all: coils logic gmid
 
@@ -44,6 +44,24 @@ corners: all
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# Each block's shortest bench at the crossings of the supply and temperature ranges, outside
+# CI. A failing run is logged and the loop goes on, so every result is recorded.
+CROSSING_BENCHES = stage bias bank hold comparator tuning power
+CROSSING_CORNERS = ss_cold ff_hot_low ss_passive_bcs ff_passive_wcs
+
+crossings: all
+	mkdir -p build/crossings
+	rm -f build/crossings/failed.txt
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner \
+	      --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	      || echo "$$bench $$corner failed" >> build/crossings/failed.txt; \
+	  done; \
+	done
+	cat build/crossings/*.log
+	! test -s build/crossings/failed.txt || cat build/crossings/failed.txt
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Osarel hold bench: signed hold error after tracking and after a 1 dB step
 
 .param itone=2.9m ftone=2.44e9 tsample=20n
-.param tstep={517/ftone}
+.param tstep={322/ftone}
 
 * SUPPLY AND BIAS
 Vsup vdd 0 {vdd}
@@ -22,7 +22,7 @@ Rout out 0 50
 Cpad out 0 0.2p
 
 * CONTROLS
-* det_en and smp are high from the operating point, smp falls after 180 ns of tracking and
+* det_en and smp are high from the operating point, smp falls after 100 ns of tracking and
 * rises again 100 ns after the step, as in the SAMPLE cycle of a kept code.
 Vhigh high_s 0 {vdd}
 Vlow low_s 0 0
@@ -32,7 +32,7 @@ Rb2 low_s b2 1k
 Rb3 low_s b3 1k
 Rb4 high_s b4 1k
 Rden high_s det_en 1k
-Vsmp smp_s 0 dc {vdd} pwl(0 {vdd} 180n {vdd} 180.1n 0 312n 0 312.1n {vdd} {312n+tsample} {vdd} {312.1n+tsample} 0)
+Vsmp smp_s 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 100.1n 0 232n 0 232.1n {vdd} {232n+tsample} {vdd} {232.1n+tsample} 0)
 Rsmp smp_s smp 1k
 Rswap low_s swap 1k
 Rcmp low_s cmp_en 1k
@@ -47,12 +47,12 @@ Rs s 0 1
 .control
 set num_threads=1
 let width = 20e-9
-let start = 332e-9 + width
+let start = 252e-9 + width
 let stop = start + 20.082e-9
 tran 10p $&stop 0 25p
-meas tran env_track avg v(xcore.env) from=190n to=210.082n
-meas tran hold_track avg v(xcore.hold) from=190n to=210.082n
-meas tran tank_pp pp v(d) from=190n to=210.082n
+meas tran env_track avg v(xcore.env) from=110n to=130.082n
+meas tran hold_track avg v(xcore.hold) from=110n to=130.082n
+meas tran tank_pp pp v(d) from=110n to=130.082n
 meas tran env_step avg v(xcore.env) from=$&start to=$&stop
 meas tran hold_step avg v(xcore.hold) from=$&start to=$&stop
 let tank_pk_v = tank_pp / 2

@@ -10,18 +10,18 @@ Xbias iref vb vbd vdd 0 bias_mirror
 
 * TANK
 * The stage is off and a tone current into d stands in for it, as in the hold bench. After
-* 200 ns of tracking the hold is released, the tone drops by 15 % and then rises to 5 % above its start over
+* 100 ns of tracking the hold is released, the tone drops by 15 % and then rises to 5 % above its start over
 * 240 ns, so env crosses the held level slowly while the comparator decides every 5 ns.
 Ltank d vdd 3n
 Rtank d vdd 600
-Vam am 0 pwl(0 1 205n 1 210n 0.85 220n 0.85 460n 1.05)
+Vam am 0 pwl(0 1 105n 1 110n 0.85 120n 0.85 360n 1.05)
 Btone vdd d i = {itone} * v(am) * sin(6.283185307 * {ftone} * time)
 Rsrc rf 0 50
 Rout out 0 50
 Cpad out 0 0.2p
 
 * CONTROLS
-* Compares at 225 ns and every 5 ns after. swap changes between compares, so the
+* Compares at 125 ns and every 5 ns after. swap changes between compares, so the
 * compares alternate between the straight and the swapped inputs.
 Vhigh high_s 0 {vdd}
 Vlow low_s 0 0
@@ -31,11 +31,11 @@ Rb2 low_s b2 1k
 Rb3 low_s b3 1k
 Rb4 high_s b4 1k
 Rden high_s det_en 1k
-Vsmp smp_s 0 dc {vdd} pwl(0 {vdd} 200n {vdd} 200.1n 0)
+Vsmp smp_s 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Rsmp smp_s smp 1k
-Vcmp cmp_s 0 dc 0 pulse(0 {vdd} 225n 100p 100p 2.4n 5n)
+Vcmp cmp_s 0 dc 0 pulse(0 {vdd} 125n 100p 100p 2.4n 5n)
 Rcmp cmp_s cmp_en 1k
-Vswap swap_s 0 dc 0 pulse(0 {vdd} 228.75n 100p 100p 4.9n 10n)
+Vswap swap_s 0 dc 0 pulse(0 {vdd} 128.75n 100p 100p 4.9n 10n)
 Rswap swap_s swap 1k
 Rvb low_s vb_off 1k
 
@@ -50,7 +50,7 @@ Cq q 0 5f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p 462n 0 25p
+tran 10p 362n 0 25p
 wrdata offset.txt v(xcore.env) v(xcore.hold) v(q) v(cmp_en) v(swap) v(am)
 .endc
 .end

@@ -1,48 +1,47 @@
 # Hold reads low after a kept sample
 
-The hold bench drives the core's tank with a tone, tracks for 180 ns, raises the tone by 1 dB
-and closes the hold switch for one 20 ns SAMPLE cycle 100 ns later, as a search does for a kept
-code. At typical (schematic, tt) env rises by 23 mV and the hold ends 7.3 mV below env. At ss_hot
-the hold ends 12.7 mV below. The detector bench, which tracks for the full 400 ns from the
-disabled state, gave -3.3 mV at typical with its own tank and -4.7 mV at ss_hot. A hold that reads
-low lets a worse code be kept, so the search can walk past a flat peak.
+The hold bench drives the core's tank with a tone, tracks for 180 ns, raises the tone by 1 dB and
+closes the hold switch for one 20 ns SAMPLE cycle 100 ns later, as a search does for a kept code.
+With the first detector (2 um follower on a 7.7 uA tail, Cenv and Chold of 3 pF, a 3 um pMOS and
+1 um nMOS hold switch) the hold ended 7.3 mV below env at typical and 12.7 mV below at ss_hot
+(hold bench, schematic). The detector bench, which tracks for the full 400 ns, gave -3.3 mV at
+typical. A hold that reads low lets a worse code be kept, so the search can walk past a flat peak.
 
 ## Cause
 
-When the switch closes, env and hold share their charge and env drops by half the step. The
-follower then recharges both capacitors. Near its final level the follower's current rises only
-exponentially with the deficit, so the recharge has a time constant of
+Three time constants were each longer than the 20 ns cycle.
 
-    tau = (Cenv + Chold) * n * UT / Itail
-
-With Chold at least Cenv and the carrier ripple, Itail * T / Cenv, held to 1 mV, this is at least
-2 * n * UT * T / ripple, about 29 ns at 2.44 GHz. One 20 ns cycle leaves about half of the
-deficit, and env also keeps rising after the switch opens. The follower's own tracking settles with
-the same time constant, which is why 180 ns of tracking leaves env still rising by about 0.1 mV/ns
-at typical.
+- The follower recharges env and hold with a time constant near (Cenv + Chold) n UT / Itail. With
+  the ripple Itail T / Cenv held to 1 mV on Cenv itself, that is at least 2 n UT T / ripple,
+  about 29 ns at 2.44 GHz. The 2 um follower ran in strong inversion on the carrier peaks, which
+  made it slower still (about 40 ns).
+- The hold switch's pMOS had 0.1 to 0.3 V of overdrive at env of 0.6 to 0.8 V, and about 8 kohm
+  against the 1.5 pF of Cenv and Chold in series gave 12 ns.
+- The pedestal was set by the pMOS channel charge alone, which came out +0.1 mV at typical and
+  -1.2 mV at ss_hot.
 
 ## Attempts
 
-Each was run on the hold bench at typical (schematic, tt, nominal devices).
+Each was run on the hold bench (schematic, nominal devices).
 
 | Attempt | Change | Hold error after the 1 dB step |
 |---|---|---|
-| 1 | follower 10 um (2 fingers), Cc 44 fF | -4.8 mV, env 0.92 V, ripple 1.4 mV |
-| 1 | follower 30 um (6 fingers), Cc 44 fF | -3.5 mV, env 0.92 V, ripple 2.4 mV |
-| 2 | hold switch closed for 40 ns | -3.4 mV, 20 ns after it opens |
-| 2 | hold switch closed for 60 ns | -2.2 mV |
-| 2 | hold switch closed for 100 ns | -0.9 mV, -1.9 mV 60 ns later |
-| 3 | the bound above | no single-cycle sample reaches a positive error within the ripple budget and Chold at least Cenv |
+| 1 | follower 10 um or 30 um, Cc 44 fF, same tail | -4.8 and -3.5 mV (tt), env above vdd - 0.2 V at 1.08 V |
+| 2 | hold switch closed for 40, 60 or 100 ns | -3.4, -2.2 and -0.9 mV (tt), drifting lower after it opens |
+| 3 | tail 38 to 115 uA behind an RC filter, stronger switch, dummies and a kick capacitor | +0.7 to +2.4 mV at tt, ss_hot, ss_cold and ff_cold |
 
-A wider follower settles the tracking (the error after tracking moves from -2.2 mV to +0.1 to
-+0.6 mV) but lifts env above the plan's vdd - 0.2 V at 1.08 V and raises the ripple, and it
-does not shorten the recharge, whose time constant is already near the weak-inversion limit.
-A longer sample helps only slowly, because env itself is still settling.
+Attempt 2 needs a longer search sequence and still reads low. Attempt 3 is the fix below.
 
-## Status
+## Fix
 
-The hold_step row (hold bench, 30 fixed-seed samples at tt, ss_hot and ff_cold) stays on the
-pending list. The fix needs a change of the plan, for example a hold written by a buffer that does
-not load env, or a SAMPLE of several cycles together with a small, controlled positive pedestal.
-Both change the search sequence and the detector, and need the plan's review first. The startup
-bench, which runs the real search, still meets the function row at every corner.
+- The ripple filter moves off the follower. The follower drives 2.2 pF at its source (fs) with
+  a 115 uA tail, 15 copies of the bias mirror's 1 um by 2 um diode, and about 0.9 kohm of rppd
+  into Cenv (1.45 pF) filters the 15 to 19 mV of carrier ripple at fs to under 1 mV at env.
+- The follower is 36 um wide, so at 3.2 uA/um it stays near weak inversion on the peaks, and Cc
+  rises to 75 fF to keep about 60 % of the tank swing at its gate.
+- Cenv and Chold are equal at 1.45 pF. The pMOS switch is 24 um and the nMOS 4 um.
+- A full-size pMOS dummy takes back the pMOS channel charge at every corner alike, and a 10 fF
+  capacitor from smp_n onto hold sets a positive error of about +1 to +2.4 mV. A half-size pMOS
+  dummy left a spread of +2.4 mV (ff_cold) to -0.1 mV (ss_cold) from the channel charge alone.
+
+The search sequence is unchanged. Tracking now settles within 100 ns of det_en rising.
