@@ -200,6 +200,46 @@ def test_couplings_below_one(generated):
     assert max(abs(value) for value in values) < 1
 
 
+# LOW-FREQUENCY INDUCTANCE
+
+NARROW_MISS = pytest.mark.xfail(
+    strict=True, raises=coilgen.CoilError,
+    reason="the two-frequency ladder fit gives 8 um lines more low-frequency inductance than the "
+           "coupled turns can lose, so the tool refuses the geometry")
+
+
+@pytest.mark.parametrize("config", [
+    pytest.param(CONFIG, id="shipped"),
+    pytest.param(CASES / "coils_spirals.toml", id="spirals"),
+    pytest.param(CASES / "coils_spirals_narrow.toml", id="spirals_narrow", marks=NARROW_MISS),
+])
+def test_port_inductance_at_1mhz_is_partial_inductance(config):
+    WORK.mkdir(parents=True, exist_ok=True)
+    network = coilgen.generate(config, WORK / f"low_frequency_{config.stem}.sp")
+    for coil in coilgen.PORT_ORDER:
+        inductance, _ = coilgen.solve_port(network, coil, 1.0, coilgen.TNOM, frequency=1e6)
+        assert inductance == pytest.approx(network.inductance[coil, coil], rel=0.005), coil
+
+
+def test_ladder_only_lowers_section_inductance():
+    WORK.mkdir(parents=True, exist_ok=True)
+    network = coilgen.generate(CONFIG, WORK / "ladder_check.sp")
+    values = {element.name: element.value for element in network.elements}
+    mains = [element.name for element in network.elements
+             if element.kind == "L" and not element.name.endswith("s")]
+    assert mains
+    for main in mains:
+        label = main[1:]
+        high, shunt, ladder = values[f"R{label}a"], values[f"R{label}b"], values[f"L{label}s"]
+        series = []
+        for frequency in (1e6, 1e9, FREQUENCY, 10e9):
+            omega = 2 * math.pi * frequency
+            branch = shunt + 1j * omega * ladder
+            series.append(values[main] + (high * branch / (high + branch)).imag / omega)
+        assert all(later < earlier for earlier, later in zip(series, series[1:])), main
+        assert values[main] > 0
+
+
 # NGSPICE AGAINST THE NODAL SOLUTION
 
 DECK = """* {coil} one-port at {corner}
@@ -240,3 +280,22 @@ def test_ngspice_matches_nodal_solution(generated, coil, corner):
     expected_inductance, expected_quality = figures[coil, corner]
     assert inductance == pytest.approx(expected_inductance, rel=0.02)
     assert quality == pytest.approx(expected_quality, rel=0.05)
+
+
+@pytest.mark.parametrize("coil", ["lg", "ls", "ld"])
+def test_ngspice_inductance_at_1mhz(generated, coil):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    netlist, _, _ = generated
+    network = coilgen.generate(CONFIG, WORK / "ngspice_1mhz.sp")
+    ports = " ".join(f"{name}_a 0" for name in ("lg", "ls", "ld")) + " 0"
+    with tempfile.TemporaryDirectory(prefix="ngspice_", dir=WORK) as folder:
+        deck = Path(folder) / "deck.sp"
+        deck.write_text(DECK.format(coil=coil, corner="tt", netlist=netlist, coil_rs=1.0,
+                                    temperature=coilgen.TNOM, ports=ports, frequency=1e6))
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                 text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    match = re.search(r"^result\s+(\S+)\s+(\S+)\s*$", result.stdout, re.MULTILINE)
+    assert match, result.stdout + result.stderr
+    assert float(match.group(1)) == pytest.approx(network.inductance[coil, coil], rel=0.005)
