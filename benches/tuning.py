@@ -29,12 +29,13 @@ def main():
                 k, at = rfmeas.least_k(freq, s)
                 k_least.append((k, at, detector, code))
 
-    closest, _, _ = rfmeas.worst([abs(errors[0, code]) for code in CODES], "min")
+    closest, best_code, _ = rfmeas.worst([abs(errors[0, code]) for code in CODES], "min")
     k_min, index, _ = rfmeas.worst([entry[0] for entry in k_least], "min")
     _, at, detector, code = k_least[index]
     shift = max(abs(errors[1, code] - errors[0, code]) for code in CODES)
 
     print(f"peak_err_pct = {closest:.4f}")
+    print(f"best_code = {best_code}")
     print(f"k_min = {k_min:.4f}")
     print(f"k_min_freq_ghz = {at / 1e9:.4f}")
     print(f"k_min_code = {code}")

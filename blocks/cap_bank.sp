@@ -10,8 +10,9 @@ XMsw n gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * Code 0 leaves every switch open and gives the highest tank frequency.
 
 * FIXED PART
-XCfix d vss cap_cmim w=12u l=12u
-* 0.22 pF centres code 15 near 2.44 GHz with Ld and the stage's own capacitance
+XCfix d vss cap_cmim w=13.5u l=13.5u
+* 0.28 pF puts the best code at 10 at ss_hot and 27 at ff_cold. The drawn core's load on d
+* moves every corner down, and ss_hot stays at code 3 or above for up to 7 codes of it.
 
 * BIT 0
 XIa0 b0 bn0 vdd vss bank_inv wn=0.5u wp=1u

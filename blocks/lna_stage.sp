@@ -6,8 +6,8 @@ XCin rf g cap_cmim w=40u l=40u
 * 2.4 pF DC block, -27 ohm at 2.44 GHz, absorbed in the gate resonance
 XRbias vb g vss rppd w=0.5u l=40u
 * 20 kohm, well above the 50 ohm source so it adds little noise
-XCex g s cap_cmim w=10u l=10u
-* 0.15 pF on top of Cgs puts the input resonance at 2.44 GHz with Lg + Ls, Re(Zin) = gm Ls / Ctot
+XCex g s cap_cmim w=10.5u l=10.5u
+* 0.17 pF on top of Cgs puts the input resonance at 2.44 GHz with Lg + Ls, Re(Zin) = gm Ls / Ctot
 
 * CASCODE
 XM1 x g s vss sg13_lv_nmos w=245u l=0.13u ng=35

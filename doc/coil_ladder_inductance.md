@@ -26,7 +26,10 @@ ngspice).
 | Ls | 0.39 nH | 0.36 nH | 11.4 | 10.4 | 8.4 |
 | Ld | 2.95 nH | 2.81 nH | 15.6 | 15.2 | 12.6 |
 
-Lower Lg and Ld move the input resonance and the tank up, so Cex and Cfix were resized.
+Lower Lg and Ld move the input resonance and the tank up. Cex went from 0.15 to 0.17 pF
+(10.5 um square) and Cfix from 0.22 to 0.28 pF (13.5 um square). The tuning bench (schematic) then
+puts the best code at 17 at tt, 10 at ss_hot, 11 at ss_cold and 27 at ff_cold, and the startup
+bench meets every row at the four corners.
 
 The two-frequency ladder fit gives narrow lines more low-frequency inductance than the bar's
 internal inductance (0.17 nH against about 0.05 nH on an 8 um turn). On tightly coupled spirals of
