@@ -1,0 +1,68 @@
+Osarel start-up search from reset
+
+* Runs in the bench's run folder, which holds startup.inc (corner, lna_core netlist and the
+* osarel wrapper) and a copy of the compiled search logic. benches/startup/run.py writes both.
+.include "startup.inc"
+
+* SUPPLY AND REFERENCE
+Vsup vdd_s 0 {vdd}
+Lfeed vdd_s vdd_f 0.5n
+Rfeed vdd_f vdd 0.5
+Iref 0 iref_s 100u
+Rref iref_s 0 100k
+Rref_s iref_s iref 1
+
+* TONE
+.param tone_dbm = -20
+.param tone_v = {2 * sqrt(2 * 50 * 1m * pwr(10, tone_dbm / 10))}
+Vin src 0 dc 0 sin(0 {tone_v} 2.44g)
+Rsrc src rfin 50
+Cpad_in rfin 0 0.2p
+Rload rfout 0 50
+Cpad_out rfout 0 0.2p
+
+Xdut rfin rfout iref b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 osarel
+
+* CLOCK AND RESET
+Vclk clk_s 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+Rclk clk_s clk 1k
+Vrst rst_s 0 pwl(0 0 45n 0 45.1n {vdd})
+Rrst rst_s rst_n 1k
+Cq q 0 2f
+
+* SEARCH LOGIC
+Abridge_in [q rst_n clk] [q_d rst_d clk_d] bridge_in
+.model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p)
+Asearch [q_d rst_d clk_d] [done_d cmp_en_d swap_d smp_d det_en_d c4_d c3_d c2_d c1_d c0_d] search
+* ngspice lowercases sim_args, so the logic is named by a lowercase path relative to the run
+* folder. An absolute path with capitals is not found and the search never starts.
+.model search d_cosim simulation="ivlng" sim_args=["peak_search_cosim.vvp"]
+Abridge_out [done_d cmp_en_d swap_d smp_d det_en_d c4_d c3_d c2_d c1_d c0_d]
++ [done cmp_en_o swap_o smp_o det_en_o c4 c3 c2 c1 c0] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p)
+Rb0 c0 b0 1k
+Rb1 c1 b1 1k
+Rb2 c2 b2 1k
+Rb3 c3 b3 1k
+Rb4 c4 b4 1k
+Rsmp smp_o smp 1k
+Rdet_en det_en_o det_en 1k
+Rswap swap_o swap 1k
+Rcmp_en cmp_en_o cmp_en 1k
+
+* The carrier sets the time step. The trapezoidal rule with reltol 1e-3 takes a quarter
+* of the points of gear with 1e-4 and moves the detector levels by under 1 mV, the same
+* for every code (300 ns from reset at tt, compared by reading both traces).
+.option reltol=1e-3 method=trap
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(smp) v(det_en) v(swap) v(cmp_en) v(q)
++ v(xdut.xcore.env) v(xdut.xcore.hold)
+* 45 ns of reset and 240 cycles of 20 ns
+tran 10n 4.845u 0 25p
+linearize
+wrdata search.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(smp) v(det_en) v(xdut.xcore.env) v(xdut.xcore.hold)
+.endc
+.end
