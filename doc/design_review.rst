@@ -5,7 +5,8 @@ The plan was reviewed before any design work, by working concrete cases through 
 (headroom, tuning range, stability and start-up at the worst corner, the search sequence and the
 CPU time of the longest run). Each finding below gives the failing case, its severity, the fix
 that the design carries, and the test or run that covers it. A second reading of the plan and the
-specification added cases C1 and C2, which were not simulated when they were raised.
+specification added cases C1 and C2, which were not simulated when they were raised. A reading
+of the first landing as built added F1 to F5.
 
 Findings
 --------
@@ -80,11 +81,12 @@ Findings
        lna_core into the startup or tuning benches, so 0.25 pF of layout capacitance at d could
        push a corner that needs code 0 below the band while the rows still pass.
      - high
-     - Once lna_core is drawn, the startup and tuning benches must take lna_core from its
-       extracted netlist only and fail when that netlist is missing, and lna_core gets its own
-       configuration with DRC, LVS and extraction. Until then the rows for the extracted core
-       stay on the pending list.
-     - not built yet (listed as pending)
+     - lna_core is the leaf cell of both sign-off configurations, with its layout key and
+       parasitics "c", so every bench gets it from its extracted netlist. The benches include no
+       copy of lna_core, and the startup bench stops when the sign-off netlist does not define it.
+       signoff/core.toml holds DRC, LVS, extraction and the core's own peak_in_band row.
+     - core.toml (drc, lvs, pex, peak_in_band on the extracted core), the report's "extracted"
+       status of every row of osarel.toml, tests/test_startup.py (netlist without lna_core)
    * - C2
      - The model agreement row would compare both sides at the model's code. A transistor search
        that picks another code and loses 0.8 dB would still report agreement.
@@ -92,3 +94,46 @@ Findings
      - The transistor side of model_agree takes S21 at the code that the transistor startup
        search chose at the same corner, and the model side keeps its own code.
      - not built yet (listed as pending)
+   * - F1
+     - The skin ladder R1 || (R2 + L2) of each coil section added L2 (R1 / (R1 + R2))^2 on top of
+       the Greenhouse self term, which already holds the bar's internal inductance. Lg read 5.7 %
+       high at DC and 0.23 nH high at 2.44 GHz.
+     - high
+     - The coil tool subtracts the ladder's low-frequency inductance from each section's main
+       inductor. Cex and Cfix were then re-centred at every corner. Narrow, tightly coupled
+       spirals that the correction would leave without a passive inductance matrix are refused.
+     - tests/test_coilgen.py (port L at 1 MHz equals the partial sum within 0.5 % for Lg, Ls, Ld
+       and the tests' own spirals; the 8 um spiral is a listed expected failure), tuning and
+       startup benches at the four corners
+   * - F2
+     - ngspice lowercases the d_cosim sim_args string, so the startup bench failed in any clone
+       whose path held capitals ("Unable to open input file", done low).
+     - high
+     - The bench copies the compiled logic into its run folder and names it by a lowercase
+       relative path. It checks that the logic exists before it starts, because ngspice can
+       hang when Icarus does not load it.
+     - tests/test_startup.py (the bench's own d_cosim line from Projects/Osarel)
+   * - F3
+     - The hold read 3.3 mV below env after a 1 dB step at typical (7.3 mV on the hold bench,
+       12.7 mV at ss_hot), so a worse code could be kept.
+     - high
+     - The recharge of Cenv and Chold was limited by the ripple budget on Cenv, the hold
+       switch's resistance and a pedestal that changed sign with corner. The follower now
+       drives a 2.2 pF node with a 115 uA tail behind an rppd and Cenv ripple filter, the switch is
+       larger, a full-size pMOS dummy and a 10 fF kick capacitor set the pedestal, and Chold
+       equals Cenv at 1.45 pF. The search sequence is unchanged.
+     - hold_track and hold_step rows (hold bench, 30 fixed-seed samples at every corner)
+   * - F4
+     - The startup decks were Python strings inside the bench script.
+     - medium
+     - benches/startup holds three plain decks (search, all codes, small signal). run.py runs them
+       in order and hands the chosen code on through a generated .param include.
+     - startup bench at every corner, tests/test_startup.py (the decks include only startup.inc)
+   * - F5
+     - The detector tail took its gate from the stage diode of another length, so its current
+       fell from 7.7 uA at tt to about 4 uA at ss_hot.
+     - medium
+     - The bias mirror copies iref into a 14 to 1 pMOS mirror that feeds a diode of the tail's
+       own length. Each 1 um by 2 um unit of the tail then runs at 7.7 uA at tt, 6.8 uA at
+       ss_hot, 6.4 uA at ss_cold and 8.8 uA at ff_cold (bias bench, schematic).
+     - bias bench at every corner and crossing, hold and offset rows
