@@ -10,11 +10,11 @@ Xbias iref vb vbd vdd 0 bias_mirror
 
 * TANK
 * The stage is off and a tone current into d stands in for it, as in the hold bench. After
-* 100 ns of tracking the hold is released, the tone drops by 15 % and then rises to 5 % above its start over
-* 240 ns, so env crosses the held level slowly while the comparator decides every 5 ns.
+* 100 ns of tracking the hold is released, the tone drops by 18 % and then rises to 12 % above its start over
+* 320 ns, so env crosses the held level slowly while the comparator decides every 5 ns.
 Ltank d vdd 3n
 Rtank d vdd 600
-Vam am 0 pwl(0 1 105n 1 110n 0.85 120n 0.85 360n 1.05)
+Vam am 0 pwl(0 1 105n 1 110n 0.82 120n 0.82 440n 1.12)
 Btone vdd d i = {itone} * v(am) * sin(6.283185307 * {ftone} * time)
 Rsrc rf 0 50
 Rout out 0 50
@@ -50,7 +50,7 @@ Cq q 0 5f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p 362n 0 25p
+tran 10p 442n 0 25p
 wrdata offset.txt v(xcore.env) v(xcore.hold) v(q) v(cmp_en) v(swap) v(am)
 .endc
 .end
