@@ -10,19 +10,20 @@ Xbias iref vb vbd vdd 0 bias_mirror
 
 * TANK
 * The stage is off and a tone current into d stands in for it, as in the hold bench. After
-* 100 ns of tracking the hold is released, the tone drops by 18 % and then rises to 12 % above its start over
-* 320 ns, so env crosses the held level slowly while the comparator decides every 5 ns.
+* 100 ns of tracking the hold is released, the tone drops by 14 % and then rises to 8 % above its start over
+* 400 ns, so env crosses the held level slowly while the comparator decides every 8 ns.
 Ltank d vdd 3n
 Rtank d vdd 600
-Vam am 0 pwl(0 1 105n 1 110n 0.82 120n 0.82 440n 1.12)
+Vam am 0 pwl(0 1 105n 1 110n 0.86 120n 0.86 520n 1.08)
 Btone vdd d i = {itone} * v(am) * sin(6.283185307 * {ftone} * time)
 Rsrc rf 0 50
 Rout out 0 50
 Cpad out 0 0.2p
 
 * CONTROLS
-* Compares at 125 ns and every 5 ns after. swap changes between compares, so the
-* compares alternate between the straight and the swapped inputs.
+* Compares at 125 ns and every 8 ns after. swap changes 3.5 ns after a compare starts, and the
+* comparator's own swap delay moves its inputs about 1.5 ns later, well before the next compare.
+* The compares alternate between the straight and the swapped inputs.
 Vhigh high_s 0 {vdd}
 Vlow low_s 0 0
 Rb0 low_s b0 1k
@@ -33,9 +34,9 @@ Rb4 high_s b4 1k
 Rden high_s det_en 1k
 Vsmp smp_s 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Rsmp smp_s smp 1k
-Vcmp cmp_s 0 dc 0 pulse(0 {vdd} 125n 100p 100p 2.4n 5n)
+Vcmp cmp_s 0 dc 0 pulse(0 {vdd} 125n 100p 100p 1.9n 8n)
 Rcmp cmp_s cmp_en 1k
-Vswap swap_s 0 dc 0 pulse(0 {vdd} 128.75n 100p 100p 4.9n 10n)
+Vswap swap_s 0 dc 0 pulse(0 {vdd} 128.5n 100p 100p 7.9n 16n)
 Rswap swap_s swap 1k
 Rvb low_s vb_off 1k
 
@@ -50,7 +51,7 @@ Cq q 0 5f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p 442n 0 25p
+tran 10p 522n 0 25p
 wrdata offset.txt v(xcore.env) v(xcore.hold) v(q) v(cmp_en) v(swap) v(am)
 .endc
 .end

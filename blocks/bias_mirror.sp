@@ -15,7 +15,7 @@ XCf vb vss cap_cmim w=40u l=40u
 * current tracks iref at every corner. Gated from the short stage diode, it fell from 7.7 uA
 * at tt to about 4 uA at ss_hot.
 XMc pd iref vss vss sg13_lv_nmos w=7u l=0.13u ng=1
-* the diode's own size, so the copy is iref at every corner; a narrow 1/13 copy moved 20 % with corner
+* the diode's own size; it runs at 89 to 115 uA over the corners, since its VDS is not the diode's, where a narrow 1/13 copy moved 20 %
 XMp1 pd pd vdd vdd sg13_lv_pmos w=56u l=0.5u ng=14
 XMp2 td pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 * 14 to 1 in equal 4 um fingers sets 7.7 uA at tt, with the copy at a higher VDS than the diode

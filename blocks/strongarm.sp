@@ -3,7 +3,12 @@
 * q is high when inp is above inn with swap low, and when inn is above inp with swap high.
 
 * CONTROL INPUTS
-XIs1 swap sw_n vdd vss sa_inv wn=0.5u wp=1u
+XRsw swap swd vss rppd w=0.5u l=40u
+XCsw swd vss cap_cmim w=7u l=7u
+* 20 kohm and 75 fF hold the swap edge back by about 1.5 ns. swap changes on the clock edge
+* that ends a compare, and without the delay the latch's reset kick landed on the other input
+* than its evaluation kick, which pumped hold up by 3.7 mV a code (ff_cold, hold search bench).
+XIs1 swd sw_n vdd vss sa_inv wn=0.5u wp=1u
 XIs2 sw_n sw_p vdd vss sa_inv wn=0.5u wp=1u
 XIc1 cmp_en clk_n vdd vss sa_inv wn=0.5u wp=1u
 XIc2 clk_n clk vdd vss sa_inv wn=1u wp=2u
@@ -16,13 +21,15 @@ XTd inn ina sw_p sw_n vdd vss sa_tg
 
 * LATCH
 XMtail tl clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMin1 xa ina tl vss sg13_lv_nmos w=4u l=0.5u ng=2
-XMin2 xb inb tl vss sg13_lv_nmos w=4u l=0.5u ng=2
-* 2 um2 each holds sigma(offset) near 3 mV with the swap's own mismatch
-XMn1 outa outb xa vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMn2 outb outa xb vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMp1 outa outb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMp2 outb outa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMin1 xa ina tl vss sg13_lv_nmos w=4u l=1u ng=2
+XMin2 xb inb tl vss sg13_lv_nmos w=4u l=1u ng=2
+* 4 um2 each: at 2 um2 the offset bench gave sigma(offset) of 6 mV at tt over 30 samples, and at
+* 8 um2 the kickback of the larger gates pumped hold up by 0.7 mV a code
+XMn1 outa outb xa vss sg13_lv_nmos w=4u l=0.26u ng=1
+XMn2 outb outa xb vss sg13_lv_nmos w=4u l=0.26u ng=1
+XMp1 outa outb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1
+XMp2 outb outa vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1
+* cross-coupled pairs at twice the minimum length, so their mismatch adds little to the input pair's
 XMr1 outa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMr2 outb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMr3 xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
