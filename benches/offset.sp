@@ -10,11 +10,11 @@ Xbias iref vb vbd vdd 0 bias_mirror
 
 * TANK
 * The stage is off and a tone current into d stands in for it, as in the hold bench. After
-* 100 ns of tracking the hold is released, the tone drops by 14 % and then rises to 8 % above its start over
+* 100 ns of tracking the hold is released, the tone drops by 16 % and then rises to 10 % above its start over
 * 400 ns, so env crosses the held level slowly while the comparator decides every 8 ns.
 Ltank d vdd 3n
 Rtank d vdd 600
-Vam am 0 pwl(0 1 105n 1 110n 0.86 120n 0.86 520n 1.08)
+Vam am 0 pwl(0 1 105n 1 110n 0.84 120n 0.84 520n 1.1)
 Btone vdd d i = {itone} * v(am) * sin(6.283185307 * {ftone} * time)
 Rsrc rf 0 50
 Rout out 0 50
