@@ -5,10 +5,11 @@ CONFIG = signoff/osarel.toml
 COILS = build/coils/coils.sp
 COSIM = build/logic/peak_search_cosim.vvp
 GMID = build/gmid/sg13_lv_nmos_tt.csv
+LAYOUT = build/gds/lna_core.gds
 
-.PHONY: all deps coils logic gmid test typical signoff corners clean
+.PHONY: all deps coils logic gmid layout test typical signoff corners clean
 
-all: coils logic gmid
+all: coils logic gmid layout
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --no-cache-dir -r requirements.txt
@@ -16,6 +17,7 @@ deps:
 coils: $(COILS)
 logic: $(COSIM)
 gmid: $(GMID)
+layout: $(LAYOUT)
 
 $(COILS): tools/coilgen.py coils/coils.toml
 	$(PYTHON) tools/coilgen.py coils/coils.toml -o $@
@@ -26,6 +28,9 @@ $(COSIM): rtl/peak_search.sv rtl/peak_search_cosim.sv
 
 $(GMID): tools/gmid.py
 	$(PYTHON) tools/gmid.py
+
+$(LAYOUT): tools/draw_core.py
+	$(PYTHON) tools/draw_core.py
 
 test: deps all
 	$(PYTHON) -m pytest -q tests

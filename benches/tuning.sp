@@ -1,6 +1,7 @@
 Osarel tuning bench: gain peak and Rollett K over all 32 bank codes
 
 .include "$ROOT/blocks/osarel.sp"
+.include "$ROOT/blocks/bias_mirror.sp"
 
 * SUPPLY AND REFERENCE
 Vsup vdd_s 0 {vdd}

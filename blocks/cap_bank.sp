@@ -8,6 +8,8 @@ XMsw n gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 .subckt cap_bank d b0 b1 b2 b3 b4 vdd vss
 * The kit's device card computes junction areas per finger, so no ad or as is given.
 * Code 0 leaves every switch open and gives the highest tank frequency.
+* The layout places the 31 units in one array with a ring of dummy units whose plates, gates
+* and drains are all tied to vss. LVS drops them as shorted devices, so they are not listed here.
 
 * FIXED PART
 XCfix d vss cap_cmim w=12u l=12u
@@ -20,7 +22,6 @@ XRpu0 n0 bn0 vss rppd w=0.5u l=40u
 * 20 kohm from the inverted bit holds an open switch node at vdd, reverse-biasing
 * its junction, and draws no current while the switch is closed
 XU0_0 d n0 g0 vss bank_unit
-Cw_n0 n0 vss 2f
 
 * BIT 1
 XIa1 b1 bn1 vdd vss bank_inv wn=0.5u wp=1u
@@ -28,7 +29,6 @@ XIb1 bn1 g1 vdd vss bank_inv wn=1u wp=2u
 XRpu1 n1 bn1 vss rppd w=0.5u l=40u
 XU1_0 d n1 g1 vss bank_unit
 XU1_1 d n1 g1 vss bank_unit
-Cw_n1 n1 vss 4f
 
 * BIT 2
 XIa2 b2 bn2 vdd vss bank_inv wn=0.5u wp=1u
@@ -38,7 +38,6 @@ XU2_0 d n2 g2 vss bank_unit
 XU2_1 d n2 g2 vss bank_unit
 XU2_2 d n2 g2 vss bank_unit
 XU2_3 d n2 g2 vss bank_unit
-Cw_n2 n2 vss 8f
 
 * BIT 3
 XIa3 b3 bn3 vdd vss bank_inv wn=0.5u wp=1u
@@ -52,7 +51,6 @@ XU3_4 d n3 g3 vss bank_unit
 XU3_5 d n3 g3 vss bank_unit
 XU3_6 d n3 g3 vss bank_unit
 XU3_7 d n3 g3 vss bank_unit
-Cw_n3 n3 vss 16f
 
 * BIT 4
 XIa4 b4 bn4 vdd vss bank_inv wn=0.5u wp=1u
@@ -74,10 +72,6 @@ XU4_12 d n4 g4 vss bank_unit
 XU4_13 d n4 g4 vss bank_unit
 XU4_14 d n4 g4 vss bank_unit
 XU4_15 d n4 g4 vss bank_unit
-Cw_n4 n4 vss 32f
-
-* WIRE ESTIMATES
-Cw_d d vss 40f
 .ends
 
 .subckt bank_inv in out vdd vss wn=0.5u wp=1u

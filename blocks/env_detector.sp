@@ -42,9 +42,4 @@ XMdn hold smp_n hold vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * half-size dummy takes back the nMOS charge
 XChold hold vss cap_cmim w=44u l=44u
 * equal to Cenv, the least that the pedestal and kickback allow
-
-* WIRE ESTIMATES
-Cw_gf gf vss 2f
-Cw_env env vss 10f
-Cw_hold hold vss 10f
 .ends

@@ -24,21 +24,10 @@ XCout d out cap_cmim w=22u l=22u
 * 0.73 pF into 50 ohm and the pad, about 300 ohm across the tank
 
 * SUPPLY DECOUPLING
-XCdec1 vdd vss cap_cmim w=130u l=130u
-XCdec2 vdd vss cap_cmim w=130u l=130u
-XCdec3 vdd vss cap_cmim w=130u l=130u
-XCdec4 vdd vss cap_cmim w=130u l=130u
+XCdec vdd vss cap_cmim w=65u l=65u m=16
+* The kit allows at most 5625 um2 in one MIM, so each 25 pF is drawn as four 65 um plates.
 * 100 pF beside the supply end of Ld returns the tank current on chip, not through the feed
 XRdamp vdd damp vss rppd w=60u l=0.5u
-XCdamp1 damp vss cap_cmim w=130u l=130u
-XCdamp2 damp vss cap_cmim w=130u l=130u
-XCdamp3 damp vss cap_cmim w=130u l=130u
-XCdamp4 damp vss cap_cmim w=130u l=130u
+XCdamp damp vss cap_cmim w=65u l=65u m=16
 * 2.2 ohm and 100 pF damp the feed resonance (0.5 nH with 200 pF, near 500 MHz)
-
-* WIRE ESTIMATES
-Cw_g g vss 15f
-Cw_x x vss 10f
-Cw_d d vss 30f
-Cw_s s vss 10f
 .ends

@@ -19,6 +19,8 @@ XMtail tl clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMin1 xa ina tl vss sg13_lv_nmos w=4u l=0.5u ng=2
 XMin2 xb inb tl vss sg13_lv_nmos w=4u l=0.5u ng=2
 * 2 um2 each holds sigma(offset) near 3 mV with the swap's own mismatch
+* Each is drawn as two single-finger halves in the order A B B A, between two dummies tied
+* wholly to vss that LVS drops as shorted devices.
 XMn1 outa outb xa vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMn2 outb outa xb vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMp1 outa outb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -42,12 +44,6 @@ XIq1 qi qn vdd vss sa_inv wn=0.5u wp=1u
 XIq2 qn q vdd vss sa_inv wn=1u wp=2u
 XIqd qbi qdn vdd vss sa_inv wn=0.5u wp=1u
 * dummy load keeps the two latch nodes equal
-
-* WIRE ESTIMATES
-Cw_ina ina vss 3f
-Cw_inb inb vss 3f
-Cw_outa outa vss 2f
-Cw_outb outb vss 2f
 .ends
 
 .subckt sa_inv in out vdd vss wn=0.5u wp=1u

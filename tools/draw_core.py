@@ -1,0 +1,553 @@
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+# DEVICE SIZES
+# Each entry matches the device of the same name in blocks/*.sp.
+SIZES = {
+    "stage.Cin": dict(w=40, l=40),
+    "stage.Rbias": dict(w=0.5, l=40),
+    "stage.Cex": dict(w=10, l=10),
+    "stage.M1": dict(w=245, l=0.13, ng=35),
+    "stage.M2": dict(w=245, l=0.13, ng=35),
+    "stage.Rq": dict(w=0.5, l=2),
+    "stage.Cout": dict(w=22, l=22),
+    "stage.Cdec": dict(w=65, l=65, m=16),
+    "stage.Rdamp": dict(w=60, l=0.5),
+    "stage.Cdamp": dict(w=65, l=65, m=16),
+    "bank.Cu": dict(w=3.6, l=3.6),
+    "bank.Msw": dict(w=4, l=0.13, ng=2),
+    "bank.Cfix": dict(w=12, l=12),
+    "bank.Rpu": dict(w=0.5, l=40),
+    "bank.Ia": dict(wn=0.5, wp=1),
+    "bank.Ib_small": dict(wn=1, wp=2),
+    "bank.Ib_large": dict(wn=2, wp=4),
+    "det.Men": dict(wn=0.5, wp=1),
+    "det.Msm": dict(wn=0.5, wp=1),
+    "det.Cc": dict(w=3.6, l=3.6),
+    "det.Rg": dict(w=0.5, l=40),
+    "det.Mhd": dict(w=2, l=0.13),
+    "det.Mf": dict(w=2, l=0.13),
+    "det.Mt": dict(w=1, l=2),
+    "det.Cenv": dict(w=44, l=44),
+    "det.Mhn": dict(w=1, l=0.13),
+    "det.Mhp": dict(w=3, l=0.13),
+    "det.Mdn": dict(w=0.5, l=0.13),
+    "det.Chold": dict(w=44, l=44),
+    "cmp.Is": dict(wn=0.5, wp=1),
+    "cmp.Ic1": dict(wn=0.5, wp=1),
+    "cmp.Ic2": dict(wn=1, wp=2),
+    "cmp.Tn": dict(w=1, l=0.13),
+    "cmp.Tp": dict(w=2, l=0.13),
+    "cmp.Mtail": dict(w=4, l=0.13, ng=2),
+    "cmp.Min": dict(w=4, l=0.5, ng=2),
+    "cmp.Mn": dict(w=2, l=0.13),
+    "cmp.Mp": dict(w=2, l=0.13),
+    "cmp.Mr": dict(w=1, l=0.13),
+    "cmp.Isr": dict(wn=1, wp=0.5),
+    "cmp.Norn": dict(w=0.5, l=0.13),
+    "cmp.Norp": dict(w=2, l=0.13),
+    "cmp.Iq1": dict(wn=0.5, wp=1),
+    "cmp.Iq2": dict(wn=1, wp=2),
+}
+
+PORTS = "rf s d out vb vbd b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd vss".split()
+
+# Metal widths of the wider nets, um; every other net is drawn at NARROW
+WIDE = {"vdd": 2.0, "vss": 2.0, "damp": 2.0, "d": 0.5, "s": 1.0, "rf": 1.0, "out": 1.0,
+        "stage.g": 0.6, "stage.x": 1.0}
+NARROW = 0.26
+
+# nets whose tracks lie next to the devices, to keep their stubs short
+FIRST = ["d", "s", "stage.x", "stage.g"]
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+# GDS LAYERS
+ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+TEXT = {4: (50, 25)}
+PIN = {4: (50, 2)}
+
+VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
+VIA_SPACE = {1: 0.29, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42}
+VIA_ENCLOSURE = {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.42}
+
+
+def build_pcells(spec_path, gds_path):
+    """Runs under the klayout Python: draws each kit PCell once and writes them as static cells."""
+    lib = PDK / "libs.tech/klayout/python"
+    sys.path += [str(lib), str(lib / "pycell4klayout-api/source/python")]
+    import klayout.db as db
+    sys.modules["pya"] = db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name, (pcell, params) in json.loads(Path(spec_path).read_text()).items():
+        variant = layout.create_cell(pcell, "SG13_dev", params)
+        static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
+        static.name = name
+    layout.write(gds_path)
+
+
+if __name__ == "__main__" and len(sys.argv) == 4 and sys.argv[1] == "--pcells":
+    build_pcells(sys.argv[2], sys.argv[3])
+    sys.exit(0)
+
+import gdstk  # noqa: E402
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Shapes:
+    def __init__(self):
+        self.rects = []
+        self.refs = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.rects.append((layer, snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def vias(self, level, x0, y0, x1, y1):
+        """Fills the rectangle with vias of one level, each enclosed by both metals."""
+        size, space = VIA_SIZE[level], VIA_SPACE[level]
+        placed = []
+        for low, high in ((x0, x1), (y0, y1)):
+            room = high - low - 2 * VIA_ENCLOSURE[level]
+            if room < size:
+                room = high - low - 0.06
+            count = max(1, int((room + space) // (size + space)))
+            span = count * size + (count - 1) * space
+            assert span <= high - low, (level, x0, y0, x1, y1)
+            start = (low + high - span) / 2
+            placed.append([start + index * (size + space) for index in range(count)])
+        for x in placed[0]:
+            for y in placed[1]:
+                self.rect(VIA[level], x, y, x + size, y + size)
+
+    def stack(self, low, high, x, y, width):
+        """Vias from metal low up to metal high, centred on (x, y)."""
+        half = max(width, 0.4) / 2
+        for level in range(low, high):
+            if level > low:
+                self.rect(METAL[level], x - half, y - half, x + half, y + half)
+            self.vias(level, x - half, y - half, x + half, y + half)
+
+
+# PCELL GEOMETRY
+class Library:
+    def __init__(self):
+        self.wanted = {}
+        self.cells = {}
+
+    def want(self, pcell, params):
+        key = pcell + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+        name = key.replace(".", "p").replace("-", "m")
+        self.wanted[name] = (pcell, params)
+        return name
+
+    def build(self, folder):
+        spec = folder / "pcells.json"
+        gds = folder / "pcells.gds"
+        spec.write_text(json.dumps(self.wanted, indent=1))
+        python = os.environ.get("PYTHON_EXE", "python3")
+        subprocess.run([python, __file__, "--pcells", str(spec), str(gds)], check=True)
+        self.gds = gdstk.read_gds(str(gds))
+        self.cells = {cell.name: cell for cell in self.gds.cells}
+
+    def boxes(self, name, layer):
+        if name not in self.cells:
+            return [(0, 0, 1, 1)]
+        found = set()
+        for polygon in self.cells[name].polygons:
+            if (polygon.layer, polygon.datatype) == layer:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                found.add((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+        return sorted(found)
+
+    def bbox(self, name):
+        if name not in self.cells:
+            return 0, 0, 1, 1
+        (x0, y0), (x1, y1) = self.cells[name].bounding_box()
+        return x0, y0, x1, y1
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# COMPONENTS
+class Component:
+    """Devices drawn as one unit in a row, with pins that rise on Metal2 to the channel above."""
+
+    def __init__(self, label):
+        self.label = label
+        self.shapes = Shapes()
+        self.pins = []  # (x, stub bottom, net, width)
+        self.box = [0, 0, 0, 0]
+
+    def grow(self, x0, y0, x1, y1):
+        self.box = [min(self.box[0], x0), min(self.box[1], y0), max(self.box[2], x1), max(self.box[3], y1)]
+
+
+def width_of(net):
+    return WIDE.get(net, NARROW)
+
+
+def mos(lib, label, kind, size, drain, gate, source, flip=False):
+    ng = size.get("ng", 1)
+    params = {"w": um(size["w"]), "l": um(size["l"]), "ng": ng}
+    name = lib.want(kind, params)
+    part = Component(label)
+    part.shapes.refs.append((name, 0, 0, 0))
+    x0, y0, x1, y1 = lib.bbox(name)
+    part.grow(x0, y0, x1, y1)
+    active = max(lib.boxes(name, ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    top = active[3]
+    strips = sorted({(box[0], box[2]) for box in lib.boxes(name, METAL[1])})
+    gates = sorted({(box[0], box[2]) for box in lib.boxes(name, GATPOLY)})
+    nets = (drain, source) if flip else (source, drain)
+    for index, (left, right) in enumerate(strips):
+        centre = (left + right) / 2
+        part.shapes.rect(METAL[1], centre - 0.145, top - 0.29, centre + 0.145, top)
+        part.shapes.vias(1, centre - 0.145, top - 0.29, centre + 0.145, top)
+        part.pins.append((centre, top - 0.29, nets[index % 2], NARROW))
+
+    # gate contact at the left end of a poly bar above the active
+    bar = (top + 0.10, top + 0.46)
+    part.shapes.rect(GATPOLY, -0.9, bar[0], gates[-1][1], bar[1])
+    part.shapes.rect(CONT, -0.8, top + 0.2, -0.64, top + 0.36)
+    part.shapes.rect(METAL[1], -0.87, top + 0.12, -0.57, top + 0.44)
+    part.shapes.vias(1, -0.865, top + 0.135, -0.575, top + 0.425)
+    part.pins.append((-0.72, top + 0.135, gate, NARROW))
+    part.grow(-1.0, y0, x1, top + 0.5)
+
+    if kind == "pmos":
+        tap = lib.want("ntap1", {"w": "1u", "l": "1u"})
+        # an NWell wider than 3 um grows a buried layer, so the tap sits close
+        tap_x = active[2] + 0.6
+        part.shapes.refs.append((tap, tap_x, 0, 0))
+        part.shapes.rect(NWELL, x0, y0, tap_x + 1.24, max(y1, 1.24))
+        part.shapes.vias(1, tap_x + 0.355, 0.355, tap_x + 0.645, 0.645)
+        part.pins.append((tap_x + 0.5, 0.355, "vdd", NARROW))
+        part.grow(x0, y0, tap_x + 1.24, max(y1, 1.24))
+    return part
+
+
+def inverter(lib, label, size, node_in, node_out):
+    n = mos(lib, label + ".n", "nmos", dict(w=size["wn"], l=0.13), node_out, node_in, "vss")
+    p = mos(lib, label + ".p", "pmos", dict(w=size["wp"], l=0.13), node_out, node_in, "vdd")
+    return [n, p]
+
+
+def ptap(lib, label="tap"):
+    name = lib.want("ptap1", {})
+    part = Component(label)
+    part.shapes.refs.append((name, 0, 0, 0))
+    part.shapes.vias(1, 0.245, 0.245, 0.535, 0.535)
+    part.pins.append((0.39, 0.245, "vss", NARROW))
+    part.grow(-0.03, -0.03, 0.81, 0.81)
+    return part
+
+
+def cap(lib, label, size, top_net, bottom_net):
+    w, l = size["w"], size["l"]
+    name = lib.want("cmim", {"w": um(w), "l": um(l)})
+    part = Component(label)
+    part.shapes.refs.append((name, 0, 0, 0))
+
+    # bottom plate: Metal5 tab on the left, vias down to Metal2
+    wb = width_of(bottom_net)
+    half = max(wb, 0.4) / 2 + 0.05
+    bx, by = -0.6 - 0.1 - half, l + 0.6 - half
+    part.shapes.rect(METAL[5], bx - half, by - half, 0, by + half)
+    part.shapes.stack(2, 5, bx, by, wb)
+    part.pins.append((bx, by - max(wb, 0.4) / 2, bottom_net, wb))
+
+    # top plate: TopMetal1 tab up to a Metal5 island, vias down to Metal2
+    wt = width_of(top_net)
+    cx = min(w / 2, 2.0)
+    island = max(wt, 0.4) / 2 + 0.3
+    iy = l + 0.6 + 0.6 + island
+    part.shapes.rect(METAL[6], cx - 0.82, l - 0.6, cx + 0.82, iy + 0.21 + 0.42)
+    part.shapes.rect(METAL[5], cx - island, iy - island, cx + island, iy + island)
+    part.shapes.rect(VIA[5], cx - 0.21, iy - 0.21, cx + 0.21, iy + 0.21)
+    part.shapes.stack(2, 5, cx, iy, wt)
+    part.pins.append((cx, iy - max(wt, 0.4) / 2, top_net, wt))
+    part.grow(bx - half, -0.6, w + 0.6, iy + 0.21 + 0.42)
+    return part
+
+
+def resistor(lib, label, size, left_net, right_net):
+    w, l = size["w"], size["l"]
+    name = lib.want("rppd", {"w": um(w), "l": um(l), "b": 0})
+    part = Component(label)
+
+    # turned by 90 degrees so that both heads sit on the row
+    part.shapes.refs.append((name, 0, 0, 90))
+    x0, y0, x1, y1 = lib.bbox(name)
+    part.grow(-y1, x0, -y0, x1)
+    heads = [(-y1h, x0h, -y0h, x1h) for (x0h, y0h, x1h, y1h) in lib.boxes(name, METAL[1])]
+    heads.sort()
+    for (hx0, hy0, hx1, hy1), net in zip(heads, (left_net, right_net)):
+        top = hy1
+        bottom = max(hy0, top - 0.6)
+        part.shapes.vias(1, hx0, bottom, hx1, top)
+        part.pins.append(((hx0 + hx1) / 2, bottom, net, min(width_of(net), hx1 - hx0)))
+    return part
+
+
+# CIRCUIT
+def stage(lib):
+    rows = []
+    rows.append([
+        ptap(lib), mos(lib, "M1", "nmos", SIZES["stage.M1"], "stage.x", "stage.g", "s"), ptap(lib),
+        mos(lib, "M2", "nmos", SIZES["stage.M2"], "d", "vdd", "stage.x"), ptap(lib),
+    ])
+    rows.append([
+        cap(lib, "Cin", SIZES["stage.Cin"], "rf", "stage.g"),
+        resistor(lib, "Rbias", SIZES["stage.Rbias"], "vb", "stage.g"),
+        cap(lib, "Cex", SIZES["stage.Cex"], "stage.g", "s"),
+        resistor(lib, "Rq", SIZES["stage.Rq"], "d", "vdd"),
+        cap(lib, "Cout", SIZES["stage.Cout"], "d", "out"),
+        cap(lib, "Cfix", SIZES["bank.Cfix"], "d", "vss"),
+        cap(lib, "Cc", SIZES["det.Cc"], "d", "det.gf"),
+        resistor(lib, "Rdamp", SIZES["stage.Rdamp"], "vdd", "damp"),
+    ])
+    return rows
+
+
+# Bank array, 4 by 8 units inside a ring of dummies: bit number, or -1 for a dummy.
+BANK_MAP = [
+    [4, 3, 4, 2, 4, 3, 4, 1],
+    [3, 4, 2, 4, 0, 4, 3, 4],
+    [4, 3, 4, -1, 4, 2, 4, 3],
+    [1, 4, 3, 4, 2, 4, 3, 4],
+]
+
+
+def bank_unit(lib, bit):
+    if bit < 0:
+        top, node, gate = "vss", "vss", "vss"
+    else:
+        top, node, gate = "d", f"bank.n{bit}", f"bank.g{bit}"
+    return [cap(lib, "Cu", SIZES["bank.Cu"], top, node),
+            mos(lib, "Msw", "nmos", SIZES["bank.Msw"], node, gate, "vss"), ptap(lib)]
+
+
+def bank(lib):
+    rows = []
+    width = len(BANK_MAP[0]) + 2
+    rows.append(sum((bank_unit(lib, -1) for _ in range(width)), []))
+    for line in BANK_MAP:
+        row = bank_unit(lib, -1)
+        for bit in line:
+            row += bank_unit(lib, bit)
+        rows.append(row + bank_unit(lib, -1))
+    rows.append(sum((bank_unit(lib, -1) for _ in range(width)), []))
+
+    drivers = []
+    for bit in range(5):
+        second = SIZES["bank.Ib_large"] if bit >= 3 else SIZES["bank.Ib_small"]
+        drivers += [ptap(lib)]
+        drivers += inverter(lib, f"Ia{bit}", SIZES["bank.Ia"], f"b{bit}", f"bank.bn{bit}")
+        drivers += inverter(lib, f"Ib{bit}", second, f"bank.bn{bit}", f"bank.g{bit}")
+        drivers += [resistor(lib, f"Rpu{bit}", SIZES["bank.Rpu"], f"bank.n{bit}", f"bank.bn{bit}")]
+    return [drivers] + rows
+
+
+def detector(lib):
+    row = [ptap(lib)]
+    row += inverter(lib, "Men", SIZES["det.Men"], "det_en", "det.en_n")
+    row += inverter(lib, "Msm", SIZES["det.Msm"], "smp", "det.smp_b")
+    row += inverter(lib, "Msm2", SIZES["det.Msm"], "det.smp_b", "det.smp_p")
+    row += inverter(lib, "Msm3", SIZES["det.Msm"], "det.smp_p", "det.smp_n")
+    row += [ptap(lib),
+            resistor(lib, "Rg", SIZES["det.Rg"], "vdd", "det.gf"),
+            mos(lib, "Mhd", "pmos", SIZES["det.Mhd"], "det.fd", "det.en_n", "vdd"),
+            mos(lib, "Mf", "nmos", SIZES["det.Mf"], "det.fd", "det.gf", "det.env"), ptap(lib),
+            mos(lib, "Mt", "nmos", SIZES["det.Mt"], "det.env", "vbd", "vss"), ptap(lib),
+            mos(lib, "Mhn", "nmos", SIZES["det.Mhn"], "det.env", "det.smp_p", "det.hold"),
+            mos(lib, "Mhp", "pmos", SIZES["det.Mhp"], "det.env", "det.smp_n", "det.hold"),
+            mos(lib, "Mdn", "nmos", SIZES["det.Mdn"], "det.hold", "det.smp_n", "det.hold"), ptap(lib)]
+    caps = [cap(lib, "Cenv", SIZES["det.Cenv"], "det.env", "vss"),
+            cap(lib, "Chold", SIZES["det.Chold"], "det.hold", "vss")]
+    return [row, caps]
+
+
+def comparator(lib):
+    inp, inn = "det.env", "det.hold"
+    row = [ptap(lib)]
+    row += inverter(lib, "Is1", SIZES["cmp.Is"], "swap", "cmp.sw_n")
+    row += inverter(lib, "Is2", SIZES["cmp.Is"], "cmp.sw_n", "cmp.sw_p")
+    row += inverter(lib, "Ic1", SIZES["cmp.Ic1"], "cmp_en", "cmp.clk_n")
+    row += inverter(lib, "Ic2", SIZES["cmp.Ic2"], "cmp.clk_n", "cmp.clk")
+    row += [ptap(lib)]
+    for label, a, b, on, off in (("Ta", inp, "cmp.ina", "cmp.sw_n", "cmp.sw_p"),
+                                 ("Tb", inn, "cmp.inb", "cmp.sw_n", "cmp.sw_p"),
+                                 ("Tc", inp, "cmp.inb", "cmp.sw_p", "cmp.sw_n"),
+                                 ("Td", inn, "cmp.ina", "cmp.sw_p", "cmp.sw_n")):
+        row += [mos(lib, label + ".n", "nmos", SIZES["cmp.Tn"], a, on, b),
+                mos(lib, label + ".p", "pmos", SIZES["cmp.Tp"], a, off, b)]
+    row += [ptap(lib)]
+
+    # input pair: halves in A B B A between shorted dummies
+    half = dict(SIZES["cmp.Min"], ng=1, w=SIZES["cmp.Min"]["w"] / 2)
+    latch = [ptap(lib), mos(lib, "Mtail", "nmos", SIZES["cmp.Mtail"], "cmp.tl", "cmp.clk", "vss"),
+             mos(lib, "Mdum", "nmos", half, "vss", "vss", "vss")]
+    for label, drain, gate in (("Min1", "cmp.xa", "cmp.ina"), ("Min2", "cmp.xb", "cmp.inb"),
+                               ("Min2", "cmp.xb", "cmp.inb"), ("Min1", "cmp.xa", "cmp.ina")):
+        latch.append(mos(lib, label, "nmos", half, drain, gate, "cmp.tl"))
+    latch += [mos(lib, "Mdum", "nmos", half, "vss", "vss", "vss"), ptap(lib),
+              mos(lib, "Mn1", "nmos", SIZES["cmp.Mn"], "cmp.outa", "cmp.outb", "cmp.xa"),
+              mos(lib, "Mn2", "nmos", SIZES["cmp.Mn"], "cmp.outb", "cmp.outa", "cmp.xb"), ptap(lib),
+              mos(lib, "Mp1", "pmos", SIZES["cmp.Mp"], "cmp.outa", "cmp.outb", "vdd"),
+              mos(lib, "Mp2", "pmos", SIZES["cmp.Mp"], "cmp.outb", "cmp.outa", "vdd")]
+    for index, node in enumerate(("cmp.outa", "cmp.outb", "cmp.xa", "cmp.xb")):
+        latch.append(mos(lib, f"Mr{index + 1}", "pmos", SIZES["cmp.Mr"], node, "cmp.clk", "vdd"))
+    latch += [ptap(lib)]
+    latch += inverter(lib, "Ia", SIZES["cmp.Isr"], "cmp.outa", "cmp.sa")
+    latch += inverter(lib, "Ib", SIZES["cmp.Isr"], "cmp.outb", "cmp.sb")
+    for label, a, b, y, mid in (("Rs", "cmp.sb", "cmp.qbi", "cmp.qi", "cmp.mid_s"),
+                                ("Rr", "cmp.sa", "cmp.qi", "cmp.qbi", "cmp.mid_r")):
+        latch += [ptap(lib),
+                  mos(lib, label + ".n1", "nmos", SIZES["cmp.Norn"], y, a, "vss"),
+                  mos(lib, label + ".n2", "nmos", SIZES["cmp.Norn"], y, b, "vss"),
+                  mos(lib, label + ".p1", "pmos", SIZES["cmp.Norp"], mid, a, "vdd"),
+                  mos(lib, label + ".p2", "pmos", SIZES["cmp.Norp"], y, b, mid)]
+    latch += [ptap(lib)]
+    latch += inverter(lib, "Iq1", SIZES["cmp.Iq1"], "cmp.qi", "cmp.qn")
+    latch += inverter(lib, "Iq2", SIZES["cmp.Iq2"], "cmp.qn", "q")
+    latch += inverter(lib, "Iqd", SIZES["cmp.Iq1"], "cmp.qbi", "cmp.qdn")
+    latch += [ptap(lib)]
+    return [row, latch]
+
+
+def decoupling(lib):
+    caps = [cap(lib, "Cdec", SIZES["stage.Cdec"], "vdd", "vss") for _ in range(SIZES["stage.Cdec"]["m"])]
+    caps += [cap(lib, "Cdamp", SIZES["stage.Cdamp"], "damp", "vss") for _ in range(SIZES["stage.Cdamp"]["m"])]
+    return [caps[index:index + 8] for index in range(0, len(caps), 8)]
+
+
+# PLACEMENT AND ROUTING
+GAP = 1.2
+TRACK_SPACE = 0.6
+SPINE_SPACE = 3.0
+
+# spine order from the core outwards, with supplies and slow nets between the RF nets
+SPINE_ORDER = ["d", "vss", "out", "b0", "s", "vdd", "stage.x", "b1", "stage.g", "b2", "rf", "b3", "vb"]
+
+
+def route(rows, top_name="lna_core"):
+    shapes = Shapes()
+    tracks = {}  # net -> list of (y, width)
+    row_y = 0.0
+    channels = []
+    for row in rows:
+        x = 0.0
+        placed = []
+        for part in row:
+            origin = x - part.box[0]
+            placed.append((part, origin))
+            x = origin + part.box[2] + GAP
+        bottom = min(part.box[1] for part, _ in placed)
+        top = max(part.box[3] for part, _ in placed)
+        base = row_y - bottom
+        pins = []
+        for part, origin in placed:
+            for layer, x0, y0, x1, y1 in part.shapes.rects:
+                shapes.rect(layer, x0 + origin, y0 + base, x1 + origin, y1 + base)
+            for name, dx, dy, rotation in part.shapes.refs:
+                shapes.refs.append((name, origin + dx, base + dy, rotation))
+            for px, py, net, width in part.pins:
+                pins.append((px + origin, py + base, net, width))
+
+        # channel above the row: one Metal3 track a net
+        y = base + top + 1.0
+        nets = sorted({net for _, _, net, _ in pins}, key=lambda net: (net not in FIRST, -width_of(net), net))
+        lane = {}
+        for net in nets:
+            width = width_of(net)
+            lane[net] = y + width / 2
+            y += width + TRACK_SPACE
+        for px, py, net, width in pins:
+            ty, tw = lane[net], width_of(net)
+            shapes.rect(METAL[2], px - width / 2, py, px + width / 2, ty + tw / 2 + 0.1)
+            shapes.vias(2, px - width / 2, ty - tw / 2, px + width / 2, ty + tw / 2)
+        ends = {}
+        for px, _, net, width in pins:
+            left, right = ends.get(net, (1e9, -1e9))
+            ends[net] = (min(left, px - width / 2 - 0.1), max(right, px + width / 2 + 0.1))
+        for net in nets:
+            tracks.setdefault(net, []).append((lane[net], width_of(net), ends[net]))
+        channels.append((base, y))
+        row_y = y + 2.0
+
+    # spines on Metal4 at the left, one a net, joined to each of its tracks
+    spine_x = -3.0
+    spines = {}
+    order = sorted(tracks, key=lambda net: (net not in SPINE_ORDER, SPINE_ORDER.index(net) if net in SPINE_ORDER else 0,
+                                            net not in PORTS, net))
+    for net in order:
+        levels = tracks[net]
+        if len(levels) == 1 and net not in PORTS:
+            y, w, (start, end) = levels[0]
+            shapes.rect(METAL[3], start, y - w / 2, end, y + w / 2)
+            continue
+        width = width_of(net)
+        spine_x -= width / 2
+        spines[net] = spine_x
+        low = min(y - w / 2 for y, w, _ in levels) - 0.1
+        high = max([y + w / 2 for y, w, _ in levels] + [low + 1.0]) + 0.1
+        shapes.rect(METAL[4], spine_x - width / 2, low, spine_x + width / 2, high)
+        for y, w, (_, end) in levels:
+            shapes.rect(METAL[3], spine_x - width / 2 - 0.1, y - w / 2, end, y + w / 2)
+            shapes.vias(3, spine_x - width / 2, y - w / 2, spine_x + width / 2, y + w / 2)
+        spine_x -= width / 2 + SPINE_SPACE
+    return shapes, spines, tracks
+
+
+def draw(output):
+    lib = Library()
+    folder = output.parent
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # the first pass only lists the PCells, the second places them
+    for _ in range(2):
+        rows = bank(lib) + stage(lib)[::-1] + detector(lib) + comparator(lib) + decoupling(lib)
+        if not lib.cells:
+            lib.build(folder)
+    shapes, spines, tracks = route(rows)
+
+    out = gdstk.Library("osarel", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("lna_core")
+    used = {name for name, *_ in shapes.refs}
+    for cell in lib.gds.cells:
+        if cell.name in used:
+            out.add(cell)
+    for name, x, y, rotation in shapes.refs:
+        top.add(gdstk.Reference(lib.cells[name], (x, y), rotation=math.radians(rotation)))
+    for (layer, datatype), x0, y0, x1, y1 in shapes.rects:
+        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+    # port labels on the spines
+    for net in PORTS:
+        x = spines[net]
+        y = tracks[net][0][0]
+        width = width_of(net)
+        top.add(gdstk.rectangle((x - width / 2, y - width / 2), (x + width / 2, y + width / 2),
+                                layer=PIN[4][0], datatype=PIN[4][1]))
+        top.add(gdstk.Label(net, (x, y), layer=TEXT[4][0], texttype=TEXT[4][1]))
+    out.add(top)
+    out.write_gds(str(output))
+
+
+if __name__ == "__main__":
+    draw(ROOT / "build/gds/lna_core.gds")
