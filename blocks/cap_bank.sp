@@ -11,9 +11,8 @@ XMsw n gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * The layout places the 31 units in one array with a ring of dummy units whose plates, gates
 * and drains are all tied to vss. LVS drops them as shorted devices, so they are not listed here.
 
-* FIXED PART
-XCfix d vss cap_cmim w=12u l=12u
-* 0.22 pF centres code 15 near 2.44 GHz with Ld and the stage's own capacitance
+* The drawn wiring at d (about 0.3 pF, extracted) takes the place of the fixed capacitor that
+* centred the codes on the schematic, so the bank has none.
 
 * BIT 0
 XIa0 b0 bn0 vdd vss bank_inv wn=0.5u wp=1u

@@ -20,7 +20,6 @@ SIZES = {
     "stage.Cdamp": dict(w=65, l=65, m=16),
     "bank.Cu": dict(w=3.6, l=3.6),
     "bank.Msw": dict(w=4, l=0.13, ng=2),
-    "bank.Cfix": dict(w=12, l=12),
     "bank.Rpu": dict(w=0.5, l=40),
     "bank.Ia": dict(wn=0.5, wp=1),
     "bank.Ib_small": dict(wn=1, wp=2),
@@ -71,8 +70,8 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
-TEXT = {4: (50, 25)}
-PIN = {4: (50, 2)}
+TEXT = {3: (30, 25), 4: (50, 25)}
+PIN = {3: (30, 2), 4: (50, 2)}
 
 VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
 VIA_SPACE = {1: 0.29, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42}
@@ -308,18 +307,17 @@ def resistor(lib, label, size, left_net, right_net):
 def stage(lib):
     rows = []
     rows.append([
-        ptap(lib), mos(lib, "M1", "nmos", SIZES["stage.M1"], "stage.x", "stage.g", "s"), ptap(lib),
-        mos(lib, "M2", "nmos", SIZES["stage.M2"], "d", "vdd", "stage.x"), ptap(lib),
+        ptap(lib), mos(lib, "M2", "nmos", SIZES["stage.M2"], "d", "vdd", "stage.x"), ptap(lib),
+        mos(lib, "M1", "nmos", SIZES["stage.M1"], "stage.x", "stage.g", "s"), ptap(lib),
     ])
     rows.append([
-        cap(lib, "Cin", SIZES["stage.Cin"], "rf", "stage.g"),
-        resistor(lib, "Rbias", SIZES["stage.Rbias"], "vb", "stage.g"),
-        cap(lib, "Cex", SIZES["stage.Cex"], "stage.g", "s"),
         resistor(lib, "Rq", SIZES["stage.Rq"], "d", "vdd"),
         cap(lib, "Cout", SIZES["stage.Cout"], "d", "out"),
-        cap(lib, "Cfix", SIZES["bank.Cfix"], "d", "vss"),
         cap(lib, "Cc", SIZES["det.Cc"], "d", "det.gf"),
         resistor(lib, "Rdamp", SIZES["stage.Rdamp"], "vdd", "damp"),
+        cap(lib, "Cex", SIZES["stage.Cex"], "stage.g", "s"),
+        resistor(lib, "Rbias", SIZES["stage.Rbias"], "vb", "stage.g"),
+        cap(lib, "Cin", SIZES["stage.Cin"], "rf", "stage.g"),
     ])
     return rows
 
@@ -333,25 +331,25 @@ BANK_MAP = [
 ]
 
 
-def bank_unit(lib, bit):
-    if bit < 0:
-        top, node, gate = "vss", "vss", "vss"
-    else:
-        top, node, gate = "d", f"bank.n{bit}", f"bank.g{bit}"
-    return [cap(lib, "Cu", SIZES["bank.Cu"], top, node),
-            mos(lib, "Msw", "nmos", SIZES["bank.Msw"], node, gate, "vss"), ptap(lib)]
+def bank_row(lib, bits):
+    row = []
+    for index, bit in enumerate(bits):
+        if bit < 0:
+            top, node, gate = "vss", "vss", "vss"
+        else:
+            top, node, gate = "d", f"bank.n{bit}", f"bank.g{bit}"
+        row += [cap(lib, "Cu", SIZES["bank.Cu"], top, node),
+                mos(lib, "Msw", "nmos", SIZES["bank.Msw"], node, gate, "vss")]
+        if index % 2:
+            row.append(ptap(lib))
+    return row
 
 
 def bank(lib):
-    rows = []
     width = len(BANK_MAP[0]) + 2
-    rows.append(sum((bank_unit(lib, -1) for _ in range(width)), []))
-    for line in BANK_MAP:
-        row = bank_unit(lib, -1)
-        for bit in line:
-            row += bank_unit(lib, bit)
-        rows.append(row + bank_unit(lib, -1))
-    rows.append(sum((bank_unit(lib, -1) for _ in range(width)), []))
+    rows = [bank_row(lib, [-1] * width)]
+    rows += [bank_row(lib, [-1] + line + [-1]) for line in BANK_MAP]
+    rows.append(bank_row(lib, [-1] * width))
 
     drivers = []
     for bit in range(5):
@@ -439,6 +437,10 @@ def decoupling(lib):
 # PLACEMENT AND ROUTING
 GAP = 1.2
 TRACK_SPACE = 0.6
+
+# RF nets keep a wider space to their neighbours in the channel
+QUIET = {"d", "rf", "out", "stage.g"}
+QUIET_SPACE = 2.0
 SPINE_SPACE = 3.0
 
 # spine order from the core outwards, with supplies and slow nets between the RF nets
@@ -457,11 +459,11 @@ def route(rows, top_name="lna_core"):
             origin = x - part.box[0]
             placed.append((part, origin))
             x = origin + part.box[2] + GAP
-        bottom = min(part.box[1] for part, _ in placed)
-        top = max(part.box[3] for part, _ in placed)
-        base = row_y - bottom
+        # parts hang from the top of the row, so that their stubs stay short
+        ceiling = row_y + max(part.box[3] - part.box[1] for part, _ in placed)
         pins = []
         for part, origin in placed:
+            base = ceiling - part.box[3]
             for layer, x0, y0, x1, y1 in part.shapes.rects:
                 shapes.rect(layer, x0 + origin, y0 + base, x1 + origin, y1 + base)
             for name, dx, dy, rotation in part.shapes.refs:
@@ -470,13 +472,15 @@ def route(rows, top_name="lna_core"):
                 pins.append((px + origin, py + base, net, width))
 
         # channel above the row: one Metal3 track a net
-        y = base + top + 1.0
+        y = ceiling + 1.0
         nets = sorted({net for _, _, net, _ in pins}, key=lambda net: (net not in FIRST, -width_of(net), net))
         lane = {}
         for net in nets:
             width = width_of(net)
+            if net in QUIET and net != nets[0]:
+                y += QUIET_SPACE - TRACK_SPACE
             lane[net] = y + width / 2
-            y += width + TRACK_SPACE
+            y += width + (QUIET_SPACE if net in QUIET else TRACK_SPACE)
         for px, py, net, width in pins:
             ty, tw = lane[net], width_of(net)
             shapes.rect(METAL[2], px - width / 2, py, px + width / 2, ty + tw / 2 + 0.1)
@@ -486,8 +490,9 @@ def route(rows, top_name="lna_core"):
             left, right = ends.get(net, (1e9, -1e9))
             ends[net] = (min(left, px - width / 2 - 0.1), max(right, px + width / 2 + 0.1))
         for net in nets:
-            tracks.setdefault(net, []).append((lane[net], width_of(net), ends[net]))
-        channels.append((base, y))
+            left, right = ends[net]
+            tracks.setdefault(net, []).append((lane[net], width_of(net), (left, max(right, left + 1.0))))
+        channels.append((row_y, y))
         row_y = y + 2.0
 
     # spines on Metal4 at the left, one a net, joined to each of its tracks
@@ -497,7 +502,7 @@ def route(rows, top_name="lna_core"):
                                             net not in PORTS, net))
     for net in order:
         levels = tracks[net]
-        if len(levels) == 1 and net not in PORTS:
+        if len(levels) == 1:
             y, w, (start, end) = levels[0]
             shapes.rect(METAL[3], start, y - w / 2, end, y + w / 2)
             continue
@@ -537,14 +542,16 @@ def draw(output):
     for (layer, datatype), x0, y0, x1, y1 in shapes.rects:
         top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
 
-    # port labels on the spines
+    # port labels, on the spine or on the one track
     for net in PORTS:
-        x = spines[net]
-        y = tracks[net][0][0]
-        width = width_of(net)
+        y, width, (start, end) = tracks[net][0]
+        if net in spines:
+            x, level = spines[net], 4
+        else:
+            x, level = (start + end) / 2, 3
         top.add(gdstk.rectangle((x - width / 2, y - width / 2), (x + width / 2, y + width / 2),
-                                layer=PIN[4][0], datatype=PIN[4][1]))
-        top.add(gdstk.Label(net, (x, y), layer=TEXT[4][0], texttype=TEXT[4][1]))
+                                layer=PIN[level][0], datatype=PIN[level][1]))
+        top.add(gdstk.Label(net, (x, y), layer=TEXT[level][0], texttype=TEXT[level][1]))
     out.add(top)
     out.write_gds(str(output))
 
