@@ -37,7 +37,7 @@ the amplifier carries those couplings.
 | bias_mirror | blocks/bias_mirror.sp | diode and filters from the 100 uA reference |
 | env_detector | blocks/env_detector.sp | source-follower peak detector with a switched hold capacitor |
 | strongarm | blocks/strongarm.sp | StrongARM comparator with an input swap network |
-| lna_core | blocks/lna_core.sp | the core that will be drawn (the four blocks above) |
+| lna_core | blocks/lna_core.sp | the drawn core (the four blocks above), laid out by tools/draw_core.py |
 | osarel | blocks/osarel.sp | core, bias mirror and the coils |
 | peak_search | rtl/peak_search.sv | the search sequence |
 | coils | coils/coils.toml | coil geometry and placement for tools/coilgen.py |
@@ -52,9 +52,11 @@ code is applied, det_en falls and done rises. A whole search takes 238 cycles (4
 
 ## Results
 
-Every figure below is from the schematic (transistors, kit passives, junction areas and estimated
-wire loads, the generated coil models) and names the bench and corner that made it. Nothing has
-been drawn or extracted yet, and the Verilog-A model is not built.
+Every figure in this section is from the schematic (transistors, kit passives, junction areas and
+estimated wire loads, the generated coil models) and names the bench and corner that made it. These
+runs predate the drawn core. The schematic then still held the wire estimates and a 0.22 pF fixed
+capacitor in the bank, which the drawn core has since replaced (see Layout below), and the
+Verilog-A model is not built.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -91,6 +93,41 @@ The coil tool gives these figures at 2.44 GHz:
 
 The couplings are k(Lg, Ld) = -0.0012 and k(Ls, Ld) = -0.0011.
 
+## Layout
+
+tools/draw_core.py draws lna_core (`make layout`, part of `make all`) into build/gds/lna_core.gds.
+It builds each kit PCell once through the klayout module of $PYTHON_EXE, places the devices in
+rows with gdstk, and routes every pin on a Metal2 stub to a Metal3 track in the channel above its
+row. Nets that span several rows join their tracks through Metal4 spines on the left. Every device
+size sits in one table at the top of the script and matches the block files. The cap_bank units
+form one 6 by 10 array whose outer ring is dummy units, with each bit's units spread
+symmetrically over the inner 4 by 8. The comparator's input pair is drawn as halves in the order
+A B B A between two dummies, and Cenv and Chold sit side by side in the same orientation. All
+dummies are tied wholly to vss, so LVS drops them.
+
+signoff/core.toml signs off the drawn core alone (`signoff run -j 2 signoff/core.toml`). Its last
+run ended SIGNOFF PASS with these figures:
+
+| Check | Result |
+|---|---|
+| DRC (kit deck, KLayout) | no error |
+| LVS (Magic, netgen) | circuits match uniquely |
+| Area | 434 500 um² (lna_core.area_um2) |
+| Extracted wiring | 2467 fF over all nets (lna_core.wiring_fF), about 170 fF of it at d |
+| Layout fault (missing TopVia1) | caught by LVS |
+
+The tuning bench on the extracted core gives:
+
+| Corner | Best code | Peak distance | Least K |
+|---|---|---|---|
+| tt | 15 | 0.16 % | 3.12 |
+| ss_hot | 7 | 0.05 % | 3.83 |
+| ff_cold | 27 | 0.06 % | 2.55 |
+
+The rf, s, d and out nets still run on Metal2 and Metal3 at 0.5 to 1 um in the channels, not on
+the top metals. signoff/osarel.toml does not yet take lna_core from its layout, so its benches
+still simulate the schematic, which now lacks the wiring at d and peaks near code 31 at tt.
+
 ## Simulation time
 
 The startup bench runs the whole circuit at transistor level from reset with the search logic in
@@ -121,7 +158,7 @@ make test       # the project's tests, as CI runs them
 | blocks/ | the hand-written subcircuits |
 | benches/ | ngspice benches and the scripts that measure them |
 | rtl/ | the peak search and its d_cosim wrapper |
-| tools/ | coil generator, gm/ID tables, RF measurements |
+| tools/ | coil generator, core layout script, gm/ID tables, RF measurements |
 | signoff/ | sign-off configuration, locked limits, pending rows |
 | doc/ | design review and design notes |
 | tests/ | tests, their cases and the planted faults |
