@@ -11,8 +11,9 @@ XMsw n gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * The layout places the 31 units in one array with a ring of dummy units whose plates, gates
 * and drains are all tied to vss. LVS drops them as shorted devices, so they are not listed here.
 
-* The drawn wiring at d (about 0.3 pF, extracted) takes the place of the fixed capacitor that
-* centred the codes on the schematic, so the bank has none.
+* FIXED PART
+XCfix d vss cap_cmim w=6u l=6u
+* 55 fF with the extracted wiring at d puts the ss_hot and ff_cold codes equally far inside the range
 
 * BIT 0
 XIa0 b0 bn0 vdd vss bank_inv wn=0.5u wp=1u

@@ -19,6 +19,7 @@ SIZES = {
     "stage.Rdamp": dict(w=60, l=0.5),
     "stage.Cdamp": dict(w=65, l=65, m=16),
     "bank.Cu": dict(w=3.6, l=3.6),
+    "bank.Cfix": dict(w=6, l=6),
     "bank.Msw": dict(w=4, l=0.13, ng=2),
     "bank.Rpu": dict(w=0.5, l=40),
     "bank.Ia": dict(wn=0.5, wp=1),
@@ -70,12 +71,17 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
-TEXT = {3: (30, 25), 4: (50, 25)}
-PIN = {3: (30, 2), 4: (50, 2)}
+TEXT = {3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25), 7: (134, 25)}
+PIN = {3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2), 7: (134, 2)}
 
-VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
-VIA_SPACE = {1: 0.29, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42}
-VIA_ENCLOSURE = {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.42}
+VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.9}
+VIA_SPACE = {1: 0.29, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42, 6: 1.06}
+VIA_ENCLOSURE = {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.1, 6: 0.5}
+
+# the tank node runs on TopMetal2: bars over the rows and a trunk left of them
+TOP_NETS = {"d"}
+TRUNK_X = -3.0
+TOP_WIDTH = 2.0
 
 
 def build_pcells(spec_path, gds_path):
@@ -190,6 +196,8 @@ class Component:
         self.label = label
         self.shapes = Shapes()
         self.pins = []  # (x, stub bottom, net, width)
+        self.top_pins = []  # (x, y, net) of a TopVia2
+        self.labels = []  # (x, y, net, metal)
         self.box = [0, 0, 0, 0]
 
     def grow(self, x0, y0, x1, y1):
@@ -256,7 +264,8 @@ def ptap(lib, label="tap"):
     return part
 
 
-def cap(lib, label, size, top_net, bottom_net):
+def cap(lib, label, size, top_net, bottom_net, port=None):
+    """A cap_cmim; port names the plate (top or bottom) that carries a port label and no stub."""
     w, l = size["w"], size["l"]
     name = lib.want("cmim", {"w": um(w), "l": um(l)})
     part = Component(label)
@@ -266,20 +275,33 @@ def cap(lib, label, size, top_net, bottom_net):
     wb = width_of(bottom_net)
     half = max(wb, 0.4) / 2 + 0.05
     bx, by = -0.6 - 0.1 - half, l + 0.6 - half
-    part.shapes.rect(METAL[5], bx - half, by - half, 0, by + half)
-    part.shapes.stack(2, 5, bx, by, wb)
-    part.pins.append((bx, by - max(wb, 0.4) / 2, bottom_net, wb))
+    if port == "bottom":
+        part.labels.append((-0.3, l / 2, bottom_net, 5))
+        part.grow(-0.6, -0.6, w + 0.6, l + 0.6)
+    else:
+        part.shapes.rect(METAL[5], bx - half, by - half, 0, by + half)
+        part.shapes.stack(2, 5, bx, by, wb)
+        part.pins.append((bx, by - max(wb, 0.4) / 2, bottom_net, wb))
+        part.grow(bx - half, -0.6, w + 0.6, l + 0.6)
 
-    # top plate: TopMetal1 tab up to a Metal5 island, vias down to Metal2
+    # top plate: straight up to TopMetal2, or a TopMetal1 tab to a Metal5 island and down to Metal2
     wt = width_of(top_net)
     cx = min(w / 2, 2.0)
+    if top_net in TOP_NETS:
+        ty = l - 0.54 - 0.55 - 0.45
+        part.shapes.rect(VIA[6], cx - 0.45, ty - 0.45, cx + 0.45, ty + 0.45)
+        part.top_pins.append((cx, ty, top_net))
+        return part
     island = max(wt, 0.4) / 2 + 0.3
     iy = l + 0.6 + 0.6 + island
     part.shapes.rect(METAL[6], cx - 0.82, l - 0.6, cx + 0.82, iy + 0.21 + 0.42)
-    part.shapes.rect(METAL[5], cx - island, iy - island, cx + island, iy + island)
-    part.shapes.rect(VIA[5], cx - 0.21, iy - 0.21, cx + 0.21, iy + 0.21)
-    part.shapes.stack(2, 5, cx, iy, wt)
-    part.pins.append((cx, iy - max(wt, 0.4) / 2, top_net, wt))
+    if port == "top":
+        part.labels.append((cx, iy, top_net, 6))
+    else:
+        part.shapes.rect(METAL[5], cx - island, iy - island, cx + island, iy + island)
+        part.shapes.rect(VIA[5], cx - 0.21, iy - 0.21, cx + 0.21, iy + 0.21)
+        part.shapes.stack(2, 5, cx, iy, wt)
+        part.pins.append((cx, iy - max(wt, 0.4) / 2, top_net, wt))
     part.grow(bx - half, -0.6, w + 0.6, iy + 0.21 + 0.42)
     return part
 
@@ -312,12 +334,13 @@ def stage(lib):
     ])
     rows.append([
         resistor(lib, "Rq", SIZES["stage.Rq"], "d", "vdd"),
-        cap(lib, "Cout", SIZES["stage.Cout"], "d", "out"),
+        cap(lib, "Cout", SIZES["stage.Cout"], "d", "out", port="bottom"),
         cap(lib, "Cc", SIZES["det.Cc"], "d", "det.gf"),
+        cap(lib, "Cfix", SIZES["bank.Cfix"], "d", "vss"),
         resistor(lib, "Rdamp", SIZES["stage.Rdamp"], "vdd", "damp"),
         cap(lib, "Cex", SIZES["stage.Cex"], "stage.g", "s"),
         resistor(lib, "Rbias", SIZES["stage.Rbias"], "vb", "stage.g"),
-        cap(lib, "Cin", SIZES["stage.Cin"], "rf", "stage.g"),
+        cap(lib, "Cin", SIZES["stage.Cin"], "rf", "stage.g", port="top"),
     ])
     return rows
 
@@ -449,9 +472,10 @@ SPINE_ORDER = ["d", "vss", "out", "b0", "s", "vdd", "stage.x", "b1", "stage.g", 
 
 def route(rows, top_name="lna_core"):
     shapes = Shapes()
-    tracks = {}  # net -> list of (y, width)
+    tracks = {}  # net -> list of (y, width, (left, right))
+    bars = {}  # net -> list of (y, right end) on TopMetal2
+    labels = []
     row_y = 0.0
-    channels = []
     for row in rows:
         x = 0.0
         placed = []
@@ -470,6 +494,12 @@ def route(rows, top_name="lna_core"):
                 shapes.refs.append((name, origin + dx, base + dy, rotation))
             for px, py, net, width in part.pins:
                 pins.append((px + origin, py + base, net, width))
+            for px, py, net in part.top_pins:
+                bar = bars.setdefault(net, {})
+                level = round(py + base, 3)
+                bar[level] = max(bar.get(level, TRUNK_X), px + origin + TOP_WIDTH / 2)
+            for px, py, net, metal in part.labels:
+                labels.append((px + origin, py + base, net, metal))
 
         # channel above the row: one Metal3 track a net
         y = ceiling + 1.0
@@ -492,11 +522,32 @@ def route(rows, top_name="lna_core"):
         for net in nets:
             left, right = ends[net]
             tracks.setdefault(net, []).append((lane[net], width_of(net), (left, max(right, left + 1.0))))
-        channels.append((row_y, y))
         row_y = y + 2.0
 
+    # top nets: TopMetal2 bars over the rows, tracks climb to them at the trunk
+    trunks = {}
+    for net, levels in bars.items():
+        rungs = list(levels.items())
+        for y, width, (_, end) in tracks.pop(net, []):
+            shapes.rect(METAL[3], TRUNK_X - 0.5, y - width / 2, end, y + width / 2)
+            shapes.rect(METAL[3], TRUNK_X - 0.5, y - 0.5, TRUNK_X + 0.5, y + 0.5)
+            shapes.vias(3, TRUNK_X - 0.5, y - width / 2, TRUNK_X + 0.5, y + width / 2)
+            for level in (4, 5, 6):
+                shapes.rect(METAL[level], TRUNK_X - 1.0, y - 1.0, TRUNK_X + 1.0, y + 1.0)
+            shapes.vias(4, TRUNK_X - 0.5, y - 0.5, TRUNK_X + 0.5, y + 0.5)
+            shapes.rect(VIA[5], TRUNK_X - 0.21, y - 0.21, TRUNK_X + 0.21, y + 0.21)
+            shapes.rect(VIA[6], TRUNK_X - 0.45, y - 0.45, TRUNK_X + 0.45, y + 0.45)
+            rungs.append((y, TRUNK_X + TOP_WIDTH / 2))
+        half = TOP_WIDTH / 2
+        for y, end in rungs:
+            shapes.rect(METAL[7], TRUNK_X - half, y - half, end + 1.0, y + half)
+        low = min(y for y, _ in rungs) - half
+        high = max(y for y, _ in rungs) + half
+        shapes.rect(METAL[7], TRUNK_X - half, low, TRUNK_X + half, high)
+        trunks[net] = (TRUNK_X, (low + high) / 2)
+
     # spines on Metal4 at the left, one a net, joined to each of its tracks
-    spine_x = -3.0
+    spine_x = TRUNK_X - 4.0
     spines = {}
     order = sorted(tracks, key=lambda net: (net not in SPINE_ORDER, SPINE_ORDER.index(net) if net in SPINE_ORDER else 0,
                                             net not in PORTS, net))
@@ -516,7 +567,7 @@ def route(rows, top_name="lna_core"):
             shapes.rect(METAL[3], spine_x - width / 2 - 0.1, y - w / 2, end, y + w / 2)
             shapes.vias(3, spine_x - width / 2, y - w / 2, spine_x + width / 2, y + w / 2)
         spine_x -= width / 2 + SPINE_SPACE
-    return shapes, spines, tracks
+    return shapes, spines, tracks, trunks, labels
 
 
 def draw(output):
@@ -529,7 +580,7 @@ def draw(output):
         rows = bank(lib) + stage(lib)[::-1] + detector(lib) + comparator(lib) + decoupling(lib)
         if not lib.cells:
             lib.build(folder)
-    shapes, spines, tracks = route(rows)
+    shapes, spines, tracks, trunks, labels = route(rows)
 
     out = gdstk.Library("osarel", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("lna_core")
@@ -542,12 +593,18 @@ def draw(output):
     for (layer, datatype), x0, y0, x1, y1 in shapes.rects:
         top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
 
-    # port labels, on the spine or on the one track
+    # port labels: on the plate, the trunk, the spine or the one track
     for net in PORTS:
-        y, width, (start, end) = tracks[net][0]
-        if net in spines:
-            x, level = spines[net], 4
+        width = 0.2
+        found = [(x, y, metal) for x, y, name, metal in labels if name == net]
+        if found:
+            x, y, level = found[0]
+        elif net in trunks:
+            (x, y), level = trunks[net], 7
+        elif net in spines:
+            x, y, level = spines[net], tracks[net][0][0], 4
         else:
+            y, _, (start, end) = tracks[net][0]
             x, level = (start + end) / 2, 3
         top.add(gdstk.rectangle((x - width / 2, y - width / 2), (x + width / 2, y + width / 2),
                                 layer=PIN[level][0], datatype=PIN[level][1]))
