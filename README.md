@@ -98,12 +98,16 @@ The couplings are k(Lg, Ld) = -0.0012 and k(Ls, Ld) = -0.0011.
 tools/draw_core.py draws lna_core (`make layout`, part of `make all`) into build/gds/lna_core.gds.
 It builds each kit PCell once through the klayout module of $PYTHON_EXE, places the devices in
 rows with gdstk, and routes every pin on a Metal2 stub to a Metal3 track in the channel above its
-row. Nets that span several rows join their tracks through Metal4 spines on the left. Every device
-size sits in one table at the top of the script and matches the block files. The cap_bank units
-form one 6 by 10 array whose outer ring is dummy units, with each bit's units spread
-symmetrically over the inner 4 by 8. The comparator's input pair is drawn as halves in the order
-A B B A between two dummies, and Cenv and Chold sit side by side in the same orientation. All
-dummies are tied wholly to vss, so LVS drops them.
+row. Nets that span several rows join their tracks through Metal4 spines on the left. The tank
+node d runs on TopMetal2 instead: a TopVia2 on every capacitor plate at d, a bar over each row and
+a trunk beside the rows, which the drain tracks of M2 and Rq reach through a via stack. The rf and
+out ports are labelled on the plates of Cin (TopMetal1) and Cout (Metal5). Every device size sits
+in one table at the top of the script and matches the block files.
+
+The cap_bank units form one 6 by 10 array whose outer ring is dummy units, with each bit's units
+spread symmetrically over the inner 4 by 8. The comparator's input pair is drawn as halves in the
+order A B B A between two dummies, and Cenv and Chold sit side by side in the same orientation.
+All dummies are tied wholly to vss, so LVS drops them.
 
 signoff/core.toml signs off the drawn core alone (`signoff run -j 2 signoff/core.toml`). Its last
 run ended SIGNOFF PASS with these figures:
@@ -112,21 +116,21 @@ run ended SIGNOFF PASS with these figures:
 |---|---|
 | DRC (kit deck, KLayout) | no error |
 | LVS (Magic, netgen) | circuits match uniquely |
-| Area | 434 500 um² (lna_core.area_um2) |
-| Extracted wiring | 2467 fF over all nets (lna_core.wiring_fF), about 170 fF of it at d |
+| Area | 424 600 um² (lna_core.area_um2) |
+| Extracted wiring | 2393 fF over all nets (lna_core.wiring_fF), 136 fF of it at d |
 | Layout fault (missing TopVia1) | caught by LVS |
 
 The tuning bench on the extracted core gives:
 
 | Corner | Best code | Peak distance | Least K |
 |---|---|---|---|
-| tt | 15 | 0.16 % | 3.12 |
-| ss_hot | 7 | 0.05 % | 3.83 |
-| ff_cold | 27 | 0.06 % | 2.55 |
+| tt | 14 | 0.06 % | 3.28 |
+| ss_hot | 5 | 0.08 % | 4.04 |
+| ff_cold | 26 | 0.02 % | 2.69 |
 
-The rf, s, d and out nets still run on Metal2 and Metal3 at 0.5 to 1 um in the channels, not on
-the top metals. signoff/osarel.toml does not yet take lna_core from its layout, so its benches
-still simulate the schematic, which now lacks the wiring at d and peaks near code 31 at tt.
+The source node s still runs on Metal3 tracks, and no RF net has a ground return of its own yet.
+signoff/osarel.toml does not yet take lna_core from its layout, so its benches still simulate the
+schematic, which lacks the wiring at d and peaks near the top of the code range.
 
 ## Simulation time
 

@@ -18,8 +18,12 @@ Three things added capacitance at d:
 ## Fix
 
 M1 and M2 have a row of their own with d as the lowest track, parts now hang from the top of their
-row, the tracks of d, rf, out and the gate keep 2 um to their neighbours, and the parts on d sit at
-the start of their rows. The extracted wiring at d fell to about 170 fF. The 0.22 pF Cfix of the
-bank only centred the codes on the schematic and is removed, since the drawn wiring takes its place.
-The tuning bench on the extracted core then puts the best code at 15 (tt), 7 (ss_hot) and 27
-(ff_cold).
+row, and the tracks of d, rf, out and the gate keep 2 um to their neighbours. The capacitors on d
+then took their top plates straight up through TopVia2 to TopMetal2 bars over their rows, joined
+by a TopMetal2 trunk, so d has no stubs, spine or channel tracks in the bank. The extracted wiring
+at d fell to about 136 fF, of which 56 fF is to the cascode node x, mostly between the interleaved
+Metal1 drain and source strips of M2.
+
+The 0.22 pF Cfix of the bank only centred the codes on the schematic with its wire estimates. It
+is now 6 x 6 um (55 fF), which puts the best code of the extracted core at 14 (tt), 5 (ss_hot) and
+26 (ff_cold) in the tuning bench, five codes inside either end of the range at the two extremes.
