@@ -127,6 +127,7 @@ class Shapes:
         for low, high in ((x0, x1), (y0, y1)):
             room = high - low - 2 * VIA_ENCLOSURE[level]
             if room < size:
+                # a narrow line holds its via with 0.03 um at the sides and the full end enclosure
                 room = high - low - 0.06
             count = max(1, int((room + space) // (size + space)))
             span = count * size + (count - 1) * space
@@ -208,7 +209,7 @@ def width_of(net):
     return WIDE.get(net, NARROW)
 
 
-def mos(lib, label, kind, size, drain, gate, source, flip=False):
+def mos(lib, label, kind, size, drain, gate, source):
     ng = size.get("ng", 1)
     params = {"w": um(size["w"]), "l": um(size["l"]), "ng": ng}
     name = lib.want(kind, params)
@@ -220,7 +221,7 @@ def mos(lib, label, kind, size, drain, gate, source, flip=False):
     top = active[3]
     strips = sorted({(box[0], box[2]) for box in lib.boxes(name, METAL[1])})
     gates = sorted({(box[0], box[2]) for box in lib.boxes(name, GATPOLY)})
-    nets = (drain, source) if flip else (source, drain)
+    nets = (source, drain)
     for index, (left, right) in enumerate(strips):
         centre = (left + right) / 2
         part.shapes.rect(METAL[1], centre - 0.145, top - 0.29, centre + 0.145, top)
@@ -470,7 +471,7 @@ SPINE_SPACE = 3.0
 SPINE_ORDER = ["d", "vss", "out", "b0", "s", "vdd", "stage.x", "b1", "stage.g", "b2", "rf", "b3", "vb"]
 
 
-def route(rows, top_name="lna_core"):
+def route(rows):
     shapes = Shapes()
     tracks = {}  # net -> list of (y, width, (left, right))
     bars = {}  # net -> list of (y, right end) on TopMetal2
