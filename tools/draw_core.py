@@ -462,13 +462,19 @@ def decoupling(lib):
 GAP = 1.2
 TRACK_SPACE = 0.6
 
-# RF nets keep a wider space to their neighbours in the channel
-QUIET = {"d", "rf", "out", "stage.g"}
+# RF nets and the bank's switch nodes keep a wider space to their neighbours in the channel
+QUIET = {"d", "rf", "out", "stage.g"} | {f"bank.n{bit}" for bit in range(5)}
 QUIET_SPACE = 2.0
 SPINE_SPACE = 3.0
+SPINE_PITCH = 3.0
 
-# spine order from the core outwards, with supplies and slow nets between the RF nets
-SPINE_ORDER = ["d", "vss", "out", "b0", "s", "vdd", "stage.x", "b1", "stage.g", "b2", "rf", "b3", "vb"]
+
+def spine_rank(net):
+    # the switch nodes first, because their wiring weakens the small bits
+    for rank, prefix in enumerate(("bank.n", "bank.g", "s", "stage.")):
+        if net.startswith(prefix):
+            return rank, net
+    return (5 if net in ("vdd", "vss") else 4), net
 
 
 def route(rows):
@@ -547,27 +553,31 @@ def route(rows):
         shapes.rect(METAL[7], TRUNK_X - half, low, TRUNK_X + half, high)
         trunks[net] = (TRUNK_X, (low + high) / 2)
 
-    # spines on Metal4 at the left, one a net, joined to each of its tracks
-    spine_x = TRUNK_X - 4.0
+    # spines on Metal4 at the left, joined to each track of their net; nets whose rows do
+    # not overlap share a column, so that every spine stays close to the rows
     spines = {}
-    order = sorted(tracks, key=lambda net: (net not in SPINE_ORDER, SPINE_ORDER.index(net) if net in SPINE_ORDER else 0,
-                                            net not in PORTS, net))
-    for net in order:
+    columns = []
+    for net in sorted(tracks, key=spine_rank):
         levels = tracks[net]
         if len(levels) == 1:
             y, w, (start, end) = levels[0]
             shapes.rect(METAL[3], start, y - w / 2, end, y + w / 2)
             continue
         width = width_of(net)
-        spine_x -= width / 2
-        spines[net] = spine_x
         low = min(y - w / 2 for y, w, _ in levels) - 0.1
         high = max([y + w / 2 for y, w, _ in levels] + [low + 1.0]) + 0.1
+        for index, taken in enumerate(columns + [[]]):
+            if all(high + SPINE_SPACE < start or end + SPINE_SPACE < low for start, end in taken):
+                break
+        if index == len(columns):
+            columns.append([])
+        columns[index].append((low, high))
+        spine_x = TRUNK_X - 5.0 - index * SPINE_PITCH
+        spines[net] = spine_x
         shapes.rect(METAL[4], spine_x - width / 2, low, spine_x + width / 2, high)
         for y, w, (_, end) in levels:
             shapes.rect(METAL[3], spine_x - width / 2 - 0.1, y - w / 2, end, y + w / 2)
             shapes.vias(3, spine_x - width / 2, y - w / 2, spine_x + width / 2, y + w / 2)
-        spine_x -= width / 2 + SPINE_SPACE
     return shapes, spines, tracks, trunks, labels
 
 
