@@ -13,7 +13,7 @@ XMsw n gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * FIXED PART
 XCfix d vss cap_cmim w=6u l=6u
-* 55 fF with the extracted wiring at d puts the ss_hot and ff_cold codes equally far inside the range
+* 55 fF with the extracted wiring at d keeps the ss_hot and ff_cold codes 4 to 6 codes inside the range
 
 * BIT 0
 XIa0 b0 bn0 vdd vss bank_inv wn=0.5u wp=1u

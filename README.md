@@ -98,7 +98,8 @@ The couplings are k(Lg, Ld) = -0.0012 and k(Ls, Ld) = -0.0011.
 tools/draw_core.py draws lna_core (`make layout`, part of `make all`) into build/gds/lna_core.gds.
 It builds each kit PCell once through the klayout module of $PYTHON_EXE, places the devices in
 rows with gdstk, and routes every pin on a Metal2 stub to a Metal3 track in the channel above its
-row. Nets that span several rows join their tracks through Metal4 spines on the left. The tank
+row. Nets that span several rows join their tracks through Metal4 spines on the left, and spines
+whose rows do not overlap share a column. The tank
 node d runs on TopMetal2 instead: a TopVia2 on every capacitor plate at d, a bar over each row and
 a trunk beside the rows, which the drain tracks of M2 and Rq reach through a via stack. The rf and
 out ports are labelled on the plates of Cin (TopMetal1) and Cout (Metal5). Every device size sits
@@ -116,17 +117,19 @@ run ended SIGNOFF PASS with these figures:
 |---|---|
 | DRC (kit deck, KLayout) | no error |
 | LVS (Magic, netgen) | circuits match uniquely |
-| Area | 424 600 um² (lna_core.area_um2) |
-| Extracted wiring | 2393 fF over all nets (lna_core.wiring_fF), 136 fF of it at d |
+| Area | 433 400 um² (lna_core.area_um2), 598 x 725 um |
+| Extracted wiring | 2322 fF over all nets (lna_core.wiring_fF), 138 fF of it at d |
 | Layout fault (missing TopVia1) | caught by LVS |
 
 The tuning bench on the extracted core gives:
 
 | Corner | Best code | Peak distance | Least K |
 |---|---|---|---|
-| tt | 14 | 0.06 % | 3.28 |
-| ss_hot | 5 | 0.08 % | 4.04 |
-| ff_cold | 26 | 0.02 % | 2.69 |
+| tt | 15 | 0.11 % | 3.16 |
+| ss_hot | 6 | 0.04 % | 3.88 |
+| ff_cold | 27 | 0.06 % | 2.60 |
+
+The largest step between neighbouring codes is 0.7 % at each of these corners.
 
 The source node s still runs on Metal3 tracks, and no RF net has a ground return of its own yet.
 signoff/osarel.toml does not yet take lna_core from its layout, so its benches still simulate the

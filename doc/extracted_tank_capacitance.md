@@ -25,5 +25,6 @@ at d fell to about 136 fF, of which 56 fF is to the cascode node x, mostly betwe
 Metal1 drain and source strips of M2.
 
 The 0.22 pF Cfix of the bank only centred the codes on the schematic with its wire estimates. It
-is now 6 x 6 um (55 fF), which puts the best code of the extracted core at 14 (tt), 5 (ss_hot) and
-26 (ff_cold) in the tuning bench, five codes inside either end of the range at the two extremes.
+is now 6 x 6 um (55 fF). With the switch-node wiring of the bank also reduced (see the note on
+uneven bank steps), the tuning bench on the extracted core puts the best code at 15 (tt), 6
+(ss_hot) and 27 (ff_cold), four to six codes inside either end of the range at the two extremes.
