@@ -462,8 +462,10 @@ def decoupling(lib):
 GAP = 1.2
 TRACK_SPACE = 0.6
 
-# RF nets and the bank's switch nodes keep a wider space to their neighbours in the channel
-QUIET = {"d", "rf", "out", "stage.g"} | {f"bank.n{bit}" for bit in range(5)}
+# RF nets, the bank's switch nodes and the compared levels keep a wider space to their
+# neighbours in the channel
+QUIET = {"d", "rf", "out", "stage.g", "det.env", "det.hold", "det.gf", "cmp.ina", "cmp.inb"}
+QUIET |= {f"bank.n{bit}" for bit in range(5)}
 QUIET_SPACE = 2.0
 SPINE_SPACE = 3.0
 SPINE_PITCH = 3.0
