@@ -99,7 +99,8 @@ tools/draw_core.py draws lna_core (`make layout`, part of `make all`) into build
 It builds each kit PCell once through the klayout module of $PYTHON_EXE, places the devices in
 rows with gdstk, and routes every pin on a Metal2 stub to a Metal3 track in the channel above its
 row. Nets that span several rows join their tracks through Metal4 spines on the left, and spines
-whose rows do not overlap share a column. The tank
+whose rows do not overlap share a column. The RF nets, the bank's switch nodes and the compared
+levels (env, hold and the comparator inputs) keep 2 um to their neighbours in the channels. The tank
 node d runs on TopMetal2 instead: a TopVia2 on every capacitor plate at d, a bar over each row and
 a trunk beside the rows, which the drain tracks of M2 and Rq reach through a via stack. The rf and
 out ports are labelled on the plates of Cin (TopMetal1) and Cout (Metal5). Every device size sits
@@ -117,8 +118,8 @@ run ended SIGNOFF PASS with these figures:
 |---|---|
 | DRC (kit deck, KLayout) | no error |
 | LVS (Magic, netgen) | circuits match uniquely |
-| Area | 433 400 um² (lna_core.area_um2), 598 x 725 um |
-| Extracted wiring | 2322 fF over all nets (lna_core.wiring_fF), 138 fF of it at d |
+| Area | 453 500 um² (lna_core.area_um2), 598 x 759 um |
+| Extracted wiring | 2367 fF over all nets (lna_core.wiring_fF), 138 fF of it at d |
 | Layout fault (missing TopVia1) | caught by LVS |
 
 The tuning bench on the extracted core gives:
@@ -126,14 +127,20 @@ The tuning bench on the extracted core gives:
 | Corner | Best code | Peak distance | Least K |
 |---|---|---|---|
 | tt | 15 | 0.11 % | 3.16 |
-| ss_hot | 6 | 0.04 % | 3.88 |
-| ff_cold | 27 | 0.06 % | 2.60 |
+| ss_hot | 6 | 0.04 % | 3.87 |
+| ff_cold | 27 | 0.07 % | 2.59 |
 
 The largest step between neighbouring codes is 0.7 % at each of these corners.
 
 The source node s still runs on Metal3 tracks, and no RF net has a ground return of its own yet.
 signoff/osarel.toml does not yet take lna_core from its layout, so its benches still simulate the
 schematic, which lacks the wiring at d and peaks near the top of the code range.
+
+With lna_core taken from its layout, the startup bench at tt gives S21 of 14.06 dB, NF of 1.86 dB
+and S11 of -8.4 dB, but the search keeps code 0, 1.36 dB below the best code 23. In its trace the
+hold level steps by about 4 mV at each swap edge, and no code is kept although env leads hold by
+2 to 4 mV from code 5 to code 21. The comparator and its swap network on the extracted netlist are
+the first suspects. This row is open in signoff/pending.
 
 ## Simulation time
 
