@@ -53,10 +53,4 @@ XCk smp_n hold cap_cmim w=2.55u l=2.55u
 * 10 fF kick from the last edge of smp_n sets the hold error near +0.5 to +2 mV at every corner
 XChold hold vss cap_cmim w=31u l=31u
 * equal to Cenv, the least that the pedestal and kickback allow
-
-* WIRE ESTIMATES
-Cw_gf gf vss 2f
-Cw_fs fs vss 10f
-Cw_env env vss 10f
-Cw_hold hold vss 10f
 .ends

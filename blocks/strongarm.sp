@@ -25,6 +25,8 @@ XMin1 xa ina tl vss sg13_lv_nmos w=4u l=1u ng=2
 XMin2 xb inb tl vss sg13_lv_nmos w=4u l=1u ng=2
 * 4 um2 each: at 2 um2 the offset bench gave sigma(offset) of 6 mV at tt over 30 samples, and at
 * 8 um2 the kickback of the larger gates pumped hold up by 0.7 mV a code
+* Each is drawn as two single-finger halves in the order A B B A, between two dummies tied
+* wholly to vss that LVS drops as shorted devices.
 XMn1 outa outb xa vss sg13_lv_nmos w=4u l=0.26u ng=1
 XMn2 outb outa xb vss sg13_lv_nmos w=4u l=0.26u ng=1
 XMp1 outa outb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1
@@ -49,12 +51,6 @@ XIq1 qi qn vdd vss sa_inv wn=0.5u wp=1u
 XIq2 qn q vdd vss sa_inv wn=1u wp=2u
 XIqd qbi qdn vdd vss sa_inv wn=0.5u wp=1u
 * dummy load keeps the two latch nodes equal
-
-* WIRE ESTIMATES
-Cw_ina ina vss 3f
-Cw_inb inb vss 3f
-Cw_outa outa vss 2f
-Cw_outb outb vss 2f
 .ends
 
 .subckt sa_inv in out vdd vss wn=0.5u wp=1u
