@@ -24,10 +24,40 @@ XCout d out cap_cmim w=22u l=22u
 * 0.73 pF into 50 ohm and the pad, about 300 ohm across the tank
 
 * SUPPLY DECOUPLING
-XCdec vdd vss cap_cmim w=65u l=65u m=16
+XCdec1 vdd vss cap_cmim w=65u l=65u
+XCdec2 vdd vss cap_cmim w=65u l=65u
+XCdec3 vdd vss cap_cmim w=65u l=65u
+XCdec4 vdd vss cap_cmim w=65u l=65u
+XCdec5 vdd vss cap_cmim w=65u l=65u
+XCdec6 vdd vss cap_cmim w=65u l=65u
+XCdec7 vdd vss cap_cmim w=65u l=65u
+XCdec8 vdd vss cap_cmim w=65u l=65u
+XCdec9 vdd vss cap_cmim w=65u l=65u
+XCdec10 vdd vss cap_cmim w=65u l=65u
+XCdec11 vdd vss cap_cmim w=65u l=65u
+XCdec12 vdd vss cap_cmim w=65u l=65u
+XCdec13 vdd vss cap_cmim w=65u l=65u
+XCdec14 vdd vss cap_cmim w=65u l=65u
+XCdec15 vdd vss cap_cmim w=65u l=65u
+XCdec16 vdd vss cap_cmim w=65u l=65u
 * The kit allows at most 5625 um2 in one MIM, so each 25 pF is drawn as four 65 um plates.
 * 100 pF beside the supply end of Ld returns the tank current on chip, not through the feed
 XRdamp vdd damp vss rppd w=60u l=0.5u
-XCdamp damp vss cap_cmim w=65u l=65u m=16
+XCdamp1 damp vss cap_cmim w=65u l=65u
+XCdamp2 damp vss cap_cmim w=65u l=65u
+XCdamp3 damp vss cap_cmim w=65u l=65u
+XCdamp4 damp vss cap_cmim w=65u l=65u
+XCdamp5 damp vss cap_cmim w=65u l=65u
+XCdamp6 damp vss cap_cmim w=65u l=65u
+XCdamp7 damp vss cap_cmim w=65u l=65u
+XCdamp8 damp vss cap_cmim w=65u l=65u
+XCdamp9 damp vss cap_cmim w=65u l=65u
+XCdamp10 damp vss cap_cmim w=65u l=65u
+XCdamp11 damp vss cap_cmim w=65u l=65u
+XCdamp12 damp vss cap_cmim w=65u l=65u
+XCdamp13 damp vss cap_cmim w=65u l=65u
+XCdamp14 damp vss cap_cmim w=65u l=65u
+XCdamp15 damp vss cap_cmim w=65u l=65u
+XCdamp16 damp vss cap_cmim w=65u l=65u
 * 2.2 ohm and 100 pF damp the feed resonance (0.5 nH with 200 pF, near 500 MHz)
 .ends

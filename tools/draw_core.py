@@ -10,16 +10,16 @@ from pathlib import Path
 SIZES = {
     "stage.Cin": dict(w=40, l=40),
     "stage.Rbias": dict(w=0.5, l=40),
-    "stage.Cex": dict(w=10, l=10),
+    "stage.Cex": dict(w=10.5, l=10.5),
     "stage.M1": dict(w=245, l=0.13, ng=35),
     "stage.M2": dict(w=245, l=0.13, ng=35),
     "stage.Rq": dict(w=0.5, l=2),
     "stage.Cout": dict(w=22, l=22),
-    "stage.Cdec": dict(w=65, l=65, m=16),
+    "stage.Cdec": dict(w=65, l=65, copies=16),
     "stage.Rdamp": dict(w=60, l=0.5),
-    "stage.Cdamp": dict(w=65, l=65, m=16),
+    "stage.Cdamp": dict(w=65, l=65, copies=16),
     "bank.Cu": dict(w=3.6, l=3.6),
-    "bank.Cfix": dict(w=6, l=6),
+    "bank.Cfix": dict(w=3.4, l=3.4),
     "bank.Msw": dict(w=4, l=0.13, ng=2),
     "bank.Rpu": dict(w=0.5, l=40),
     "bank.Ia": dict(wn=0.5, wp=1),
@@ -27,25 +27,31 @@ SIZES = {
     "bank.Ib_large": dict(wn=2, wp=4),
     "det.Men": dict(wn=0.5, wp=1),
     "det.Msm": dict(wn=0.5, wp=1),
-    "det.Cc": dict(w=3.6, l=3.6),
+    "det.Cc": dict(w=7, l=7),
     "det.Rg": dict(w=0.5, l=40),
-    "det.Mhd": dict(w=2, l=0.13),
-    "det.Mf": dict(w=2, l=0.13),
-    "det.Mt": dict(w=1, l=2),
-    "det.Cenv": dict(w=44, l=44),
-    "det.Mhn": dict(w=1, l=0.13),
-    "det.Mhp": dict(w=3, l=0.13),
-    "det.Mdn": dict(w=0.5, l=0.13),
-    "det.Chold": dict(w=44, l=44),
+    "det.Mhd": dict(w=16, l=0.13, ng=4),
+    "det.Mf": dict(w=36, l=0.13, ng=9),
+    "det.Mt": dict(w=15, l=2, ng=15),
+    "det.C1": dict(w=38, l=38),
+    "det.Rf": dict(w=1, l=3.5),
+    "det.Cenv": dict(w=31, l=31),
+    "det.Mhn": dict(w=4, l=0.13),
+    "det.Mhp": dict(w=24, l=0.13, ng=4),
+    "det.Mdn": dict(w=2, l=0.13),
+    "det.Mdp": dict(w=24, l=0.13, ng=4),
+    "det.Ck": dict(w=2.55, l=2.55),
+    "det.Chold": dict(w=31, l=31),
+    "cmp.Rsw": dict(w=0.5, l=40),
+    "cmp.Csw": dict(w=7, l=7),
     "cmp.Is": dict(wn=0.5, wp=1),
     "cmp.Ic1": dict(wn=0.5, wp=1),
     "cmp.Ic2": dict(wn=1, wp=2),
     "cmp.Tn": dict(w=1, l=0.13),
     "cmp.Tp": dict(w=2, l=0.13),
     "cmp.Mtail": dict(w=4, l=0.13, ng=2),
-    "cmp.Min": dict(w=4, l=0.5, ng=2),
-    "cmp.Mn": dict(w=2, l=0.13),
-    "cmp.Mp": dict(w=2, l=0.13),
+    "cmp.Min": dict(w=4, l=1, ng=2),
+    "cmp.Mn": dict(w=4, l=0.26),
+    "cmp.Mp": dict(w=4, l=0.26),
     "cmp.Mr": dict(w=1, l=0.13),
     "cmp.Isr": dict(wn=1, wp=0.5),
     "cmp.Norn": dict(w=0.5, l=0.13),
@@ -238,8 +244,11 @@ def mos(lib, label, kind, size, drain, gate, source):
     part.grow(-1.0, y0, x1, top + 0.5)
 
     if kind == "pmos":
-        tap = lib.want("ntap1", {"w": "1u", "l": "1u"})
-        # an NWell wider than 3 um grows a buried layer, so the tap sits close
+        # An NWell wider than 3 um grows a buried layer, so the tap sits close. Beside a tall
+        # device the tap runs the device's height, or the buried layer leaves a notch narrower
+        # than NBL.a allows.
+        height = max(1.0, round(active[3] - active[1], 2))
+        tap = lib.want("ntap1", {"w": "1u", "l": um(height)})
         tap_x = active[2] + 0.6
         part.shapes.refs.append((tap, tap_x, 0, 0))
         part.shapes.rect(NWELL, x0, y0, tap_x + 1.24, max(y1, 1.24))
@@ -394,12 +403,16 @@ def detector(lib):
     row += [ptap(lib),
             resistor(lib, "Rg", SIZES["det.Rg"], "vdd", "det.gf"),
             mos(lib, "Mhd", "pmos", SIZES["det.Mhd"], "det.fd", "det.en_n", "vdd"),
-            mos(lib, "Mf", "nmos", SIZES["det.Mf"], "det.fd", "det.gf", "det.env"), ptap(lib),
-            mos(lib, "Mt", "nmos", SIZES["det.Mt"], "det.env", "vbd", "vss"), ptap(lib),
+            mos(lib, "Mf", "nmos", SIZES["det.Mf"], "det.fd", "det.gf", "det.fs"), ptap(lib),
+            mos(lib, "Mt", "nmos", SIZES["det.Mt"], "det.fs", "vbd", "vss"), ptap(lib),
+            resistor(lib, "Rf", SIZES["det.Rf"], "det.fs", "det.env"),
             mos(lib, "Mhn", "nmos", SIZES["det.Mhn"], "det.env", "det.smp_p", "det.hold"),
             mos(lib, "Mhp", "pmos", SIZES["det.Mhp"], "det.env", "det.smp_n", "det.hold"),
-            mos(lib, "Mdn", "nmos", SIZES["det.Mdn"], "det.hold", "det.smp_n", "det.hold"), ptap(lib)]
-    caps = [cap(lib, "Cenv", SIZES["det.Cenv"], "det.env", "vss"),
+            mos(lib, "Mdn", "nmos", SIZES["det.Mdn"], "det.hold", "det.smp_n", "det.hold"),
+            mos(lib, "Mdp", "pmos", SIZES["det.Mdp"], "det.hold", "det.smp_p", "det.hold"), ptap(lib),
+            cap(lib, "Ck", SIZES["det.Ck"], "det.smp_n", "det.hold")]
+    caps = [cap(lib, "C1", SIZES["det.C1"], "det.fs", "vss"),
+            cap(lib, "Cenv", SIZES["det.Cenv"], "det.env", "vss"),
             cap(lib, "Chold", SIZES["det.Chold"], "det.hold", "vss")]
     return [row, caps]
 
@@ -407,7 +420,9 @@ def detector(lib):
 def comparator(lib):
     inp, inn = "det.env", "det.hold"
     row = [ptap(lib)]
-    row += inverter(lib, "Is1", SIZES["cmp.Is"], "swap", "cmp.sw_n")
+    row += [resistor(lib, "Rsw", SIZES["cmp.Rsw"], "swap", "cmp.swd"),
+            cap(lib, "Csw", SIZES["cmp.Csw"], "cmp.swd", "vss"), ptap(lib)]
+    row += inverter(lib, "Is1", SIZES["cmp.Is"], "cmp.swd", "cmp.sw_n")
     row += inverter(lib, "Is2", SIZES["cmp.Is"], "cmp.sw_n", "cmp.sw_p")
     row += inverter(lib, "Ic1", SIZES["cmp.Ic1"], "cmp_en", "cmp.clk_n")
     row += inverter(lib, "Ic2", SIZES["cmp.Ic2"], "cmp.clk_n", "cmp.clk")
@@ -453,8 +468,8 @@ def comparator(lib):
 
 
 def decoupling(lib):
-    caps = [cap(lib, "Cdec", SIZES["stage.Cdec"], "vdd", "vss") for _ in range(SIZES["stage.Cdec"]["m"])]
-    caps += [cap(lib, "Cdamp", SIZES["stage.Cdamp"], "damp", "vss") for _ in range(SIZES["stage.Cdamp"]["m"])]
+    caps = [cap(lib, "Cdec", SIZES["stage.Cdec"], "vdd", "vss") for _ in range(SIZES["stage.Cdec"]["copies"])]
+    caps += [cap(lib, "Cdamp", SIZES["stage.Cdamp"], "damp", "vss") for _ in range(SIZES["stage.Cdamp"]["copies"])]
     return [caps[index:index + 8] for index in range(0, len(caps), 8)]
 
 
@@ -588,11 +603,13 @@ def draw(output):
     folder = output.parent
     folder.mkdir(parents=True, exist_ok=True)
 
-    # the first pass only lists the PCells, the second places them
-    for _ in range(2):
+    # placing can ask for PCells that only the first PCells' geometry reveals (taps beside
+    # tall devices), so the list is built again until it stops growing
+    while True:
         rows = bank(lib) + stage(lib)[::-1] + detector(lib) + comparator(lib) + decoupling(lib)
-        if not lib.cells:
-            lib.build(folder)
+        if set(lib.wanted) <= set(lib.cells):
+            break
+        lib.build(folder)
     shapes, spines, tracks, trunks, labels = route(rows)
 
     out = gdstk.Library("osarel", unit=1e-6, precision=1e-9)
