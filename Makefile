@@ -41,6 +41,7 @@ typical: deps all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 
 # Every bench at every corner, outside CI
 corners: all
@@ -52,7 +53,7 @@ corners: all
 
 # Each block's shortest bench at the crossings of the supply and temperature ranges, outside
 # CI. A failing run is logged and the loop goes on, so every result is recorded.
-CROSSING_BENCHES = stage bias bank hold comparator tuning power
+CROSSING_BENCHES = stage bias bank hold hold_search offset comparator tuning power
 CROSSING_CORNERS = ss_cold ff_hot_low ss_passive_bcs ff_passive_wcs
 
 crossings: all

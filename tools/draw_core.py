@@ -39,7 +39,7 @@ SIZES = {
     "det.Mhp": dict(w=24, l=0.13, ng=4),
     "det.Mdn": dict(w=2, l=0.13),
     "det.Mdp": dict(w=24, l=0.13, ng=4),
-    "det.Ck": dict(w=2.55, l=2.55),
+    "det.Ck": dict(w=1.6, l=1.6),
     "det.Chold": dict(w=31, l=31),
     "cmp.Rsw": dict(w=0.5, l=40),
     "cmp.Csw": dict(w=7, l=7),
@@ -304,7 +304,11 @@ def cap(lib, label, size, top_net, bottom_net, port=None):
         return part
     island = max(wt, 0.4) / 2 + 0.3
     iy = l + 0.6 + 0.6 + island
-    part.shapes.rect(METAL[6], cx - 0.82, l - 0.6, cx + 0.82, iy + 0.21 + 0.42)
+    # a plate narrower than two tab widths gets a tab over the whole plate, or TM1.a fails
+    if w >= 3.28:
+        part.shapes.rect(METAL[6], cx - 0.82, l - 0.6, cx + 0.82, iy + 0.21 + 0.42)
+    else:
+        part.shapes.rect(METAL[6], min(0.0, cx - 0.82), 0.0, max(w, cx + 0.82), iy + 0.21 + 0.42)
     if port == "top":
         part.labels.append((cx, iy, top_net, 6))
     else:
