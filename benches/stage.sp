@@ -35,11 +35,11 @@ Xdut rfin rfout iref b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 osarel
 
 .control
 op
-let i_stage_ma = -1000 * @n.xdut.xcore.xstage.xm1.nsg13_lv_nmos[ids]
 let i_supply_ma = -1000 * i(Vsup)
-let v_cascode = v(xdut.xcore.xstage.x)
-let v_gate = v(xdut.xcore.xstage.g)
-print i_supply_ma i_stage_ma v_cascode v_gate
+* inner nets of the extracted core are named by their hierarchical path with underscores
+let v_cascode = v(xdut.xcore.xstage_x)
+let v_gate = v(xdut.xcore.xstage_g)
+print i_supply_ma v_cascode v_gate
 
 ac lin 3 2.43e9 2.45e9 
 let s21_db = db(2 * v(rfout)[1])
