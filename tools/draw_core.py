@@ -19,7 +19,7 @@ SIZES = {
     "stage.Rdamp": dict(w=60, l=0.5),
     "stage.Cdamp": dict(w=65, l=65, copies=16),
     "bank.Cu": dict(w=3.6, l=3.6),
-    "bank.Cfix": dict(w=3.4, l=3.4),
+    "bank.Cfix": dict(w=9.5, l=9.5),
     "bank.Msw": dict(w=4, l=0.13, ng=2),
     "bank.Rpu": dict(w=0.5, l=40),
     "bank.Ia": dict(wn=0.5, wp=1),
@@ -483,7 +483,8 @@ TRACK_SPACE = 0.6
 
 # RF nets, the bank's switch nodes and the compared levels keep a wider space to their
 # neighbours in the channel
-QUIET = {"d", "rf", "out", "stage.g", "det.env", "det.hold", "det.gf", "cmp.ina", "cmp.inb"}
+COMPARED = {"det.env", "det.hold", "cmp.ina", "cmp.inb"}
+QUIET = {"d", "rf", "out", "stage.g", "det.gf"} | COMPARED
 QUIET |= {f"bank.n{bit}" for bit in range(5)}
 QUIET_SPACE = 2.0
 SPINE_SPACE = 3.0
@@ -495,6 +496,8 @@ def spine_rank(net):
     for rank, prefix in enumerate(("bank.n", "bank.g", "s", "stage.")):
         if net.startswith(prefix):
             return rank, net
+    if net in COMPARED:
+        return 6, net
     return (5 if net in ("vdd", "vss") else 4), net
 
 
@@ -531,7 +534,11 @@ def route(rows):
 
         # channel above the row: one Metal3 track a net
         y = ceiling + 1.0
-        nets = sorted({net for _, _, net, _ in pins}, key=lambda net: (net not in FIRST, -width_of(net), net))
+        # The compared levels take the far tracks of a channel, side by side, so that no clock or
+        # control track runs beside one input and not the other. With cmp.clk beside cmp.ina, 2.4 fF
+        # of coupling offset the comparator by more than 25 mV on the extracted core.
+        nets = sorted({net for _, _, net, _ in pins},
+                      key=lambda net: (net not in FIRST, net in COMPARED, -width_of(net), net))
         lane = {}
         for net in nets:
             width = width_of(net)
@@ -588,6 +595,10 @@ def route(rows):
         low = min(y - w / 2 for y, w, _ in levels) - 0.1
         high = max([y + w / 2 for y, w, _ in levels] + [low + 1.0]) + 0.1
         for index, taken in enumerate(columns + [[]]):
+            if net in COMPARED:
+                # outermost columns of their own, beside each other and the supplies only
+                index = len(columns)
+                break
             if all(high + SPINE_SPACE < start or end + SPINE_SPACE < low for start, end in taken):
                 break
         if index == len(columns):

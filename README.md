@@ -34,9 +34,9 @@ the amplifier carries those couplings.
 |---|---|---|
 | lna_stage | blocks/lna_stage.sp | cascode stage, input match, output tap and supply decoupling |
 | cap_bank | blocks/cap_bank.sp | 5-bit binary-weighted cap_cmim bank with sg13_lv nMOS switches |
-| bias_mirror | blocks/bias_mirror.sp | diode and filters from the 100 uA reference |
-| env_detector | blocks/env_detector.sp | source-follower peak detector with a switched hold capacitor |
-| strongarm | blocks/strongarm.sp | StrongARM comparator with an input swap network |
+| bias_mirror | blocks/bias_mirror.sp | stage diode and filter from the 100 uA reference, and a mirror of the detector tail's own length |
+| env_detector | blocks/env_detector.sp | source-follower peak detector behind an RC ripple filter, with a switched hold capacitor |
+| strongarm | blocks/strongarm.sp | StrongARM comparator with a delayed input swap network |
 | lna_core | blocks/lna_core.sp | the drawn core (the four blocks above), laid out by tools/draw_core.py |
 | osarel | blocks/osarel.sp | core, bias mirror and the coils |
 | peak_search | rtl/peak_search.sv | the search sequence |
