@@ -6,7 +6,8 @@ The plan was reviewed before any design work, by working concrete cases through 
 CPU time of the longest run). Each finding below gives the failing case, its severity, the fix
 that the design carries, and the test or run that covers it. A second reading of the plan and the
 specification added cases C1 and C2, which were not simulated when they were raised. A reading
-of the first landing as built added F1 to F5.
+of the first landing as built added F1 to F5. The cure of F3 changed the detector, so it was
+reviewed again by working cases through the change (D1 to D4), and the drawn core added L1.
 
 Findings
 --------
@@ -137,3 +138,46 @@ Findings
        own length. Each 1 um by 2 um unit of the tail then runs at 7.7 uA at tt, 6.8 uA at
        ss_hot, 6.4 uA at ss_cold and 8.8 uA at ff_cold (bias bench, schematic).
      - bias bench at every corner and crossing, hold and offset rows
+   * - D1
+     - The 10 fF kick capacitor's step scales with the supply while the MOS charges do not, so
+       the hold error after a step ran from +0.7 mV (ss_cold) to +2.7 mV (ff with wcs passives),
+       and one of 30 samples at ff_cold reached 3.003 mV against the 3 mV limit.
+     - high
+     - The kick capacitor was resized on the drawn core, whose wiring adds coupling of its own.
+       The window of +0 to +3 mV still holds the corner spread with little margin, so the hold
+       rows run at every corner with 30 samples.
+     - hold_track and hold_step rows (hold bench on the extracted core, 30 samples, every corner)
+   * - D2
+     - During a search the hold rose by 0.28 mV for each swap cycle at ff_cold, to +8.2 mV after
+       28 codes (detector bench), because swap changed on the clock edge that ends a compare and
+       the latch's reset kick landed on the other input.
+     - high
+     - The comparator delays swap by about 1.5 ns (rppd and cap_cmim) behind its reset. The hold
+       still rises by 0.1 to 0.2 mV a code on the schematic (0.05 to 0.19 mV at the four
+       corners), set by the input pair's gate area.
+     - hold_search row (hold search bench, eight codes of compares, every corner), listed on the
+       pending list where it misses
+   * - D3
+     - Detector on against off moved the tank by 0.13 to 0.19 % against the plan's 0.1 %, from
+       the wider follower's gate behind the larger Cc.
+     - medium
+     - None in this version. The tuning bench prints detector_shift_pct, and the drawn core gives
+       0.02 to 0.05 % at the crossings (tuning bench, extracted).
+     - tuning bench (detector_shift_pct at every corner)
+   * - D4
+     - The tail mirror's copy device runs at another VDS than the stage diode, so the detector
+       tail moves from 94 to 136 uA over the corners, and the ripple at ff_cold reaches 1.03 mV
+       at a 0.6 V tank swing.
+     - low
+     - The comment beside the copy device now gives its real spread. The ripple budget is met
+       at the search's own tone level.
+     - hold bench (env level and step at every corner)
+   * - L1
+     - On the first extracted core the comparator decided for its ina input at every compare,
+       so the search kept code 0 at every corner. The clock track and spine ran beside ina and
+       not beside inb (2.4 fF against 0.1 fF), which offset the latch by more than 25 mV.
+     - high
+     - The compared levels (env, hold, ina, inb) take the far tracks of every channel and the
+       outermost spines. The clock coupling fell to 0.38 fF against 0.11 fF, and the offset
+       bench on the extracted core at tt then read -3.0 mV with nominal devices.
+     - offset bench and row, startup bench (function rows) on the extracted core

@@ -52,104 +52,96 @@ code is applied, det_en falls and done rises. A whole search takes 238 cycles (4
 
 ## Results
 
-Every figure in this section is from the schematic (transistors, kit passives, junction areas and
-estimated wire loads, the generated coil models) and names the bench and corner that made it. These
-runs predate the drawn core. The schematic then still held the wire estimates and a 0.22 pF fixed
-capacitor in the bank, which the drawn core has since replaced (see Layout below), and the
-Verilog-A model is not built.
+Every figure below comes from the clean-clone CI run of the last change (`.ci/run`, whole), in
+which both sign-off configurations take lna_core from its extracted layout (transistors, kit
+passives, the layout's wiring capacitance) with the bias mirror as a schematic and the generated
+coil models. The Verilog-A model is not built. Rows that are not met or not built are in
+signoff/pending, which CI prints, with the reason for each.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| S21 at 2.44 GHz, calibrated code | at least 10 dB | 16.00 dB | startup, tt |
-| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB) | 1.81 dB | startup, tt |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -12.7 dB | startup, tt |
-| Gain lost by the chosen code | at most 1 dB | 0.03 dB (code 15, best 19) | startup, tt |
-| Peak distance from 2.44 GHz, best code | at most 1 % | 0.06 % | tuning, tt |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 4.51 | tuning, tt |
-| Power, detector off | at most 11 mW | 4.24 mW | power, tt |
-| Input P1dB (stretch) | at least -20 dBm | -11.8 dBm | p1db, tt |
-
-The startup and tuning benches meet their rows at the other three corners too:
+| S21 at 2.44 GHz, calibrated code | at least 10 dB | 13.28 dB | startup, ss_hot, extracted |
+| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB at tt) | 2.43 dB | startup, ss_hot, extracted |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -8.11 dB | startup, ff_cold, extracted |
+| Peak distance from 2.44 GHz, best code | at most 1 % | 0.31 % | tuning, ss_cold, extracted |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.55 | tuning, ff_cold, extracted |
+| Best code, 3 codes inside the range | 3 to 28 | 6 to 27 | tuning, ss_hot and ff_cold, extracted |
+| Power, detector off | at most 11 mW | 4.37 mW | power, tt, extracted |
+| Gain lost by the chosen code | at most 1 dB | 1.23 dB, not met | startup, ff_cold, extracted |
+| Input P1dB (stretch) | at least -20 dBm | -11.2 dBm | p1db, tt, extracted |
 
 | Corner | Code (best) | S21 | NF | Worst S11 | Gain lost | Peak distance | Least K |
 |---|---|---|---|---|---|---|---|
-| tt | 15 (19) | 16.00 dB | 1.81 dB | -12.7 dB | 0.03 dB | 0.06 % | 4.51 |
-| ss_hot | 10 (11) | 14.42 dB | 2.38 dB | -12.6 dB | 0.03 dB | 0.21 % | 5.49 |
-| ss_cold | 13 (15) | 15.59 dB | 1.61 dB | -11.7 dB | 0.01 dB | 0.10 % | 5.76 |
-| ff_cold | 22 (27) | 17.51 dB | 1.34 dB | -12.2 dB | 0.13 dB | 0.08 % | 3.84 |
+| tt | 0 (19) | 14.32 dB | 1.85 dB | -8.58 dB | 1.09 dB | 0.08 % | 3.19 |
+| ss_hot | 0 (11) | 13.28 dB | 2.43 dB | -8.83 dB | 0.40 dB | 0.08 % | 4.00 |
+| ss_cold | 0 (15) | 14.34 dB | 1.62 dB | -8.24 dB | 0.63 dB | 0.31 % | 3.77 |
+| ff_cold | 9 (31) | 15.97 dB | 1.36 dB | -8.11 dB | 1.23 dB | 0.12 % | 2.55 |
 
-The best code is the one with the highest small-signal gain at 2.44 GHz. The search works on the
--20 dBm tone, and the gain curve is flat near its peak, so it can stop a few codes short at a
-cost of hundredths of a dB. The rows that are not met or not built yet are in signoff/pending,
-which CI prints, with the reason for each.
+The start-up search does not yet work on the extracted core: it keeps code 0 or 9 and misses the
+function rows at tt and ff_cold. On the schematic, with the same detector, the comparator before its last change and the
+coil models before their inductance correction, it met them at every corner (startup bench, 0 to
+0.27 dB lost). The causes known so far are the
+drawn comparator's offset (-3.0 mV with nominal devices, offset bench, tt, extracted, where the
+schematic reads 0) and the hold's rise during the compares, both in signoff/pending.
+
+The mismatch rows run 30 fixed-seed samples at tt (hold) and at tt and ss_hot (offset):
+
+| Row | Figure | Limit | Status |
+|---|---|---|---|
+| hold error after tracking | -0.05 to +0.34 mV | 0 to 3 mV | not met, pending |
+| hold error after a 1 dB step | -0.13 to +0.24 mV | 0 to 3 mV | not met, pending |
+| comparator offset, sigma | 4.5 mV on the schematic at tt, 5 of 60 extracted samples outside the ramp | at most 4 mV | not met, pending |
+| hold error after eight codes (nominal) | 2.2 to 7.1 mV | 0 to 3 mV | not met, pending |
 
 The coil tool gives these figures at 2.44 GHz:
 
 | Coil | L (tt) | Q (tt) | Q (ss_hot) |
 |---|---|---|---|
-| Lg | 9.99 nH | 10.1 | 8.6 |
-| Ls | 0.39 nH | 11.4 | 9.2 |
-| Ld | 2.95 nH | 15.6 | 12.9 |
+| Lg | 9.39 nH | 10.0 | 8.5 |
+| Ls | 0.36 nH | 10.4 | 8.4 |
+| Ld | 2.81 nH | 15.2 | 12.6 |
 
 The couplings are k(Lg, Ld) = -0.0012 and k(Ls, Ld) = -0.0011.
 
 ## Layout
 
 tools/draw_core.py draws lna_core (`make layout`, part of `make all`) into build/gds/lna_core.gds.
-It builds each kit PCell once through the klayout module of $PYTHON_EXE, places the devices in
-rows with gdstk, and routes every pin on a Metal2 stub to a Metal3 track in the channel above its
-row. Nets that span several rows join their tracks through Metal4 spines on the left, and spines
-whose rows do not overlap share a column. The RF nets, the bank's switch nodes and the compared
-levels (env, hold and the comparator inputs) keep 2 um to their neighbours in the channels. The tank
-node d runs on TopMetal2 instead: a TopVia2 on every capacitor plate at d, a bar over each row and
-a trunk beside the rows, which the drain tracks of M2 and Rq reach through a via stack. The rf and
-out ports are labelled on the plates of Cin (TopMetal1) and Cout (Metal5). Every device size sits
-in one table at the top of the script and matches the block files.
+It builds each kit PCell through the klayout module of $PYTHON_EXE, places the devices in rows with
+gdstk, and routes every pin on a Metal2 stub to a Metal3 track in the channel above its row. Nets
+that span rows join through Metal4 spines on the left. The RF nets, the bank's switch nodes and
+the compared levels keep 2 um to their neighbours, and the compared levels (env, hold and the
+comparator inputs) take the far tracks of each channel and the outermost spines, away from the
+comparator clock. The tank node d runs on TopMetal2 bars over the rows and a trunk beside them.
+Every device size sits in one table at the top of the script and matches the block files.
 
 The cap_bank units form one 6 by 10 array whose outer ring is dummy units, with each bit's units
 spread symmetrically over the inner 4 by 8. The comparator's input pair is drawn as halves in the
 order A B B A between two dummies, and Cenv and Chold sit side by side in the same orientation.
 All dummies are tied wholly to vss, so LVS drops them.
 
-signoff/core.toml signs off the drawn core alone (`signoff run -j 2 signoff/core.toml`). Its last
-run ended SIGNOFF PASS with these figures:
+signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC (kit deck, KLayout) | no error |
-| LVS (Magic, netgen) | circuits match uniquely |
-| Area | 453 500 um² (lna_core.area_um2), 598 x 759 um |
-| Extracted wiring | 2367 fF over all nets (lna_core.wiring_fF), 138 fF of it at d |
+| LVS (Magic, netgen) | match |
+| Area | 467 300 um2 (lna_core.area_um2) |
+| Own rule scripts (LU.b, wide-line spacing) | no violation |
+| peak_in_band on the core (tt, ss_hot, ff_cold) | met |
 | Layout fault (missing TopVia1) | caught by LVS |
 
-The tuning bench on the extracted core gives:
-
-| Corner | Best code | Peak distance | Least K |
-|---|---|---|---|
-| tt | 15 | 0.11 % | 3.16 |
-| ss_hot | 6 | 0.04 % | 3.87 |
-| ff_cold | 27 | 0.07 % | 2.59 |
-
-The largest step between neighbouring codes is 0.7 % at each of these corners.
+![lna_core](doc/lna_core_layout.png)
 
 The source node s still runs on Metal3 tracks, and no RF net has a ground return of its own yet.
-signoff/osarel.toml does not yet take lna_core from its layout, so its benches still simulate the
-schematic, which lacks the wiring at d and peaks near the top of the code range.
-
-With lna_core taken from its layout, the startup bench at tt gives S21 of 14.06 dB, NF of 1.86 dB
-and S11 of -8.4 dB, but the search keeps code 0, 1.36 dB below the best code 23. In its trace the
-hold level steps by about 4 mV at each swap edge, and no code is kept although env leads hold by
-2 to 4 mV from code 5 to code 21. The comparator and its swap network on the extracted netlist are
-the first suspects. This row is open in signoff/pending.
 
 ## Simulation time
 
-The startup bench runs the whole circuit at transistor level from reset with the search logic in
-Icarus through d_cosim, with the carrier in every time step. At tt its search transient took
-652 s of CPU time (search_cpu_s of the startup bench), and the whole bench took 11 minutes. The
-searches at the other corners took 612 to 653 s. The search deck uses the trapezoidal rule with reltol 1e-3
-and a 25 ps maximum step. Against gear with reltol 1e-4, the same first 300 ns took a quarter of the
-time points and moved the detector level at code 0 by less than 1 mV.
+The startup bench runs the whole circuit from reset with the search logic in Icarus through
+d_cosim and the carrier in every time step, with the trapezoidal rule, reltol 1e-3 and a 25 ps
+maximum step. On the extracted core its search transient took 1648 s of CPU time at tt and 1261 to
+1410 s at the other corners (search_cpu_s, CI run, with all eight cores busy), against 525 s on
+the schematic. The whole CI run took 33.7 minutes of wall time and 239 minutes of CPU time on
+8 cores, above the 30 minutes aimed at.
 
 ## Use
 
@@ -164,8 +156,9 @@ make typical    # builds the coil models and the logic, then runs the startup be
 make test       # the project's tests, as CI runs them
 ```
 
-`make signoff` runs `signoff run signoff/osarel.toml` whole, as CI does after the tests, and
-`make corners` runs every bench at every corner outside CI.
+`make signoff` runs `signoff run` on signoff/osarel.toml and signoff/core.toml whole, as CI does
+after the tests, `make corners` runs every bench at every corner, and `make crossings` runs each
+block's shortest bench at the crossings of the supply and temperature ranges, both outside CI.
 
 | Path | Contents |
 |---|---|

@@ -40,8 +40,12 @@ Attempt 2 needs a longer search sequence and still reads low. Attempt 3 is the f
 - The follower is 36 um wide, so at 3.2 uA/um it stays near weak inversion on the peaks, and Cc
   rises to 75 fF to keep about 60 % of the tank swing at its gate.
 - Cenv and Chold are equal at 1.45 pF. The pMOS switch is 24 um and the nMOS 4 um.
-- A full-size pMOS dummy takes back the pMOS channel charge at every corner alike, and a 10 fF
-  capacitor from smp_n onto hold sets a positive error of about +1 to +2.4 mV. A half-size pMOS
-  dummy left a spread of +2.4 mV (ff_cold) to -0.1 mV (ss_cold) from the channel charge alone.
+- A full-size pMOS dummy takes back the pMOS channel charge at every corner alike, and a small
+  capacitor from smp_n onto hold sets the positive error. A half-size pMOS dummy left a spread of
+  +2.4 mV (ff_cold) to -0.1 mV (ss_cold) from the channel charge alone.
+- The kick capacitor was sized on the drawn core. On the schematic 10 fF gave +0.5 to +2 mV, but
+  on the extracted core the same capacitor gave +5 to +7 mV, because its plates and the hold
+  wiring couple more there. At 1.6 um square the extracted core reads +0.8 to +2.7 mV after
+  tracking and +0.1 to +2.9 mV after a step at the four corners (hold bench, nominal devices).
 
 The search sequence is unchanged. Tracking now settles within 100 ns of det_en rising.
