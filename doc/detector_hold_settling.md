@@ -45,7 +45,16 @@ Attempt 2 needs a longer search sequence and still reads low. Attempt 3 is the f
   +2.4 mV (ff_cold) to -0.1 mV (ss_cold) from the channel charge alone.
 - The kick capacitor was sized on the drawn core. On the schematic 10 fF gave +0.5 to +2 mV, but
   on the extracted core the same capacitor gave +5 to +7 mV, because its plates and the hold
-  wiring couple more there. At 1.6 um square the extracted core reads +0.8 to +2.7 mV after
-  tracking and +0.1 to +2.9 mV after a step at the four corners (hold bench, nominal devices).
+  wiring couple more there. It is now 1.6 um square.
 
 The search sequence is unchanged. Tracking now settles within 100 ns of det_en rising.
+
+## Status
+
+On the schematic the hold settles within the SAMPLE cycle at every corner, with +1.2 to +2.5 mV
+after tracking and +0.3 to +2.6 mV after the step over 30 samples at ss_cold and ff_cold (hold
+bench with the 10 fF kick). On the extracted core in the last CI run the hold reads -0.05 to
++0.34 mV after tracking and -0.13 to +0.24 mV after the step over 30 samples at tt, so the
+settling holds but the pedestal came out about 2 mV lower than the nominal runs that sized the
+kick capacitor, which were made before the coil models were corrected. Both hold rows are on the
+pending list.
