@@ -620,11 +620,13 @@ def draw(output):
 
     # placing can ask for PCells that only the first PCells' geometry reveals (taps beside
     # tall devices), so the list is built again until it stops growing
-    while True:
+    for _ in range(4):
         rows = bank(lib) + stage(lib)[::-1] + detector(lib) + comparator(lib) + decoupling(lib)
         if set(lib.wanted) <= set(lib.cells):
             break
         lib.build(folder)
+    else:
+        sys.exit(f"draw_core: PCells not built: {sorted(set(lib.wanted) - set(lib.cells))}")
     shapes, spines, tracks, trunks, labels = route(rows)
 
     out = gdstk.Library("osarel", unit=1e-6, precision=1e-9)
