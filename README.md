@@ -138,10 +138,10 @@ The source node s still runs on Metal3 tracks, and no RF net has a ground return
 
 The startup bench runs the whole circuit from reset with the search logic in Icarus through
 d_cosim and the carrier in every time step, with the trapezoidal rule, reltol 1e-3 and a 25 ps
-maximum step. On the extracted core its search transient took 1648 s of CPU time at tt and 1261 to
-1410 s at the other corners (search_cpu_s, CI run, with all eight cores busy), against 525 s on
-the schematic. The whole CI run took 33.7 minutes of wall time and 239 minutes of CPU time on
-8 cores, above the 30 minutes aimed at.
+maximum step. On the extracted core its search transient took 1648 and 1738 s of CPU time at tt and 1261 to
+1525 s at the other corners (search_cpu_s, two clean-clone CI runs, with all eight cores busy),
+against 525 s on the schematic. The two CI runs took 33.7 and 35.5 minutes of wall time (the
+first 239 minutes of CPU time) on 8 cores, above the 30 minutes aimed at.
 
 ## Use
 
