@@ -6,7 +6,7 @@ hold is released, the tone is lowered and then raised slowly, and the comparator
 env - hold give the signed offset as half their difference. Over 30 fixed-seed samples the plan's
 budget is a sigma of 4 mV.
 
-| Attempt | Input pair, cross-coupled pairs | sigma of offset, tt | ss_hot |
+| Attempt | Input pair, cross-coupled pairs | sigma of offset, tt (schematic) | ss_hot (schematic) |
 |---|---|---|---|
 | 1 | 2 um2 (4 um by 0.5 um), 2 um by 0.13 um | 6.0 mV | 4.8 mV |
 | 2 | 8 um2 (8 um by 1 um), nMOS 4 um by 0.26 um | on six seeds the largest offsets fell from 14.7 and 12.2 mV to 7.0 and 5.7 mV | not run |
