@@ -5,7 +5,7 @@ Osarel detector bench: envelope level, slope, ripple and hold error through a se
 .include "$ROOT/blocks/strongarm.sp"
 
 .param amp=0.4 rtank=400 ftone=2.44e9
-.param tstep={10932/ftone}
+.param tstep={9516/ftone}
 
 * SUPPLY AND REFERENCE
 Vsup vdd 0 {vdd}
@@ -23,16 +23,18 @@ Itone 0 d dc 0 ac 1 sin(0 {amp/rtank} {ftone} 0)
 Istep 0 d dc 0 sin(0 {0.122*amp/rtank} {ftone} {tstep})
 
 * SEARCH CONTROLS
-* det_en and smp rise at 20 ns and smp falls after 20 cycles. Each code then takes seven
-* 20 ns cycles (SET, COMPARE_A, SWAP, COMPARE_B, DECIDE, SAMPLE, RELEASE). Only the code
-* after the tone step is kept, so smp rises again in its SAMPLE cycle at 4580 ns.
+* det_en and smp rise at 20 ns and smp falls after 20 cycles. A lost code then takes six
+* 20 ns cycles (SET, COMPARE_A, SETTLE_A, SWAP, COMPARE_B, SETTLE_B), and a kept one adds
+* two SAMPLE cycles and RELEASE. Only code 30, the one after the tone step, is kept, so smp
+* is high again from 4020 to 4060 ns.
 Vden den_s 0 dc 0 pwl(0 0 20n 0 20.1n {vdd})
 Rden den_s det_en 1k
-Vsmp smp_s 0 dc 0 pwl(0 0 20n 0 20.1n {vdd} 420n {vdd} 420.1n 0 4580n 0 4580.1n {vdd} 4600n {vdd} 4600.1n 0)
+Vsmp smp_s 0 dc 0 pwl(0 0 20n 0 20.1n {vdd} 420n {vdd} 420.1n 0 4020n 0 4020.1n {vdd} 4060n {vdd} 4060.1n 0)
 Rsmp smp_s smp 1k
-Vcmp cmp_s 0 dc 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 140n 0) r=0 td=420n
+Vcmp_a cmp_a 0 dc 0 pulse(0 {vdd} 440n 100p 100p 19.9n 120n 30)
+Vcmp_b cmp_s cmp_a dc 0 pulse(0 {vdd} 500n 100p 100p 19.9n 120n 30)
 Rcmp cmp_s cmp_en 1k
-Vswap swap_s 0 dc 0 pwl(0 0 40n 0 40.1n {vdd} 80n {vdd} 80.1n 0 140n 0) r=0 td=420n
+Vswap swap_s 0 dc 0 pulse(0 {vdd} 480n 100p 100p 59.9n 120n 30)
 Rswap swap_s swap 1k
 
 * DETECTOR AND ITS LOAD
@@ -44,17 +46,17 @@ set num_threads=1
 
 * NOMINAL TONE
 * The detector starts from its disabled operating point (det_en and smp low at time 0).
-tran 10p 4620n 0 10p
+tran 10p 4080n 0 10p
 let vh = v(vdd)[0]
 set vhigh = "$&vh"
 meas tran env_v avg v(env) from=548n to=556.197n
 meas tran hold_v avg v(hold) from=548n to=556.197n
 meas tran ripple pp v(env) from=548n to=556.197n
 meas tran tank_pp pp v(d) from=548n to=556.197n
-meas tran env_end avg v(env) from=4468n to=4476.197n
-meas tran hold_end avg v(hold) from=4468n to=4476.197n
-meas tran env_kept avg v(env) from=4608n to=4616.197n
-meas tran hold_kept avg v(hold) from=4608n to=4616.197n
+meas tran env_end avg v(env) from=3888n to=3896.197n
+meas tran hold_end avg v(hold) from=3888n to=3896.197n
+meas tran env_kept avg v(env) from=4068n to=4076.197n
+meas tran hold_kept avg v(hold) from=4068n to=4076.197n
 set env_v = "$&env_v"
 set hold_v = "$&hold_v"
 set ripple = "$&ripple"

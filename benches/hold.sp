@@ -1,6 +1,6 @@
 Osarel hold bench: signed hold error after tracking and after a 1 dB step
 
-.param itone=2.9m ftone=2.44e9 tsample=20n
+.param itone=2.9m ftone=2.44e9 tsample=40n
 .param tstep={322/ftone}
 
 * SUPPLY AND BIAS
@@ -23,7 +23,7 @@ Cpad out 0 0.2p
 
 * CONTROLS
 * det_en and smp are high from the operating point, smp falls after 100 ns of tracking and
-* rises again 100 ns after the step, as in the SAMPLE cycle of a kept code.
+* rises again 100 ns after the step for the two SAMPLE cycles of a kept code.
 Vhigh high_s 0 {vdd}
 Vlow low_s 0 0
 Rb0 low_s b0 1k
@@ -46,8 +46,9 @@ Rs s 0 1
 
 .control
 set num_threads=1
-let width = 20e-9
-let start = 252e-9 + width
+* the sample's width, equal to tsample; the step's hold is read from 20 ns after it
+let width = 40e-9
+let start = 232e-9 + width + 20e-9
 let stop = start + 20.082e-9
 tran 10p $&stop 0 25p
 meas tran env_track avg v(xcore.env) from=110n to=130.082n

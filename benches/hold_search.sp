@@ -19,7 +19,8 @@ Cpad out 0 0.2p
 
 * CONTROLS
 * After 100 ns of tracking, eight codes of the search sequence run with no code kept:
-* cmp_en high in COMPARE_A and COMPARE_B, swap high from SWAP to the end of COMPARE_B.
+* cmp_en high in COMPARE_A and COMPARE_B, swap high from SWAP to the end of SETTLE_B, when a
+* lost code moves on. Each code takes six 20 ns cycles.
 Vhigh high_s 0 {vdd}
 Vlow low_s 0 0
 Rb0 low_s b0 1k
@@ -30,10 +31,10 @@ Rb4 high_s b4 1k
 Rden high_s det_en 1k
 Vsmp smp_s 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Rsmp smp_s smp 1k
-Vcmp_a cmp_a 0 dc 0 pulse(0 {vdd} 140n 100p 100p 19.9n 140n 8)
-Vcmp_b cmp_s cmp_a dc 0 pulse(0 {vdd} 180n 100p 100p 19.9n 140n 8)
+Vcmp_a cmp_a 0 dc 0 pulse(0 {vdd} 140n 100p 100p 19.9n 120n 8)
+Vcmp_b cmp_s cmp_a dc 0 pulse(0 {vdd} 200n 100p 100p 19.9n 120n 8)
 Rcmp cmp_s cmp_en 1k
-Vswap swap_s 0 dc 0 pulse(0 {vdd} 160n 100p 100p 39.9n 140n 8)
+Vswap swap_s 0 dc 0 pulse(0 {vdd} 180n 100p 100p 59.9n 120n 8)
 Rswap swap_s swap 1k
 Rvb low_s vb_off 1k
 
@@ -46,11 +47,11 @@ Cq q 0 5f
 
 .control
 set num_threads=1
-tran 10p 1262n 0 25p
+tran 10p 1122n 0 25p
 meas tran env_start avg v(xcore.env) from=110n to=130.082n
 meas tran hold_start avg v(xcore.hold) from=110n to=130.082n
-meas tran env_end avg v(xcore.env) from=1240n to=1260.082n
-meas tran hold_end avg v(xcore.hold) from=1240n to=1260.082n
+meas tran env_end avg v(xcore.env) from=1100n to=1120.082n
+meas tran hold_end avg v(xcore.hold) from=1100n to=1120.082n
 let hold_err_start_mv = 1000 * (hold_start - env_start)
 let hold_err_end_mv = 1000 * (hold_end - env_end)
 let hold_drift_code_mv = (hold_err_end_mv - hold_err_start_mv) / 8

@@ -14,6 +14,7 @@ module peak_search (
 );
 
   localparam int TRACK_CYCLES = 20;
+  localparam int SAMPLE_CYCLES = 2;
   localparam logic [4:0] RESET_CODE = 5'd16;
   localparam logic [4:0] LAST_CODE = 5'd31;
 
@@ -22,9 +23,10 @@ module peak_search (
     TRACK,
     SET,
     COMPARE_A,
+    SETTLE_A,
     SWAP,
     COMPARE_B,
-    DECIDE,
+    SETTLE_B,
     SAMPLE,
     RELEASE,
     FINISH
@@ -77,10 +79,17 @@ module peak_search (
         end
 
         COMPARE_A: begin
-          state  <= SWAP;
+          state  <= SETTLE_A;
           cmp_en <= 1'b0;
           a      <= q;
-          swap   <= 1'b1;
+        end
+
+        // The latch's reset kicks env and hold. swap moves one cycle later,
+        // once both have settled, so that the swap network does not carry a
+        // kicked level from env onto hold.
+        SETTLE_A: begin
+          state <= SWAP;
+          swap  <= 1'b1;
         end
 
         SWAP: begin
@@ -89,26 +98,43 @@ module peak_search (
         end
 
         COMPARE_B: begin
-          state  <= DECIDE;
+          state  <= SETTLE_B;
           cmp_en <= 1'b0;
           b      <= q;
-          swap   <= 1'b0;
         end
 
-        // keep only a code that wins both compares
-        DECIDE: begin
-          state <= SAMPLE;
+        // Keep only a code that wins both compares. swap returns one cycle
+        // after the compare, on the edge that starts a sample. A code that
+        // loses moves on at once, since nothing is sampled.
+        SETTLE_B: begin
+          swap <= 1'b0;
           if (a && !b) begin
-            best <= code;
-            smp  <= 1'b1;
+            state <= SAMPLE;
+            count <= '0;
+            best  <= code;
+            smp   <= 1'b1;
+          end else if (code == LAST_CODE) begin
+            state  <= FINISH;
+            code   <= best;
+            det_en <= 1'b0;
+            done   <= 1'b1;
+          end else begin
+            state <= SET;
+            code  <= code + 5'd1;
           end
         end
 
+        // Two cycles, so that the follower recharges env and hold after a
+        // 1 dB step at the slow, cold corner too.
         SAMPLE: begin
-          state <= RELEASE;
-          smp   <= 1'b0;
+          count <= count + 5'd1;
+          if (count == 5'(SAMPLE_CYCLES - 1)) begin
+            state <= RELEASE;
+            smp   <= 1'b0;
+          end
         end
 
+        // smp falls one edge before the code moves
         RELEASE: begin
           if (code == LAST_CODE) begin
             state  <= FINISH;

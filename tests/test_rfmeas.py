@@ -382,6 +382,32 @@ def test_instance_temperature_adds_27_kelvin(tmp_path):
     assert delta ** 2 / (BOLTZMANN * 50) == pytest.approx(300.15 + 10.0, abs=0.05)
 
 
+# PRINTED VALUES
+
+def test_read_printed_known_values():
+    values = rfmeas.read_printed(CASES / "rfmeas_printed.txt", ["time_end", "DONE_END", "c0_end"])
+    assert values == {"time_end": pytest.approx(4.865e-06), "DONE_END": pytest.approx(1.2),
+                      "c0_end": pytest.approx(-3.5e-04)}
+
+
+@pytest.mark.parametrize("name", [
+    "rfmeas_printed_garbled.txt",
+    "rfmeas_printed_twice.txt",
+    "rfmeas_printed_nan.txt",
+    "rfmeas_printed_missing.txt",
+])
+def test_read_printed_rejects(name):
+    if name != "rfmeas_printed_missing.txt":
+        assert (CASES / name).is_file()
+    with pytest.raises(MeasurementError):
+        rfmeas.read_printed(CASES / name, ["time_end", "done_end", "c0_end"])
+
+
+def test_read_printed_needs_every_name():
+    with pytest.raises(MeasurementError):
+        rfmeas.read_printed(CASES / "rfmeas_printed.txt", ["time_end", "c1_end"])
+
+
 # WRDATA FILES
 
 def test_read_wrdata_groups_columns():

@@ -99,7 +99,7 @@ def test_netlist_without_core_fails(tmp_path):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "does not define lna_core" in result.stderr
-    assert not (tmp_path / "search.txt").exists()
+    assert not (tmp_path / "search_end.txt").exists()
 
 
 def test_decks_take_the_core_from_the_netlist_alone():

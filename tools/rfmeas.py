@@ -132,6 +132,34 @@ def read_wrdata(path, names=None):
     return sweep
 
 
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def read_printed(path, names):
+    """Read scalars that ngspice's print wrote to a file, one 'name = value' line each.
+
+    Every line must parse and every name asked for must be there, once.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = PRINTED.match(line)
+        if match is None or not _is_number(match.group(2)) or not math.isfinite(float(match.group(2))):
+            raise MeasurementError(f"{path}:{number}: not a 'name = value' line: {line.strip()}")
+        name = match.group(1).lower()
+        if name in values:
+            raise MeasurementError(f"{path}:{number}: {name} is printed twice")
+        values[name] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}
+
+
 def _is_number(text):
     try:
         float(text)

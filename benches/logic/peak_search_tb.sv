@@ -4,8 +4,7 @@ module peak_search_tb;
 
   localparam real PERIOD = 20.0;
   localparam int TRACK_CYCLES = 20;
-  localparam int CODE_CYCLES = 7;
-  localparam int DONE_CYCLE = TRACK_CYCLES + 1 + 31 * CODE_CYCLES;
+  localparam int SAMPLE_CYCLES = 2;
   localparam int HOLD_CYCLES = 20;   // checked after done
   localparam int MESSAGE_LIMIT = 8;  // printed per case
   localparam real MV = 1.0e-3;
@@ -53,7 +52,9 @@ module peak_search_tb;
   // EDGE ORDER
   // Old values are read in the active region of the clock edge, before the
   // DUT's nonblocking updates land. Only the first edge after reset may move
-  // smp together with the code.
+  // smp together with the code. smp may rise with swap, since hold then tracks
+  // env for a whole cycle, but must not fall with it: a swap edge would land
+  // its charge on hold as the hold freezes.
   logic [4:0] old_code;
   logic       old_smp;
   logic       old_swap;
@@ -69,7 +70,7 @@ module peak_search_tb;
     #1;
     if (rst_n && smp !== old_smp && !(old_det_en === 1'b0 && old_done === 1'b0)) begin
       if (code !== old_code) fail("smp moved on a code edge");
-      if (swap !== old_swap) fail("smp moved on a swap edge");
+      if (swap !== old_swap && smp === 1'b0) fail("smp fell on a swap edge");
     end
   end
 
@@ -127,9 +128,7 @@ module peak_search_tb;
   task automatic run_case(string name, real offset_mv, real bias_mv, bit exact);
     int   best = 0;
     int   chosen;
-    int   step;
-    int   phase;
-    int   current;
+    int   cycle;
     bit   keep = 1'b0;
     real  tolerance;
 
@@ -147,23 +146,42 @@ module peak_search_tb;
     check_reset_values("in reset");
     rst_n = 1'b1;
 
-    for (int cycle = 0; cycle < DONE_CYCLE + HOLD_CYCLES; cycle++) begin
+    // Code 0 is tracked, then released. Each later code runs SET, COMPARE_A,
+    // SETTLE_A, SWAP, COMPARE_B and SETTLE_B; a kept code adds its sample
+    // cycles and RELEASE, and a lost one moves on after SETTLE_B.
+    cycle = 0;
+    repeat (TRACK_CYCLES) begin
       @(negedge clk);
-      if (cycle < TRACK_CYCLES) begin
-        expect_outputs(cycle, 5'd0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
-      end else if (cycle == TRACK_CYCLES) begin
-        expect_outputs(cycle, 5'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
-      end else if (cycle < DONE_CYCLE) begin
-        step    = (cycle - TRACK_CYCLES - 1) / CODE_CYCLES;
-        phase   = (cycle - TRACK_CYCLES - 1) % CODE_CYCLES;
-        current = step + 1;
-        if (phase == 4) keep = wins(current);
-        expect_outputs(cycle, 5'(current), 1'b1, phase == 5 && keep, phase == 2 || phase == 3,
-                       phase == 1 || phase == 3, 1'b0);
-      end else begin
-        if (cycle == DONE_CYCLE) chosen = code;
-        expect_outputs(cycle, 5'(chosen), 1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+      expect_outputs(cycle, 5'd0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+      cycle++;
+    end
+    @(negedge clk);
+    expect_outputs(cycle, 5'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
+    cycle++;
+    for (int current = 1; current < 32; current++) begin
+      for (int phase = 0; phase < 6; phase++) begin
+        @(negedge clk);
+        if (phase == 5) keep = wins(current);
+        expect_outputs(cycle, 5'(current), 1'b1, 1'b0, phase >= 3, phase == 1 || phase == 4, 1'b0);
+        cycle++;
       end
+      if (keep) begin
+        repeat (SAMPLE_CYCLES) begin
+          @(negedge clk);
+          expect_outputs(cycle, 5'(current), 1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+          cycle++;
+        end
+        @(negedge clk);
+        expect_outputs(cycle, 5'(current), 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
+        cycle++;
+      end
+    end
+    @(negedge clk);
+    chosen = code;
+    repeat (HOLD_CYCLES) begin
+      expect_outputs(cycle, 5'(chosen), 1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+      cycle++;
+      @(negedge clk);
     end
 
     if (exact && chosen != best)

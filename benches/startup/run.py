@@ -63,13 +63,13 @@ def simulate(folder, name, outputs):
 # SEARCH
 
 def search(folder):
-    simulate(folder, "search", ["search.txt"])
-    bits = [f"v(c{bit})" for bit in range(5)]
-    trace = rfmeas.read_wrdata(folder / "search.txt", ["v(done)"] + bits)
+    simulate(folder, "search", ["search_end.txt"])
+    bits = [f"c{bit}_end" for bit in range(5)]
+    end = rfmeas.read_printed(folder / "search_end.txt", ["time_end", "done_end"] + bits)
     high = float(setting("SIGNOFF_VDD")) / 2
-    if trace["v(done)"][-1] < high:
+    if end["done_end"] < high:
         raise rfmeas.MeasurementError("the search did not finish (done is low at the end)")
-    return sum(1 << bit for bit, name in enumerate(bits) if trace[name][-1] > high)
+    return sum(1 << bit for bit, name in enumerate(bits) if end[name] > high), end["time_end"]
 
 
 # EVERY CODE
@@ -107,7 +107,7 @@ def main():
 
     # ngspice runs as a child process, so its CPU time is the children's
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    code = search(folder)
+    code, search_end = search(folder)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     search_cpu = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
 
@@ -124,6 +124,7 @@ def main():
     print(f"s11_db = {s11_db:.3f}")
     print(f"s11_worst_freq_ghz = {s11_freq / 1e9:.4f}")
     print(f"search_cpu_s = {search_cpu:.1f}")
+    print(f"search_end_us = {search_end * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -29,6 +29,9 @@ Rclk clk_s clk 1k
 Vrst rst_s 0 pwl(0 0 45n 0 45.1n {vdd})
 Rrst rst_s rst_n 1k
 Cq q 0 2f
+* probe only: done through 10 ns, so that the run stops once done and the code have settled
+Rdone_late done done_late 10k
+Cdone_late done_late 0 1p
 
 * SEARCH LOGIC
 Abridge_in [q rst_n clk] [q_d rst_d clk_d] bridge_in
@@ -56,13 +59,20 @@ Rcmp_en cmp_en_o cmp_en 1k
 .option reltol=1e-3 method=trap
 
 .control
-set wr_vecnames
-set wr_singlescale
-save v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(smp) v(det_en) v(swap) v(cmp_en) v(q)
-+ v(xdut.xcore.env) v(xdut.xcore.hold)
-* 45 ns of reset and 240 cycles of 20 ns
-tran 10n 4.845u 0 25p
-linearize
-wrdata search.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(smp) v(det_en) v(xdut.xcore.env) v(xdut.xcore.hold)
+save v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(done_late)
+* 45 ns of reset, then at most 302 cycles of 20 ns: 21 of tracking and release, 9 for each
+* of 31 kept codes, and two to spare. A lost code takes 6 cycles, so the run stops when
+* done_late rises.
+stop when v(done_late) > 0.9
+tran 10n 6.085u 0 25p
+let last = length(time) - 1
+let time_end = time[last]
+let done_end = v(done)[last]
+let c0_end = v(c0)[last]
+let c1_end = v(c1)[last]
+let c2_end = v(c2)[last]
+let c3_end = v(c3)[last]
+let c4_end = v(c4)[last]
+print time_end done_end c0_end c1_end c2_end c3_end c4_end > search_end.txt
 .endc
 .end

@@ -17,7 +17,7 @@ Rc4 c4 0 1meg
 .control
 set wr_vecnames
 set wr_singlescale
-tran 10n 4.845u
+tran 10n 5.465u
 linearize
 wrdata cosim.txt v(done) v(det_en) v(c4)
 .endc
