@@ -82,12 +82,15 @@ PIN = {3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2), 7: (134, 2)}
 
 VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.9}
 VIA_SPACE = {1: 0.29, 2: 0.29, 3: 0.29, 4: 0.29, 5: 0.42, 6: 1.06}
-VIA_ENCLOSURE = {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.1, 6: 0.5}
+VIA_ENCLOSURE = {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.42, 6: 0.5}
 
-# the tank node runs on TopMetal2: bars over the rows and a trunk left of them
-TOP_NETS = {"d"}
+# The RF nets climb from their plates and tracks to TopMetal2. The tank node runs in bars over the
+# rows and a trunk left of them, and s in a line from Cex to a strap over the M1 sources. A vss
+# return runs beside every line and landing.
+TOP_NETS = {"d", "s", "rf", "out"}
 TRUNK_X = -3.0
 TOP_WIDTH = 2.0
+RETURN_GAP = 4.0  # edge to edge
 
 
 def build_pcells(spec_path, gds_path):
@@ -147,10 +150,14 @@ class Shapes:
     def stack(self, low, high, x, y, width):
         """Vias from metal low up to metal high, centred on (x, y)."""
         half = max(width, 0.4) / 2
+        self.column(low, high, x - half, y - half, x + half, y + half)
+
+    def column(self, low, high, x0, y0, x1, y1):
+        """Vias from metal low up to metal high over the whole rectangle."""
         for level in range(low, high):
             if level > low:
-                self.rect(METAL[level], x - half, y - half, x + half, y + half)
-            self.vias(level, x - half, y - half, x + half, y + half)
+                self.rect(METAL[level], x0, y0, x1, y1)
+            self.vias(level, x0, y0, x1, y1)
 
 
 # PCELL GEOMETRY
@@ -204,7 +211,6 @@ class Component:
         self.shapes = Shapes()
         self.pins = []  # (x, stub bottom, net, width)
         self.top_pins = []  # (x, y, net) of a TopVia2
-        self.labels = []  # (x, y, net, metal)
         self.box = [0, 0, 0, 0]
 
     def grow(self, x0, y0, x1, y1):
@@ -274,21 +280,31 @@ def ptap(lib, label="tap"):
     return part
 
 
-def cap(lib, label, size, top_net, bottom_net, port=None):
-    """A cap_cmim; port names the plate (top or bottom) that carries a port label and no stub."""
+def cap(lib, label, size, top_net, bottom_net):
     w, l = size["w"], size["l"]
     name = lib.want("cmim", {"w": um(w), "l": um(l)})
     part = Component(label)
     part.shapes.refs.append((name, 0, 0, 0))
 
-    # bottom plate: Metal5 tab on the left, vias down to Metal2
-    wb = width_of(bottom_net)
-    half = max(wb, 0.4) / 2 + 0.05
-    bx, by = -0.6 - 0.1 - half, l + 0.6 - half
-    if port == "bottom":
-        part.labels.append((-0.3, l / 2, bottom_net, 5))
-        part.grow(-0.6, -0.6, w + 0.6, l + 0.6)
+    # bottom plate: up to TopMetal2 beside the plate, or a Metal5 tab on the left and vias down to Metal2
+    if bottom_net in TOP_NETS:
+        # The TopMetal1 pad keeps 1.64 um from the top plate. When the top plate climbs too, its
+        # tank bar covers the upper edge, so the bottom plate climbs below its right end.
+        if top_net in TOP_NETS:
+            bx, by = w - 1.0, -2.7
+            part.shapes.rect(METAL[5], bx - 1.0, by - 0.55, bx + 1.0, 0)
+        else:
+            bx, by = -2.64, l + 0.05
+            part.shapes.rect(METAL[5], bx - 1.0, by - 0.55, 0, by + 0.55)
+        part.shapes.rect(VIA[5], bx - 0.21, by - 0.21, bx + 0.21, by + 0.21)
+        part.shapes.rect(METAL[6], bx - 1.0, by - 1.0, bx + 1.0, by + 1.0)
+        part.shapes.rect(VIA[6], bx - 0.45, by - 0.45, bx + 0.45, by + 0.45)
+        part.top_pins.append((bx, by, bottom_net))
+        part.grow(min(bx - 1.0, -0.6), min(by - 1.0, -0.6), w + 0.6, l + 0.6)
     else:
+        wb = width_of(bottom_net)
+        half = max(wb, 0.4) / 2 + 0.05
+        bx, by = -0.6 - 0.1 - half, l + 0.6 - half
         part.shapes.rect(METAL[5], bx - half, by - half, 0, by + half)
         part.shapes.stack(2, 5, bx, by, wb)
         part.pins.append((bx, by - max(wb, 0.4) / 2, bottom_net, wb))
@@ -309,14 +325,11 @@ def cap(lib, label, size, top_net, bottom_net, port=None):
         part.shapes.rect(METAL[6], cx - 0.82, l - 0.6, cx + 0.82, iy + 0.21 + 0.42)
     else:
         part.shapes.rect(METAL[6], min(0.0, cx - 0.82), 0.0, max(w, cx + 0.82), iy + 0.21 + 0.42)
-    if port == "top":
-        part.labels.append((cx, iy, top_net, 6))
-    else:
-        part.shapes.rect(METAL[5], cx - island, iy - island, cx + island, iy + island)
-        part.shapes.rect(VIA[5], cx - 0.21, iy - 0.21, cx + 0.21, iy + 0.21)
-        part.shapes.stack(2, 5, cx, iy, wt)
-        part.pins.append((cx, iy - max(wt, 0.4) / 2, top_net, wt))
-    part.grow(bx - half, -0.6, w + 0.6, iy + 0.21 + 0.42)
+    part.shapes.rect(METAL[5], cx - island, iy - island, cx + island, iy + island)
+    part.shapes.rect(VIA[5], cx - 0.21, iy - 0.21, cx + 0.21, iy + 0.21)
+    part.shapes.stack(2, 5, cx, iy, wt)
+    part.pins.append((cx, iy - max(wt, 0.4) / 2, top_net, wt))
+    part.grow(-0.6, -0.6, w + 0.6, iy + 0.21 + 0.42)
     return part
 
 
@@ -348,13 +361,13 @@ def stage(lib):
     ])
     rows.append([
         resistor(lib, "Rq", SIZES["stage.Rq"], "d", "vdd"),
-        cap(lib, "Cout", SIZES["stage.Cout"], "d", "out", port="bottom"),
+        cap(lib, "Cout", SIZES["stage.Cout"], "d", "out"),
         cap(lib, "Cc", SIZES["det.Cc"], "d", "det.gf"),
         cap(lib, "Cfix", SIZES["bank.Cfix"], "d", "vss"),
         resistor(lib, "Rdamp", SIZES["stage.Rdamp"], "vdd", "damp"),
         cap(lib, "Cex", SIZES["stage.Cex"], "stage.g", "s"),
         resistor(lib, "Rbias", SIZES["stage.Rbias"], "vb", "stage.g"),
-        cap(lib, "Cin", SIZES["stage.Cin"], "rf", "stage.g", port="top"),
+        cap(lib, "Cin", SIZES["stage.Cin"], "rf", "stage.g"),
     ])
     return rows
 
@@ -504,7 +517,8 @@ def spine_rank(net):
 def route(rows):
     shapes = Shapes()
     tracks = {}  # net -> list of (y, width, (left, right))
-    bars = {}  # net -> list of (y, right end) on TopMetal2
+    bars = {}  # y -> right end of a tank bar on TopMetal2
+    landings = {}  # net -> (x, y) of the other RF nets on TopMetal2
     labels = []
     row_y = 0.0
     for row in rows:
@@ -526,11 +540,11 @@ def route(rows):
             for px, py, net, width in part.pins:
                 pins.append((px + origin, py + base, net, width))
             for px, py, net in part.top_pins:
-                bar = bars.setdefault(net, {})
-                level = round(py + base, 3)
-                bar[level] = max(bar.get(level, TRUNK_X), px + origin + TOP_WIDTH / 2)
-            for px, py, net, metal in part.labels:
-                labels.append((px + origin, py + base, net, metal))
+                if net == "d":
+                    level = round(py + base, 3)
+                    bars[level] = max(bars.get(level, TRUNK_X), px + origin + TOP_WIDTH / 2)
+                else:
+                    landings[net] = (px + origin, py + base)
 
         # channel above the row: one Metal3 track a net
         y = ceiling + 1.0
@@ -559,27 +573,72 @@ def route(rows):
             tracks.setdefault(net, []).append((lane[net], width_of(net), (left, max(right, left + 1.0))))
         row_y = y + 2.0
 
-    # top nets: TopMetal2 bars over the rows, tracks climb to them at the trunk
-    trunks = {}
-    for net, levels in bars.items():
-        rungs = list(levels.items())
-        for y, width, (_, end) in tracks.pop(net, []):
-            shapes.rect(METAL[3], TRUNK_X - 0.5, y - width / 2, end, y + width / 2)
-            shapes.rect(METAL[3], TRUNK_X - 0.5, y - 0.5, TRUNK_X + 0.5, y + 0.5)
-            shapes.vias(3, TRUNK_X - 0.5, y - width / 2, TRUNK_X + 0.5, y + width / 2)
-            for level in (4, 5, 6):
-                shapes.rect(METAL[level], TRUNK_X - 1.0, y - 1.0, TRUNK_X + 1.0, y + 1.0)
-            shapes.vias(4, TRUNK_X - 0.5, y - 0.5, TRUNK_X + 0.5, y + 0.5)
-            shapes.rect(VIA[5], TRUNK_X - 0.21, y - 0.21, TRUNK_X + 0.21, y + 0.21)
-            shapes.rect(VIA[6], TRUNK_X - 0.45, y - 0.45, TRUNK_X + 0.45, y + 0.45)
-            rungs.append((y, TRUNK_X + TOP_WIDTH / 2))
-        half = TOP_WIDTH / 2
-        for y, end in rungs:
-            shapes.rect(METAL[7], TRUNK_X - half, y - half, end + 1.0, y + half)
-        low = min(y for y, _ in rungs) - half
-        high = max(y for y, _ in rungs) + half
-        shapes.rect(METAL[7], TRUNK_X - half, low, TRUNK_X + half, high)
-        trunks[net] = (TRUNK_X, (low + high) / 2)
+    # RETURNS
+    half = TOP_WIDTH / 2
+    vss = tracks["vss"]
+
+    def ground(x, y0, y1):
+        """A vss return on TopMetal2 at x from y0 to y1, with a stack down onto each vss track that it
+        crosses. If it crosses none, it runs on to the nearest. A track that stops short is lengthened."""
+        crossed = [index for index, (y, width, _) in enumerate(vss) if y0 <= y - width / 2 and y + width / 2 <= y1]
+        if not crossed:
+            gaps = [max(y - width / 2 - y1, y0 - y - width / 2) for y, width, _ in vss]
+            crossed = [gaps.index(min(gaps))]
+        for index in crossed:
+            y, width, (left, right) = vss[index]
+            vss[index] = (y, width, (left, max(right, x + half)))
+            shapes.stack(3, 7, x, y, TOP_WIDTH)
+            y0, y1 = min(y0, y - width / 2), max(y1, y + width / 2)
+        shapes.rect(METAL[7], x - half, y0, x + half, y1)
+
+    # TANK NODE
+    # TopMetal2 bars over the rows, tracks climb to them at the trunk
+    rungs = list(bars.items())
+    for y, width, (_, end) in tracks.pop("d", []):
+        shapes.rect(METAL[3], TRUNK_X - 0.5, y - width / 2, end, y + width / 2)
+        shapes.rect(METAL[3], TRUNK_X - 0.5, y - 0.5, TRUNK_X + 0.5, y + 0.5)
+        shapes.vias(3, TRUNK_X - 0.5, y - width / 2, TRUNK_X + 0.5, y + width / 2)
+        for level in (4, 5, 6):
+            shapes.rect(METAL[level], TRUNK_X - 1.0, y - 1.0, TRUNK_X + 1.0, y + 1.0)
+        shapes.vias(4, TRUNK_X - 0.5, y - 0.5, TRUNK_X + 0.5, y + 0.5)
+        shapes.rect(VIA[5], TRUNK_X - 0.21, y - 0.21, TRUNK_X + 0.21, y + 0.21)
+        shapes.rect(VIA[6], TRUNK_X - 0.45, y - 0.45, TRUNK_X + 0.45, y + 0.45)
+        rungs.append((y, TRUNK_X + half))
+    for y, end in rungs:
+        shapes.rect(METAL[7], TRUNK_X - half, y - half, end + 1.0, y + half)
+    bottom = min(y for y, _ in rungs) - half
+    top = max(y for y, _ in rungs) + half
+    shapes.rect(METAL[7], TRUNK_X - half, bottom, TRUNK_X + half, top)
+    # the port sits at the top end, where the returns leave the trunk open to the level above
+    trunks = {"d": (TRUNK_X, top - half)}
+
+    # a return above each bar, tied at its right end
+    for y, end in bars.items():
+        low = y + half + RETURN_GAP
+        shapes.rect(METAL[7], TRUNK_X + half + RETURN_GAP, low, end + 1.0, low + TOP_WIDTH)
+        ground(end, low, low + TOP_WIDTH)
+
+    # OTHER RF NETS
+    # The port is the landing, with the return on its left. The track of s over M1 is strapped up
+    # to TopMetal2 and joined to the landing by a line, and the return turns along the strap.
+    for net, (x, y) in sorted(landings.items()):
+        return_x = x - half - RETURN_GAP - half
+        line = [y - half, y + half]
+        back = [y - half, y + half]
+        for ty, tw, (start, end) in tracks.pop(net, []):
+            shapes.rect(METAL[3], start, ty - tw / 2, end, ty + tw / 2)
+            shapes.vias(3, start, ty - tw / 2, end, ty + tw / 2)
+            shapes.rect(METAL[4], start, ty - half, end, ty + half)
+            shapes.column(4, 7, start, ty - half, end, ty + half)
+            shapes.rect(METAL[7], min(start, x - half), ty - half, max(end, x + half), ty + half)
+            toward = 1 if y > ty else -1
+            turn = ty + toward * (half + RETURN_GAP)
+            shapes.rect(METAL[7], start, turn, return_x + half, turn + toward * TOP_WIDTH)
+            line += [ty - half, ty + half]
+            back.append(turn)
+        shapes.rect(METAL[7], x - half, min(line), x + half, max(line))
+        ground(return_x, min(back), max(back))
+        labels.append((x, y, net, 7))
 
     # spines on Metal4 at the left, joined to each track of their net; nets whose rows do
     # not overlap share a column, so that every spine stays close to the rows
@@ -610,6 +669,13 @@ def route(rows):
         for y, w, (_, end) in levels:
             shapes.rect(METAL[3], spine_x - width / 2 - 0.1, y - w / 2, end, y + w / 2)
             shapes.vias(3, spine_x - width / 2, y - w / 2, spine_x + width / 2, y + w / 2)
+
+    # the trunk's return on its left, tied at both ends to the vss spine
+    return_x = TRUNK_X - half - RETURN_GAP - half
+    shapes.rect(METAL[7], return_x - half, bottom, return_x + half, top)
+    for y in (bottom + half, top - half):
+        shapes.rect(METAL[7], spines["vss"] - half, y - half, return_x, y + half)
+        shapes.stack(4, 7, spines["vss"], y, TOP_WIDTH)
     return shapes, spines, tracks, trunks, labels
 
 
@@ -640,7 +706,7 @@ def draw(output):
     for (layer, datatype), x0, y0, x1, y1 in shapes.rects:
         top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
 
-    # port labels: on the plate, the trunk, the spine or the one track
+    # port labels: on the landing, the trunk, the spine or the one track
     for net in PORTS:
         width = 0.2
         found = [(x, y, metal) for x, y, name, metal in labels if name == net]

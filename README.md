@@ -111,8 +111,19 @@ gdstk, and routes every pin on a Metal2 stub to a Metal3 track in the channel ab
 that span rows join through Metal4 spines on the left. The RF nets, the bank's switch nodes and
 the compared levels keep 2 um to their neighbours, and the compared levels (env, hold and the
 comparator inputs) take the far tracks of each channel and the outermost spines, away from the
-comparator clock. The tank node d runs on TopMetal2 bars over the rows and a trunk beside them.
-Every device size sits in one table at the top of the script and matches the block files.
+comparator clock. Beyond the short tracks that collect their device pins, the RF nets run on
+TopMetal2. The tank node d has bars over the rows and a trunk beside them, s runs in a line from
+Cex to a strap over the source track of M1, and rf and out end on landings at the Cin and Cout
+plates. A vss return runs 4 um to the left of every one of these lines and landings (above each
+bar) and is stacked down onto the vss tracks or the vss spine. Every device size sits in one table
+at the top of the script and matches the block files.
+
+| Port | Metal | Place |
+|---|---|---|
+| d | TopMetal2 | top end of the trunk |
+| s | TopMetal2 | landing at the upper left corner of Cex |
+| rf | TopMetal2 | landing on the top plate of Cin |
+| out | TopMetal2 | landing below the right end of Cout |
 
 The cap_bank units form one 6 by 10 array whose outer ring is dummy units, with each bit's units
 spread symmetrically over the inner 4 by 8. The comparator's input pair is drawn as halves in the
@@ -131,8 +142,6 @@ signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF
 | Layout fault (missing TopVia1) | caught by LVS |
 
 ![lna_core](doc/lna_core_layout.png)
-
-The source node s still runs on Metal3 tracks, and no RF net has a ground return of its own yet.
 
 ## Simulation time
 
