@@ -49,9 +49,10 @@ XMdn hold smp_n hold vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMdp hold smp_p hold vdd sg13_lv_pmos w=24u l=0.13u ng=4
 * Full-size dummy: it takes back more than the pMOS leaves, equally at every corner, where
 * half size left +2.4 mV at ff_cold and -0.1 mV at ss_cold.
-XCk smp_n hold cap_cmim w=1.6u l=1.6u
-* Kick from the last edge of smp_n onto hold, sized on the drawn core for a hold error of +1 to
-* +3 mV at every corner. Its plates and wiring there couple more than the schematic shows.
+XCk smp_n hold cap_cmim w=1.95u l=1.95u
+* Kick from the last edge of smp_n onto hold, sized on the extracted core. The switches leave
+* hold 1 mV low at ss_cold and 0.4 mV high at ff_cold, and the kick lifts every corner above
+* zero while ff_cold stays under 3 mV after eight codes of compares.
 XChold hold vss cap_cmim w=31u l=31u
 * equal to Cenv, the least that the pedestal and kickback allow
 .ends

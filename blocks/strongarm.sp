@@ -20,18 +20,26 @@ XTc inp inb sw_p sw_n vdd vss sa_tg
 XTd inn ina sw_p sw_n vdd vss sa_tg
 
 * LATCH
+XRia ina ina_g vss rppd w=0.5u l=10u
+XRib inb inb_g vss rppd w=0.5u l=10u
+* About 5 kohm into each gate, so that the latch decides on charge held at the gates rather
+* than through the swap switches. Without them the mismatch of those minimum switches gave
+* thresholds that the swap did not reverse (keep level down to -6.4 mV over 30 samples at tt,
+* offset bench, schematic). 20 kohm gave no better spread, and the larger gate kick then read
+* the wiring's asymmetry as 17 mV of offset on the extracted core.
 XMtail tl clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMin1 xa ina tl vss sg13_lv_nmos w=4u l=1u ng=2
-XMin2 xb inb tl vss sg13_lv_nmos w=4u l=1u ng=2
-* 4 um2 each: at 2 um2 the offset bench gave sigma(offset) of 6 mV at tt over 30 samples, and at
-* 8 um2 the kickback of the larger gates pumped hold up by 0.7 mV a code
-* Each is drawn as two single-finger halves in the order A B B A, between two dummies tied
-* wholly to vss that LVS drops as shorted devices.
-XMn1 outa outb xa vss sg13_lv_nmos w=4u l=0.26u ng=1
-XMn2 outb outa xb vss sg13_lv_nmos w=4u l=0.26u ng=1
-XMp1 outa outb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1
-XMp2 outb outa vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1
-* cross-coupled pairs at twice the minimum length, so their mismatch adds little to the input pair's
+XMin1 xa ina_g tl vss sg13_lv_nmos w=8u l=1u ng=4
+XMin2 xb inb_g tl vss sg13_lv_nmos w=8u l=1u ng=4
+* Each is drawn as two halves in the order A B B A, between two dummies tied wholly to vss
+* that LVS drops as shorted devices.
+XMn1 outa outb xa vss sg13_lv_nmos w=8u l=0.26u ng=2
+XMn2 outb outa xb vss sg13_lv_nmos w=8u l=0.26u ng=2
+XMp1 outa outb vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2
+XMp2 outb outa vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2
+* The cross-coupled pairs carry as much of the offset as the input pair. With 20 kohm gate
+* resistors, sigma(offset) over 30 samples at tt was 4.8 mV with 4 um devices throughout,
+* 4.0 mV with the input pair at 8 um, 3.6 mV with the cross-coupled pairs at 8 um, and 2.9 mV
+* with both, and 3.0 mV with both at 5 kohm (offset bench, schematic).
 XMr1 outa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMr2 outb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMr3 xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -39,7 +39,7 @@ SIZES = {
     "det.Mhp": dict(w=24, l=0.13, ng=4),
     "det.Mdn": dict(w=2, l=0.13),
     "det.Mdp": dict(w=24, l=0.13, ng=4),
-    "det.Ck": dict(w=1.6, l=1.6),
+    "det.Ck": dict(w=1.95, l=1.95),
     "det.Chold": dict(w=31, l=31),
     "cmp.Rsw": dict(w=0.5, l=40),
     "cmp.Csw": dict(w=7, l=7),
@@ -49,9 +49,10 @@ SIZES = {
     "cmp.Tn": dict(w=1, l=0.13),
     "cmp.Tp": dict(w=2, l=0.13),
     "cmp.Mtail": dict(w=4, l=0.13, ng=2),
-    "cmp.Min": dict(w=4, l=1, ng=2),
-    "cmp.Mn": dict(w=4, l=0.26),
-    "cmp.Mp": dict(w=4, l=0.26),
+    "cmp.Min": dict(w=8, l=1, ng=4),
+    "cmp.Rin": dict(w=0.5, l=10),
+    "cmp.Mn": dict(w=8, l=0.26, ng=2),
+    "cmp.Mp": dict(w=8, l=0.26, ng=2),
     "cmp.Mr": dict(w=1, l=0.13),
     "cmp.Isr": dict(wn=1, wp=0.5),
     "cmp.Norn": dict(w=0.5, l=0.13),
@@ -453,11 +454,13 @@ def comparator(lib):
     row += [ptap(lib)]
 
     # input pair: halves in A B B A between shorted dummies
-    half = dict(SIZES["cmp.Min"], ng=1, w=SIZES["cmp.Min"]["w"] / 2)
-    latch = [ptap(lib), mos(lib, "Mtail", "nmos", SIZES["cmp.Mtail"], "cmp.tl", "cmp.clk", "vss"),
+    half = dict(SIZES["cmp.Min"], ng=SIZES["cmp.Min"]["ng"] // 2, w=SIZES["cmp.Min"]["w"] / 2)
+    latch = [ptap(lib), resistor(lib, "Ria", SIZES["cmp.Rin"], "cmp.ina", "cmp.ina_g"),
+             resistor(lib, "Rib", SIZES["cmp.Rin"], "cmp.inb", "cmp.inb_g"), ptap(lib),
+             mos(lib, "Mtail", "nmos", SIZES["cmp.Mtail"], "cmp.tl", "cmp.clk", "vss"),
              mos(lib, "Mdum", "nmos", half, "vss", "vss", "vss")]
-    for label, drain, gate in (("Min1", "cmp.xa", "cmp.ina"), ("Min2", "cmp.xb", "cmp.inb"),
-                               ("Min2", "cmp.xb", "cmp.inb"), ("Min1", "cmp.xa", "cmp.ina")):
+    for label, drain, gate in (("Min1", "cmp.xa", "cmp.ina_g"), ("Min2", "cmp.xb", "cmp.inb_g"),
+                               ("Min2", "cmp.xb", "cmp.inb_g"), ("Min1", "cmp.xa", "cmp.ina_g")):
         latch.append(mos(lib, label, "nmos", half, drain, gate, "cmp.tl"))
     latch += [mos(lib, "Mdum", "nmos", half, "vss", "vss", "vss"), ptap(lib),
               mos(lib, "Mn1", "nmos", SIZES["cmp.Mn"], "cmp.outa", "cmp.outb", "cmp.xa"),
@@ -496,7 +499,7 @@ TRACK_SPACE = 0.6
 
 # RF nets, the bank's switch nodes and the compared levels keep a wider space to their
 # neighbours in the channel
-COMPARED = {"det.env", "det.hold", "cmp.ina", "cmp.inb"}
+COMPARED = {"det.env", "det.hold", "cmp.ina", "cmp.inb", "cmp.ina_g", "cmp.inb_g"}
 QUIET = {"d", "rf", "out", "stage.g", "det.gf"} | COMPARED
 QUIET |= {f"bank.n{bit}" for bit in range(5)}
 QUIET_SPACE = 2.0
