@@ -25,8 +25,8 @@ Istep 0 d dc 0 sin(0 {0.122*amp/rtank} {ftone} {tstep})
 * SEARCH CONTROLS
 * det_en and smp rise at 20 ns and smp falls after 20 cycles. A lost code then takes six
 * 20 ns cycles (SET, COMPARE_A, SETTLE_A, SWAP, COMPARE_B, SETTLE_B), and a kept one adds
-* two SAMPLE cycles and RELEASE. Only code 30, the one after the tone step, is kept, so smp
-* is high again from 4020 to 4060 ns.
+* two SAMPLE cycles and RELEASE. swap changes once a code, at the start of SWAP. Only code 30,
+* the one after the tone step, is kept, so smp is high again from 4020 to 4060 ns.
 Vden den_s 0 dc 0 pwl(0 0 20n 0 20.1n {vdd})
 Rden den_s det_en 1k
 Vsmp smp_s 0 dc 0 pwl(0 0 20n 0 20.1n {vdd} 420n {vdd} 420.1n 0 4020n 0 4020.1n {vdd} 4060n {vdd} 4060.1n 0)
@@ -34,7 +34,7 @@ Rsmp smp_s smp 1k
 Vcmp_a cmp_a 0 dc 0 pulse(0 {vdd} 440n 100p 100p 19.9n 120n 30)
 Vcmp_b cmp_s cmp_a dc 0 pulse(0 {vdd} 500n 100p 100p 19.9n 120n 30)
 Rcmp cmp_s cmp_en 1k
-Vswap swap_s 0 dc 0 pulse(0 {vdd} 480n 100p 100p 59.9n 120n 30)
+Vswap swap_s 0 dc 0 pulse(0 {vdd} 480n 100p 100p 119.9n 240n 15)
 Rswap swap_s swap 1k
 
 * DETECTOR AND ITS LOAD

@@ -19,8 +19,8 @@ Cpad out 0 0.2p
 
 * CONTROLS
 * After 100 ns of tracking, eight codes of the search sequence run with no code kept:
-* cmp_en high in COMPARE_A and COMPARE_B, swap high from SWAP to the end of SETTLE_B, when a
-* lost code moves on. Each code takes six 20 ns cycles.
+* cmp_en high in COMPARE_A and COMPARE_B, and swap changing once a code, at the start of SWAP.
+* Each code takes six 20 ns cycles.
 Vhigh high_s 0 {vdd}
 Vlow low_s 0 0
 Rb0 low_s b0 1k
@@ -34,7 +34,7 @@ Rsmp smp_s smp 1k
 Vcmp_a cmp_a 0 dc 0 pulse(0 {vdd} 140n 100p 100p 19.9n 120n 8)
 Vcmp_b cmp_s cmp_a dc 0 pulse(0 {vdd} 200n 100p 100p 19.9n 120n 8)
 Rcmp cmp_s cmp_en 1k
-Vswap swap_s 0 dc 0 pulse(0 {vdd} 180n 100p 100p 59.9n 120n 8)
+Vswap swap_s 0 dc 0 pulse(0 {vdd} 180n 100p 100p 119.9n 240n 4)
 Rswap swap_s swap 1k
 Rvb low_s vb_off 1k
 

@@ -75,7 +75,7 @@ def main():
     straight, crossed, offset, keep = offsets(difference, decision, swapped)
 
     # detector slope over the ramp, env against tone level in dB
-    ramp = (time > 200e-9) & (time < 520e-9)
+    ramp = (time > 200e-9) & (time < 920e-9)
     level_db = 20 * np.log10(amplitude[ramp])
     slope = np.polyfit(level_db, env[ramp], 1)[0]
     print(f"threshold_mv = {1000 * straight:.3f}")

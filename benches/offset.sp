@@ -10,20 +10,22 @@ Xbias iref vb vbd vdd 0 bias_mirror
 
 * TANK
 * The stage is off and a tone current into d stands in for it, as in the hold bench. After
-* 100 ns of tracking the hold is released, the tone drops by 16 % and then rises to 10 % above its start over
-* 400 ns, so env crosses the held level slowly while the comparator decides every 8 ns.
+* 100 ns of tracking the hold is released, the tone drops by 16 % and then rises to 20 % above
+* its start over 800 ns, so env sweeps about -25 to +25 mV across the held level while the
+* comparator decides every 16 ns.
 Ltank d vdd 3n
 Rtank d vdd 600
-Vam am 0 pwl(0 1 105n 1 110n 0.84 120n 0.84 520n 1.1)
+Vam am 0 pwl(0 1 105n 1 110n 0.84 120n 0.84 920n 1.2)
 Btone vdd d i = {itone} * v(am) * sin(6.283185307 * {ftone} * time)
 Rsrc rf 0 50
 Rout out 0 50
 Cpad out 0 0.2p
 
 * CONTROLS
-* Compares at 125 ns and every 8 ns after. swap changes 3.5 ns after a compare starts, and the
-* comparator's own swap delay moves its inputs about 1.5 ns later, well before the next compare.
-* The compares alternate between the straight and the swapped inputs.
+* Compares of 4 ns at 125 ns and every 16 ns after, alternating between the straight and the
+* swapped inputs. swap changes 6 ns after a compare ends and 6 ns before the next, so that env
+* has recovered from the latch's kick. At 8 ns a compare still saw the kick of the one before,
+* and at ss_hot half of 30 samples decided more than once along the ramp (extracted core).
 Vhigh high_s 0 {vdd}
 Vlow low_s 0 0
 Rb0 low_s b0 1k
@@ -34,9 +36,9 @@ Rb4 high_s b4 1k
 Rden high_s det_en 1k
 Vsmp smp_s 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Rsmp smp_s smp 1k
-Vcmp cmp_s 0 dc 0 pulse(0 {vdd} 125n 100p 100p 1.9n 8n)
+Vcmp cmp_s 0 dc 0 pulse(0 {vdd} 125n 100p 100p 3.9n 16n)
 Rcmp cmp_s cmp_en 1k
-Vswap swap_s 0 dc 0 pulse(0 {vdd} 128.5n 100p 100p 7.9n 16n)
+Vswap swap_s 0 dc 0 pulse(0 {vdd} 135n 100p 100p 15.9n 32n)
 Rswap swap_s swap 1k
 Rvb low_s vb_off 1k
 
@@ -51,7 +53,7 @@ Cq q 0 5f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p 522n 0 25p
+tran 10p 922n 0 25p
 wrdata offset.txt v(xcore.env) v(xcore.hold) v(q) v(cmp_en) v(swap) v(am)
 .endc
 .end

@@ -25,8 +25,8 @@ XRib inb inb_g vss rppd w=0.5u l=10u
 * About 5 kohm into each gate, so that the latch decides on charge held at the gates rather
 * than through the swap switches. Without them the mismatch of those minimum switches gave
 * thresholds that the swap did not reverse (keep level down to -6.4 mV over 30 samples at tt,
-* offset bench, schematic). 20 kohm gave no better spread, and the larger gate kick then read
-* the wiring's asymmetry as 17 mV of offset on the extracted core.
+* offset bench, schematic). 20 kohm gave no better spread, and its deeper gate kick turned the
+* wiring's asymmetry into 18 mV between the gates on the extracted core.
 XMtail tl clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMin1 xa ina_g tl vss sg13_lv_nmos w=8u l=1u ng=4
 XMin2 xb inb_g tl vss sg13_lv_nmos w=8u l=1u ng=4

@@ -7,7 +7,8 @@ CPU time of the longest run). Each finding below gives the failing case, its sev
 that the design carries, and the test or run that covers it. A second reading of the plan and the
 specification added cases C1 and C2, which were not simulated when they were raised. A reading
 of the first landing as built added F1 to F5. The cure of F3 changed the detector, so it was
-reviewed again by working cases through the change (D1 to D4), and the drawn core added L1.
+reviewed again by working cases through the change (D1 to D4), and the drawn core added L1 to
+L3.
 
 Findings
 --------
@@ -122,8 +123,10 @@ Findings
        switch's resistance and a pedestal that changed sign with corner. The follower now
        drives a 2.2 pF node with a 115 uA tail behind an rppd and Cenv ripple filter, the switch is
        larger, a full-size pMOS dummy and a 10 fF kick capacitor set the pedestal, and Chold
-       equals Cenv at 1.45 pF. The search sequence is unchanged.
-     - hold_track and hold_step rows (hold bench, 30 fixed-seed samples at every corner)
+       equals Cenv at 1.45 pF. On the extracted core a kept code now samples for two cycles,
+       so that ss_cold settles too, and the kick capacitor is 1.95 um square.
+     - hold_track and hold_step rows (hold bench, 30 fixed-seed samples at tt),
+       hold_track_corners and hold_step_corners rows (nominal devices, every corner)
    * - F4
      - The startup decks were Python strings inside the bench script.
      - medium
@@ -143,20 +146,19 @@ Findings
        the hold error after a step ran from +0.7 mV (ss_cold) to +2.7 mV (ff with wcs passives),
        and one of 30 samples at ff_cold reached 3.003 mV against the 3 mV limit.
      - high
-     - The kick capacitor was resized on the drawn core, whose wiring adds coupling of its own.
-       The window of +0 to +3 mV still holds the corner spread with little margin, so the hold
-       rows run at every corner with 30 samples.
-     - hold_track and hold_step rows (hold bench on the extracted core, 30 samples, every corner)
+     - The kick capacitor was resized on the extracted core, whose wiring adds coupling of its
+       own. The window of +0 to +3 mV still holds the corner spread (+0.18 mV at ss_cold to
+       +2.11 mV at ff_cold, nominal devices) with little margin.
+     - hold_track_corners and hold_step_corners rows (every corner), hold_track and hold_step
+       rows (30 samples at tt), all on the extracted core
    * - D2
      - During a search the hold rose by 0.28 mV for each swap cycle at ff_cold, to +8.2 mV after
        28 codes (detector bench), because swap changed on the clock edge that ends a compare and
        the latch's reset kick landed on the other input.
      - high
-     - The comparator delays swap by about 1.5 ns (rppd and cap_cmim) behind its reset. The hold
-       still rises by 0.1 to 0.2 mV a code on the schematic (0.05 to 0.19 mV at the four
-       corners), set by the input pair's gate area.
-     - hold_search row (hold search bench, eight codes of compares, every corner), listed on the
-       pending list where it misses
+     - The comparator delays swap by about 1.5 ns (rppd and cap_cmim) behind its reset. On the
+       extracted core this was not enough (L2).
+     - hold_search row (hold search bench, eight codes of compares, every corner)
    * - D3
      - Detector on against off moved the tank by 0.13 to 0.19 % against the plan's 0.1 %, from
        the wider follower's gate behind the larger Cc.
@@ -181,3 +183,24 @@ Findings
        outermost spines. The clock coupling fell to 0.38 fF against 0.11 fF, and the offset
        bench on the extracted core at tt then read -3.0 mV with nominal devices.
      - offset bench and row, startup bench (function rows) on the extracted core
+   * - L2
+     - On the extracted core the hold still rose by 0.62 mV a code at tt, and the startup search
+       kept code 0 at every corner. The reset kicks env up by about 11 mV for 10 to 15 ns, and the
+       swap, 1.5 ns after the reset, carried that kicked level onto hold through the swap
+       network.
+     - high
+     - The search logic moves swap a whole cycle after each compare (SETTLE_A and SETTLE_B). A
+       lost code moves on after SETTLE_B and a kept one samples for two cycles. With the 8 um
+       comparator pairs the hold moves by -0.02 to +0.11 mV a code (extracted, four corners).
+     - logic bench (sequence checks), hold_search row, function_tt and function rows
+   * - L3
+     - The offset spread stayed near 5 mV however large the input pair, and in some samples both
+       the straight and the swapped thresholds lay below zero (keep level down to -6.4 mV), so
+       such a sample keeps worse codes. The gates settled through the minimum swap switches
+       while the latch decided, and the switches' mismatch does not reverse with the swap.
+     - high
+     - About 5 kohm of rppd into each gate and 8 um input and cross-coupled pairs. The spread is
+       3.0 mV on the schematic with the keep level above -2 mV. The resistors turn the gate
+       wiring's asymmetry into a systematic offset of -4 to -6 mV on the extracted core, which
+       widens the dead zone but keeps it positive.
+     - comparator_offset row (offset bench, 30 samples at tt and ss_hot), function rows

@@ -35,8 +35,8 @@ module peak_search (
   state_t     state;
   logic [4:0] count;
   logic [4:0] best;
-  logic       a;
-  logic       b;
+  logic       straight;  // q of the compare with swap low
+  logic       crossed;   // q of the compare with swap high
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
@@ -44,8 +44,8 @@ module peak_search (
       state  <= START;
       count  <= '0;
       best   <= '0;
-      a      <= 1'b0;
-      b      <= 1'b0;
+      straight <= 1'b0;
+      crossed  <= 1'b0;
       code   <= RESET_CODE;
       det_en <= 1'b0;
       smp    <= 1'b0;
@@ -81,15 +81,18 @@ module peak_search (
         COMPARE_A: begin
           state  <= SETTLE_A;
           cmp_en <= 1'b0;
-          a      <= q;
+          if (swap) crossed <= q;
+          else straight <= q;
         end
 
         // The latch's reset kicks env and hold. swap moves one cycle later,
         // once both have settled, so that the swap network does not carry a
-        // kicked level from env onto hold.
+        // kicked level from env onto hold. Each swap also shares the input
+        // charge of env onto hold, so swap changes once a code and the next
+        // code compares in the other order.
         SETTLE_A: begin
           state <= SWAP;
-          swap  <= 1'b1;
+          swap  <= !swap;
         end
 
         SWAP: begin
@@ -100,15 +103,14 @@ module peak_search (
         COMPARE_B: begin
           state  <= SETTLE_B;
           cmp_en <= 1'b0;
-          b      <= q;
+          if (swap) crossed <= q;
+          else straight <= q;
         end
 
-        // Keep only a code that wins both compares. swap returns one cycle
-        // after the compare, on the edge that starts a sample. A code that
-        // loses moves on at once, since nothing is sampled.
+        // Keep only a code that wins both compares. A code that loses moves
+        // on at once, since nothing is sampled.
         SETTLE_B: begin
-          swap <= 1'b0;
-          if (a && !b) begin
+          if (straight && !crossed) begin
             state <= SAMPLE;
             count <= '0;
             best  <= code;
@@ -117,6 +119,7 @@ module peak_search (
             state  <= FINISH;
             code   <= best;
             det_en <= 1'b0;
+            swap   <= 1'b0;
             done   <= 1'b1;
           end else begin
             state <= SET;
@@ -140,6 +143,7 @@ module peak_search (
             state  <= FINISH;
             code   <= best;
             det_en <= 1'b0;
+            swap   <= 1'b0;
             done   <= 1'b1;
           end else begin
             state <= SET;

@@ -129,6 +129,7 @@ module peak_search_tb;
     int   best = 0;
     int   chosen;
     int   cycle;
+    bit   first;
     bit   keep = 1'b0;
     real  tolerance;
 
@@ -148,7 +149,9 @@ module peak_search_tb;
 
     // Code 0 is tracked, then released. Each later code runs SET, COMPARE_A,
     // SETTLE_A, SWAP, COMPARE_B and SETTLE_B; a kept code adds its sample
-    // cycles and RELEASE, and a lost one moves on after SETTLE_B.
+    // cycles and RELEASE, and a lost one moves on after SETTLE_B. swap changes
+    // once a code, on the edge that ends SETTLE_A, so odd codes compare
+    // straight first and even codes swapped first.
     cycle = 0;
     repeat (TRACK_CYCLES) begin
       @(negedge clk);
@@ -159,20 +162,22 @@ module peak_search_tb;
     expect_outputs(cycle, 5'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
     cycle++;
     for (int current = 1; current < 32; current++) begin
+      first = current % 2 == 0;
       for (int phase = 0; phase < 6; phase++) begin
         @(negedge clk);
         if (phase == 5) keep = wins(current);
-        expect_outputs(cycle, 5'(current), 1'b1, 1'b0, phase >= 3, phase == 1 || phase == 4, 1'b0);
+        expect_outputs(cycle, 5'(current), 1'b1, 1'b0, phase >= 3 ? !first : first,
+                       phase == 1 || phase == 4, 1'b0);
         cycle++;
       end
       if (keep) begin
         repeat (SAMPLE_CYCLES) begin
           @(negedge clk);
-          expect_outputs(cycle, 5'(current), 1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+          expect_outputs(cycle, 5'(current), 1'b1, 1'b1, !first, 1'b0, 1'b0);
           cycle++;
         end
         @(negedge clk);
-        expect_outputs(cycle, 5'(current), 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
+        expect_outputs(cycle, 5'(current), 1'b1, 1'b0, !first, 1'b0, 1'b0);
         cycle++;
       end
     end

@@ -32,3 +32,10 @@ changes of the hold error per code.
 The larger input pair that the offset budget wants raises the kick in proportion to its gate
 area. The 4 um2 pair is the compromise, and its hold still rises by up to 0.19 mV a code, which
 takes the error after eight codes to 3.5 mV at ff_cold (hold_search row).
+
+## Later
+
+On the extracted core the delay was not enough, because the reset also kicks env, which takes
+10 to 15 ns to settle. The search logic now moves swap a whole cycle after each compare (see the
+note on the swap timing), and with that the input pair could grow to 8 um2 for the offset
+budget. The hold search bench on the extracted core then gives -0.02 to +0.11 mV a code.

@@ -51,10 +51,18 @@ The search sequence is unchanged. Tracking now settles within 100 ns of det_en r
 
 ## Status
 
-On the schematic the hold settles within the SAMPLE cycle at every corner, with +1.2 to +2.5 mV
-after tracking and +0.3 to +2.6 mV after the step over 30 samples at ss_cold and ff_cold (hold
-bench with the 10 fF kick). On the extracted core in the last CI run the hold reads -0.05 to
-+0.34 mV after tracking and -0.13 to +0.24 mV after the step over 30 samples at tt, so the
-settling holds but the pedestal came out about 2 mV lower than the nominal runs that sized the
-kick capacitor, which were made before the coil models were corrected. Both hold rows are on the
-pending list.
+The extracted core needed two more changes.
+
+- At ss_cold the switches have little overdrive at an env of 0.6 V and 1.08 V supply, and the
+  hold was still 0.7 mV short of env when a single 20 ns SAMPLE cycle ended (hold bench,
+  extracted, nominal). A twice as wide follower took it to -0.2 mV but loads the coupling
+  divider. The search logic now keeps smp high for two cycles on a kept code instead, and a
+  lost code skips the sample, so a search that keeps up to ten codes takes no more cycles than
+  before (6 for a lost code, 9 for a kept one, against 7 for every code).
+- After the coil models were corrected the pedestal came out about 2 mV lower than the runs that
+  sized the kick capacitor, and at ss_cold it was negative (-1.06 mV after tracking). The kick
+  capacitor is now 1.95 um square.
+
+With both, the hold bench on the extracted core with nominal devices gives +0.18 to +1.85 mV
+after tracking and +0.59 to +2.11 mV after the step over the four corners. The mismatch rows run
+at tt (README).
