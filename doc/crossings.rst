@@ -38,7 +38,11 @@ mirror from its schematic.
 Final design
 ------------
 
-These runs were made on the design as it lands (extracted core, re-centred bank).
+These runs were made on the design as it lands (extracted core with the 5 kohm comparator gate
+resistors and the 1.95 um kick capacitor, once-a-code swap in the hold search and offset decks).
+The tuning run at ss_cold is from the configuration with the 1 Tohm node shunt; without it the
+run stopped at the 30-minute limit, because every operating point fell back to a transient run.
+The other runs came before the shunt, which changes none of their operating points.
 
 .. list-table::
    :header-rows: 1
@@ -60,24 +64,44 @@ These runs were made on the design as it lands (extracted core, re-centred bank)
      - 222 to 829 fF, 19.6 fF, 0.30 LSB, 15.8
    * - stage at code 16: supply current, S21, S11
      - 3.00 mA, 14.9 dB, -9.2 dB
-     - 3.78 mA, 14.9 dB, -8.9 dB
-     - 3.21 mA, 14.3 dB, -9.1 dB
-     - 4.00 mA, 15.9 dB, -9.3 dB
+     - 3.78 mA, 14.9 dB, -8.8 dB
+     - 3.21 mA, 14.4 dB, -9.0 dB
+     - 4.00 mA, 15.9 dB, -9.2 dB
+   * - tuning: peak distance, best code, least K
+     - 0.15 %, 7, 3.63
+     - 0.09 %, 24, 2.77
+     - 0.12 %, 26, 3.10
+     - 0.04 %, 6, 3.11
+   * - power, detector off
+     - 3.34 mW
+     - 4.12 mW
+     - 3.56 mW
+     - 5.26 mW
    * - hold: error after tracking, after a 1 dB step
-     - -1.06 mV, -2.05 mV
-     - +0.33 mV, +0.33 mV
-     - -0.02 mV, -0.06 mV
-     - +0.32 mV, +0.11 mV
-   * - hold search: error after eight codes
-     - +2.22 mV
-     - not reached
-     - not reached
-     - not reached
+     - +0.18 mV, +0.59 mV
+     - +1.54 mV, +1.81 mV
+     - +1.21 mV, +1.58 mV
+     - +1.83 mV, +2.11 mV
+   * - hold search: error after eight codes, change a code
+     - +0.53 mV, +0.04 mV
+     - +1.39 mV, -0.02 mV
+     - +1.31 mV, +0.01 mV
+     - +1.68 mV, -0.02 mV
+   * - offset (nominal devices): signed offset, keep level
+     - -1.15 mV, 4.79 mV
+     - -5.59 mV, 5.38 mV
+     - -2.06 mV, 2.36 mV
+     - -7.05 mV, 6.76 mV
+   * - comparator bench (schematic): offset, swapped offset, decision time
+     - 0.03 mV, -0.04 mV, 2.0 ns
+     - 0.05 mV, 0.02 mV, 1.1 ns
+     - 0.04 mV, 0.03 mV, 1.7 ns
+     - 0.04 mV, 0.02 mV, 0.7 ns
 
-The hold reads low at ss_cold and near zero at the other crossings, as at the sign-off corners on
-the extracted core. These misses are the hold_track and hold_step rows on the pending list. The
-remaining runs of the final design (hold search, offset, comparator, tuning and power) had not
-finished when this table was written.
+Every block works at every crossing. Every best code lies at least 5 codes inside the range, the
+hold error stays between 0 and 3 mV, and the keep level stays positive. The systematic offset of
+the drawn comparator (-1 to -7 mV) widens the dead zone most at the fast corners with low
+temperature or low supply.
 
 Earlier design
 --------------
@@ -116,6 +140,5 @@ do not touch are kept here, the others are recorded as they came out.
      - failed, no threshold in the ramp
 
 The tuning misses came from a bank centred 9 codes too low, which the re-centred bank of the final
-design corrects at the sign-off corners (best codes 6 to 27). The offset failures were the drawn
-comparator deciding for one input at every compare (row L1 of the design review). Both are to be
-rerun on the final design, and the crossing row stays on the pending list until they are.
+design corrects. The offset failures were the drawn comparator deciding for one input at every
+compare (row L1 of the design review). Both were rerun on the final design, in the table above.
