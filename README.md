@@ -64,46 +64,49 @@ when every code is.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of the last change (`.ci/run`, whole), in
-which both sign-off configurations take lna_core from its extracted layout (transistors, kit
-passives, the layout's wiring capacitance) with the bias mirror as a schematic and the generated
-coil models. The Verilog-A model is not built. Rows that are not met or not built are in
-signoff/pending, which CI prints, with the reason for each.
+Every figure below comes from the clean-clone CI run of the commit "1 Tohm node shunt in the
+sign-off configurations" (`.ci/run`, whole, empty HOME), in which both sign-off configurations
+take lna_core from its extracted layout (transistors, kit passives, the layout's wiring
+capacitance) with the bias mirror as a schematic and the generated coil models. Because the bias
+mirror is not drawn, the sign-off report of signoff/osarel.toml labels its rows "schematic";
+signoff/core.toml, which holds the drawn core alone, labels its row "layout". The Verilog-A model
+is not built. Rows that are not met or not built are in signoff/pending, which CI prints, with
+the reason for each.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| S21 at 2.44 GHz, calibrated code | at least 10 dB | 13.28 dB | startup, ss_hot, extracted |
-| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB at tt) | 2.43 dB | startup, ss_hot, extracted |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -8.11 dB | startup, ff_cold, extracted |
-| Peak distance from 2.44 GHz, best code | at most 1 % | 0.31 % | tuning, ss_cold, extracted |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.55 | tuning, ff_cold, extracted |
-| Best code, 3 codes inside the range | 3 to 28 | 6 to 27 | tuning, ss_hot and ff_cold, extracted |
-| Power, detector off | at most 11 mW | 4.37 mW | power, tt, extracted |
-| Gain lost by the chosen code | at most 1 dB | 1.23 dB, not met | startup, ff_cold, extracted |
-| Input P1dB (stretch) | at least -20 dBm | -11.2 dBm | p1db, tt, extracted |
+| S21 at 2.44 GHz, calibrated code | at least 10 dB | 13.33 dB | startup, ss_hot, extracted core |
+| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB at tt) | 2.43 dB | startup, ss_hot, extracted core |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -8.07 dB | startup, ff_cold, extracted core |
+| Peak distance from 2.44 GHz, best code | at most 1 % | 0.15 % | tuning, ss_cold, extracted core |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.45 | tuning, ff_cold, extracted core |
+| Best code, 3 codes inside the range | 3 to 28 | 5 to 26 | tuning, ss_hot and ff_cold, extracted core |
+| Power, detector off | at most 11 mW | 4.37 mW | power, tt, extracted core |
+| Gain lost by the chosen code | at most 1 dB | 0.80 dB | startup, ff_cold, extracted core |
+| Input P1dB (stretch) | at least -20 dBm | -11.26 dBm | p1db, tt, extracted core |
 
 | Corner | Code (best) | S21 | NF | Worst S11 | Gain lost | Peak distance | Least K |
 |---|---|---|---|---|---|---|---|
-| tt | 0 (19) | 14.32 dB | 1.85 dB | -8.58 dB | 1.09 dB | 0.08 % | 3.19 |
-| ss_hot | 0 (11) | 13.28 dB | 2.43 dB | -8.83 dB | 0.40 dB | 0.08 % | 4.00 |
-| ss_cold | 0 (15) | 14.34 dB | 1.62 dB | -8.24 dB | 0.63 dB | 0.31 % | 3.77 |
-| ff_cold | 9 (31) | 15.97 dB | 1.36 dB | -8.11 dB | 1.23 dB | 0.12 % | 2.55 |
+| tt | 8 (19) | 15.07 dB | 1.84 dB | -8.67 dB | 0.34 dB | 0.07 % | 3.10 |
+| ss_hot | 0 (11) | 13.33 dB | 2.43 dB | -8.73 dB | 0.35 dB | 0.03 % | 3.89 |
+| ss_cold | 6 (13) | 14.80 dB | 1.63 dB | -8.27 dB | 0.18 dB | 0.15 % | 3.63 |
+| ff_cold | 13 (31) | 16.41 dB | 1.35 dB | -8.07 dB | 0.80 dB | 0.08 % | 2.45 |
 
-The start-up search does not yet work on the extracted core: it keeps code 0 or 9 and misses the
-function rows at tt and ff_cold. On the schematic, with the same detector, the comparator before its last change and the
-coil models before their inductance correction, it met them at every corner (startup bench, 0 to
-0.27 dB lost). The causes known so far are the
-drawn comparator's offset (-3.0 mV with nominal devices, offset bench, tt, extracted, where the
-schematic reads 0) and the hold's rise during the compares, both in signoff/pending.
+The search stops short of the best code at every corner, because the gain curve is flat near its
+peak while the comparator needs env to lead hold by its keep level (offset bench, extracted,
+nominal devices, 2.4 to 6.8 mV over the crossings in doc/crossings.rst). At ff_cold the best code is the last one, and the search
+ends 0.8 dB below it.
 
-The mismatch rows run 30 fixed-seed samples at tt (hold) and at tt and ss_hot (offset):
+The detector and mismatch rows, on the extracted core:
 
-| Row | Figure | Limit | Status |
+| Row | Figure | Limit | Run |
 |---|---|---|---|
-| hold error after tracking | -0.05 to +0.34 mV | 0 to 3 mV | not met, pending |
-| hold error after a 1 dB step | -0.13 to +0.24 mV | 0 to 3 mV | not met, pending |
-| comparator offset, sigma | 4.5 mV on the schematic at tt, 5 of 60 extracted samples outside the ramp | at most 4 mV | not met, pending |
-| hold error after eight codes (nominal) | 2.2 to 7.1 mV | 0 to 3 mV | not met, pending |
+| hold error after tracking, nominal | +0.18 to +1.85 mV | 0 to 3 mV | hold, four corners |
+| hold error after a 1 dB step, nominal | +0.59 to +2.11 mV | 0 to 3 mV | hold, four corners |
+| hold error after tracking | +1.34 to +1.79 mV | 0 to 3 mV | hold, 30 samples at tt |
+| hold error after a 1 dB step | +1.74 to +2.20 mV | 0 to 3 mV | hold, 30 samples at tt |
+| comparator offset, sigma | 3.18 mV (tt), 3.03 mV (ss_hot) | at most 4 mV | offset, 30 samples each |
+| hold error after eight codes, nominal | +0.62 to +1.53 mV | 0 to 3 mV | hold_search, four corners |
 
 The coil tool gives these figures at 2.44 GHz:
 
@@ -148,7 +151,7 @@ signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF
 |---|---|
 | DRC (kit deck, KLayout) | no error |
 | LVS (Magic, netgen) | match |
-| Area | 467 300 um2 (lna_core.area_um2) |
+| Area | 469 890 um2 (lna_core.area_um2) |
 | Own rule scripts (LU.b, wide-line spacing) | no violation |
 | peak_in_band on the core (tt, ss_hot, ff_cold) | met |
 | Layout fault (missing TopVia1) | caught by LVS |
@@ -159,10 +162,10 @@ signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF
 
 The startup bench runs the whole circuit from reset with the search logic in Icarus through
 d_cosim and the carrier in every time step, with the trapezoidal rule, reltol 1e-3 and a 25 ps
-maximum step. On the extracted core its search transient took 1648 and 1738 s of CPU time at tt and 1261 to
-1525 s at the other corners (search_cpu_s, two clean-clone CI runs, with all eight cores busy),
-against 525 s on the schematic. The two CI runs took 33.7 and 35.5 minutes of wall time (the
-first 239 minutes of CPU time) on 8 cores, above the 30 minutes aimed at.
+maximum step, and stops once done has settled. On the extracted core its search transient took
+1074 s of CPU time at tt and 1033 to 1219 s at the other corners (search_cpu_s, clean-clone CI
+run, with all eight cores busy). That CI run took 38.6 minutes of wall time and 287 minutes of
+CPU time on 8 cores, above the 30 minutes aimed at.
 
 ## Use
 
