@@ -52,13 +52,14 @@ hold starts from a real level. Each later code then runs through these 20 ns cyc
 | SET | the new code settles in the tank and the detector |
 | COMPARE_A | cmp_en high, env against hold |
 | SETTLE_A | cmp_en low, env and hold recover from the latch's kick |
-| SWAP | swap rises |
-| COMPARE_B | cmp_en high, with the inputs swapped |
-| SETTLE_B | swap falls, and the code is kept when both compares say that env is above hold |
+| SWAP | swap changes |
+| COMPARE_B | cmp_en high, with the inputs the other way round |
+| SETTLE_B | the code is kept when both compares say that env is above hold |
 | SAMPLE (2 cycles) | kept code only: smp high, the hold takes env |
 | RELEASE | kept code only: smp low, one edge before the code moves |
 
-A lost code takes 6 cycles and a kept one 9. After code 31 the best code is applied, det_en falls
+swap changes once a code, so odd codes compare straight first and even codes swapped first. A
+lost code takes 6 cycles and a kept one 9. After code 31 the best code is applied, det_en falls
 and done rises. A search takes 207 cycles (4.14 us) when no code is kept and 300 cycles (6.0 us)
 when every code is.
 

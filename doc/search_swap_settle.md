@@ -30,3 +30,14 @@ cycles (see the hold settling note). The comparator keeps its swap delay. The ho
 (extracted, nominal devices) then gave +0.09 to +0.20 mV a code over the four corners, and
 -0.03 to +0.11 mV a code once the comparator's input pair and cross-coupled pairs grew to 8 um
 (hold_search rows of the startup and hold benches, see README).
+
+## Hold drawn toward env by each swap
+
+The first startup run with the 8 um pairs kept no code at tt. In its trace (search deck saved to
+2.2 us, extracted, tt) the hold rose by about 0.5 mV a code while env led it by 3 to 4 mV, which
+the hold search bench, with env level with hold, does not show. At each swap the input that sat
+at env moves over to hold and brings the charge of its gate and wiring with it, so hold moves
+toward env by about the ratio of that capacitance to Chold. The larger gates doubled the share.
+swap now changes once a code, on the edge that ends SETTLE_A, and the next code compares in the
+other order. The startup bench then kept codes 8, 0, 6 and 13 at tt, ss_hot, ss_cold and ff_cold,
+within 0.8 dB of the best code (clean-clone CI run, README).
