@@ -192,7 +192,7 @@ Findings
      - The search logic moves swap a whole cycle after each compare (SETTLE_A and SETTLE_B), and
        only once a code, since each swap also shares the input's charge from env onto hold. A
        lost code moves on after SETTLE_B and a kept one samples for two cycles. The hold search
-       bench gives -0.02 to +0.11 mV a code (extracted, four corners).
+       bench gives -0.04 to +0.05 mV a code (extracted, four corners, clean-clone CI run).
      - logic bench (sequence checks), hold_search row, function_tt and function rows
    * - L3
      - The offset spread stayed near 5 mV however large the input pair, and in some samples both

@@ -38,4 +38,5 @@ takes the error after eight codes to 3.5 mV at ff_cold (hold_search row).
 On the extracted core the delay was not enough, because the reset also kicks env, which takes
 10 to 15 ns to settle. The search logic now moves swap a whole cycle after each compare (see the
 note on the swap timing), and with that the input pair could grow to 8 um2 for the offset
-budget. The hold search bench on the extracted core then gives -0.02 to +0.11 mV a code.
+budget. The hold search bench on the extracted core then gives -0.04 to +0.05 mV a code, with
+swap changing once a code (clean-clone CI run).

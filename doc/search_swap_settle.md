@@ -28,8 +28,8 @@ SETTLE_B states), so that env and hold have settled when the swap network change
 code moves on right after SETTLE_B, since nothing is sampled, and a kept code samples for two
 cycles (see the hold settling note). The comparator keeps its swap delay. The hold search bench
 (extracted, nominal devices) then gave +0.09 to +0.20 mV a code over the four corners, and
--0.03 to +0.11 mV a code once the comparator's input pair and cross-coupled pairs grew to 8 um
-(hold_search rows of the startup and hold benches, see README).
+-0.02 to +0.11 mV a code once the comparator's input pair and cross-coupled pairs grew to 8 um.
+With swap changing once a code (below) it gives -0.04 to +0.05 mV a code (clean-clone CI run).
 
 ## Hold drawn toward env by each swap
 
