@@ -38,6 +38,21 @@ module peak_search (
   logic       straight;  // q of the compare with swap low
   logic       crossed;   // q of the compare with swap high
 
+  // NEXT CODE
+  // After the last code the best one is applied and the search ends.
+  task automatic move_on();
+    if (code == LAST_CODE) begin
+      state  <= FINISH;
+      code   <= best;
+      det_en <= 1'b0;
+      swap   <= 1'b0;
+      done   <= 1'b1;
+    end else begin
+      state <= SET;
+      code  <= code + 5'd1;
+    end
+  endtask
+
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -115,15 +130,8 @@ module peak_search (
             count <= '0;
             best  <= code;
             smp   <= 1'b1;
-          end else if (code == LAST_CODE) begin
-            state  <= FINISH;
-            code   <= best;
-            det_en <= 1'b0;
-            swap   <= 1'b0;
-            done   <= 1'b1;
           end else begin
-            state <= SET;
-            code  <= code + 5'd1;
+            move_on();
           end
         end
 
@@ -138,18 +146,7 @@ module peak_search (
         end
 
         // smp falls one edge before the code moves
-        RELEASE: begin
-          if (code == LAST_CODE) begin
-            state  <= FINISH;
-            code   <= best;
-            det_en <= 1'b0;
-            swap   <= 1'b0;
-            done   <= 1'b1;
-          end else begin
-            state <= SET;
-            code  <= code + 5'd1;
-          end
-        end
+        RELEASE: move_on();
 
         FINISH: state <= FINISH;
 

@@ -21,6 +21,7 @@ module peak_search_tb;
   logic       done;
 
   int    failures = 0;
+  int    cycle;
   int    case_failures;
   string case_name;
 
@@ -118,6 +119,14 @@ module peak_search_tb;
     if (done !== want_done) fail($sformatf("cycle %0d done %b", cycle, done));
   endtask
 
+  // one clock, its outputs checked at the falling edge
+  task automatic next_cycle(logic [4:0] want_code, logic want_det_en, logic want_smp,
+                            logic want_swap, logic want_cmp_en, logic want_done);
+    @(negedge clk);
+    expect_outputs(cycle, want_code, want_det_en, want_smp, want_swap, want_cmp_en, want_done);
+    cycle++;
+  endtask
+
   // A code wins when its level beats the held level by more than the offset
   // magnitude, whatever the offset sign.
   function automatic bit wins(int candidate);
@@ -128,7 +137,6 @@ module peak_search_tb;
   task automatic run_case(string name, real offset_mv, real bias_mv, bit exact);
     int   best = 0;
     int   chosen;
-    int   cycle;
     bit   first;
     bit   keep = 1'b0;
     real  tolerance;
@@ -153,32 +161,17 @@ module peak_search_tb;
     // once a code, on the edge that ends SETTLE_A, so odd codes compare
     // straight first and even codes swapped first.
     cycle = 0;
-    repeat (TRACK_CYCLES) begin
-      @(negedge clk);
-      expect_outputs(cycle, 5'd0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
-      cycle++;
-    end
-    @(negedge clk);
-    expect_outputs(cycle, 5'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
-    cycle++;
+    repeat (TRACK_CYCLES) next_cycle(5'd0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    next_cycle(5'd0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
     for (int current = 1; current < 32; current++) begin
       first = current % 2 == 0;
-      for (int phase = 0; phase < 6; phase++) begin
-        @(negedge clk);
-        if (phase == 5) keep = wins(current);
-        expect_outputs(cycle, 5'(current), 1'b1, 1'b0, phase >= 3 ? !first : first,
-                       phase == 1 || phase == 4, 1'b0);
-        cycle++;
-      end
+      for (int phase = 0; phase < 6; phase++)
+        next_cycle(5'(current), 1'b1, 1'b0, phase >= 3 ? !first : first, phase == 1 || phase == 4,
+                   1'b0);
+      keep = wins(current);
       if (keep) begin
-        repeat (SAMPLE_CYCLES) begin
-          @(negedge clk);
-          expect_outputs(cycle, 5'(current), 1'b1, 1'b1, !first, 1'b0, 1'b0);
-          cycle++;
-        end
-        @(negedge clk);
-        expect_outputs(cycle, 5'(current), 1'b1, 1'b0, !first, 1'b0, 1'b0);
-        cycle++;
+        repeat (SAMPLE_CYCLES) next_cycle(5'(current), 1'b1, 1'b1, !first, 1'b0, 1'b0);
+        next_cycle(5'(current), 1'b1, 1'b0, !first, 1'b0, 1'b0);
       end
     end
     @(negedge clk);
