@@ -5,7 +5,7 @@ CONFIG = signoff/osarel.toml
 COILS = build/coils/coils.sp
 COSIM = build/logic/peak_search_cosim.vvp
 GMID = build/gmid/sg13_lv_nmos_tt.csv
-LAYOUT = build/gds/lna_core.gds
+LAYOUT = build/gds/lna_core.gds build/gds/bias_mirror.gds
 
 .PHONY: all deps coils logic gmid layout test typical signoff corners crossings clean
 
@@ -29,8 +29,8 @@ $(COSIM): rtl/peak_search.sv rtl/peak_search_cosim.sv
 $(GMID): tools/gmid.py
 	$(PYTHON) tools/gmid.py
 
-$(LAYOUT): tools/draw_core.py
-	$(PYTHON) tools/draw_core.py
+build/gds/%.gds: tools/draw_core.py
+	$(PYTHON) tools/draw_core.py $*
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
@@ -76,7 +76,8 @@ clean:
 .PHONY: rules png
 
 rules:
-	$(PYTHON) tools/layout_rules.py build/gds/lna_core.gds
+	$(PYTHON) tools/layout_rules.py $(LAYOUT)
 
 png:
 	$(PYTHON) tools/plot_layout.py build/gds/lna_core.gds -o doc/lna_core_layout.png
+	$(PYTHON) tools/plot_layout.py build/gds/bias_mirror.gds -o doc/bias_mirror_layout.png --top bias_mirror

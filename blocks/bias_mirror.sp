@@ -26,10 +26,4 @@ XMdt td td vss vss sg13_lv_nmos w=1u l=2u ng=1
 XRfd td vbd vss rppd w=0.5u l=20u
 XCfd vbd vss cap_cmim w=20u l=20u
 
-* WIRE ESTIMATES
-Cw_iref iref vss 20f
-Cw_vb vb vss 50f
-Cw_vbd vbd vss 20f
-Cw_pd pd vss 5f
-Cw_td td vss 5f
 .ends

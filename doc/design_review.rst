@@ -86,9 +86,12 @@ Findings
      - lna_core is the leaf cell of both sign-off configurations, with its layout key and
        parasitics "c", so every bench gets it from its extracted netlist. The benches include no
        copy of lna_core, and the startup bench stops when the sign-off netlist does not define it.
-       signoff/core.toml holds DRC, LVS, extraction and the core's own peak_in_band row.
-     - core.toml (drc, lvs, pex, peak_in_band on the extracted core), the report's "extracted"
-       status of every row of osarel.toml, tests/test_startup.py (netlist without lna_core)
+       signoff/core.toml holds DRC, LVS, extraction and the core's own peak_in_band row. The bias
+       mirror is drawn too and listed the same way, so no row of osarel.toml is judged with a
+       schematic block in it.
+     - core.toml (drc, lvs, pex on both drawn cells, peak_in_band on the extracted core), the
+       report's "extracted" status of every row of osarel.toml, tests/test_startup.py (netlist
+       without lna_core)
    * - C2
      - The model agreement row would compare both sides at the model's code. A transistor search
        that picks another code and loses 0.8 dB would still report agreement.

@@ -409,3 +409,32 @@ def test_layer_numbers_match_the_kit():
     kit = dict(re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)", lyp.read_text()))
     for name, (layer, datatype) in layout_rules.LAYERS.items():
         assert kit.get(name) == f"{layer}/{datatype}", name
+
+
+# SEVERAL LAYOUTS
+
+def test_several_layouts_sum_their_figures(tmp_path):
+    near = write_gds(tmp_path / "near.gds", tie() + nplus(5))
+    far = write_gds(tmp_path / "far.gds", tie() + nplus(30))
+    result = run_tool(near, far, far)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["lub_violations"] == 2
+    assert result.stdout.count("lub_violations = ") == 1
+
+
+def test_several_layouts_fail_on_a_missing_one(tmp_path):
+    near = write_gds(tmp_path / "near.gds", tie() + nplus(5))
+    result = run_tool(near, tmp_path / "absent.gds")
+    assert result.returncode != 0
+    assert figures_of(result.stdout) == {}
+
+
+def test_several_layouts_each_need_their_cell_in_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lna_core a b\n.ends\n")
+    core = write_gds(tmp_path / "core.gds", tie(), top="lna_core")
+    mirror = write_gds(tmp_path / "mirror.gds", tie(), top="bias_mirror")
+    assert run_tool(core, "--netlist", netlist).returncode == 0
+    result = run_tool(core, mirror, "--netlist", netlist)
+    assert result.returncode != 0
+    assert "bias_mirror" in result.stderr

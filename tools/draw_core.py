@@ -59,9 +59,19 @@ SIZES = {
     "cmp.Norp": dict(w=2, l=0.13),
     "cmp.Iq1": dict(wn=0.5, wp=1),
     "cmp.Iq2": dict(wn=1, wp=2),
+    "bias.Md": dict(w=7, l=0.13),
+    "bias.Mc": dict(w=7, l=0.13),
+    "bias.Mp1": dict(w=56, l=0.5, ng=14),
+    "bias.Mp2": dict(w=4, l=0.5),
+    "bias.Mdt": dict(w=1, l=2),
+    "bias.Rf": dict(w=0.5, l=20),
+    "bias.Rfd": dict(w=0.5, l=20),
+    "bias.Cf": dict(w=40, l=40),
+    "bias.Cfd": dict(w=20, l=20),
 }
 
 PORTS = "rf s d out vb vbd b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd vss".split()
+MIRROR_PORTS = "iref vb vbd vdd vss".split()
 
 # Metal widths of the wider nets, um; every other net is drawn at NARROW
 WIDE = {"vdd": 2.0, "vss": 2.0, "damp": 2.0, "d": 0.5, "s": 1.0, "rf": 1.0, "out": 1.0,
@@ -163,7 +173,8 @@ class Shapes:
 
 # PCELL GEOMETRY
 class Library:
-    def __init__(self):
+    def __init__(self, name):
+        self.name = name
         self.wanted = {}
         self.cells = {}
 
@@ -174,8 +185,8 @@ class Library:
         return name
 
     def build(self, folder):
-        spec = folder / "pcells.json"
-        gds = folder / "pcells.gds"
+        spec = folder / f"{self.name}_pcells.json"
+        gds = folder / f"{self.name}_pcells.gds"
         spec.write_text(json.dumps(self.wanted, indent=1))
         python = os.environ.get("PYTHON_EXE", "python3")
         subprocess.run([python, __file__, "--pcells", str(spec), str(gds)], check=True)
@@ -493,6 +504,23 @@ def decoupling(lib):
     return [caps[index:index + 8] for index in range(0, len(caps), 8)]
 
 
+def mirror(lib):
+    # The two 7 um diodes side by side, so that the copy that feeds the detector tail's mirror
+    # tracks the stage diode; the 14 to 1 PMOS pair in one row of equal 4 um fingers, the copy at
+    # the end nearest the tail's diode.
+    row = [ptap(lib),
+           mos(lib, "Md", "nmos", SIZES["bias.Md"], "iref", "iref", "vss"),
+           mos(lib, "Mc", "nmos", SIZES["bias.Mc"], "bias.pd", "iref", "vss"), ptap(lib),
+           mos(lib, "Mp1", "pmos", SIZES["bias.Mp1"], "bias.pd", "bias.pd", "vdd"),
+           mos(lib, "Mp2", "pmos", SIZES["bias.Mp2"], "bias.td", "bias.pd", "vdd"), ptap(lib),
+           mos(lib, "Mdt", "nmos", SIZES["bias.Mdt"], "bias.td", "bias.td", "vss"), ptap(lib),
+           resistor(lib, "Rf", SIZES["bias.Rf"], "iref", "vb"),
+           resistor(lib, "Rfd", SIZES["bias.Rfd"], "bias.td", "vbd")]
+    caps = [cap(lib, "Cf", SIZES["bias.Cf"], "vb", "vss"),
+            cap(lib, "Cfd", SIZES["bias.Cfd"], "vbd", "vss")]
+    return [row, caps]
+
+
 # PLACEMENT AND ROUTING
 GAP = 1.2
 TRACK_SPACE = 0.6
@@ -595,8 +623,10 @@ def route(rows):
         shapes.rect(METAL[7], x - half, y0, x + half, y1)
 
     # TANK NODE
-    # TopMetal2 bars over the rows, tracks climb to them at the trunk
+    # TopMetal2 bars over the rows, tracks climb to them at the trunk; a cell without the tank
+    # node (the bias mirror) has none
     rungs = list(bars.items())
+    trunks = {}
     for y, width, (_, end) in tracks.pop("d", []):
         shapes.rect(METAL[3], TRUNK_X - 0.5, y - width / 2, end, y + width / 2)
         shapes.rect(METAL[3], TRUNK_X - 0.5, y - 0.5, TRUNK_X + 0.5, y + 0.5)
@@ -609,11 +639,12 @@ def route(rows):
         rungs.append((y, TRUNK_X + half))
     for y, end in rungs:
         shapes.rect(METAL[7], TRUNK_X - half, y - half, end + 1.0, y + half)
-    bottom = min(y for y, _ in rungs) - half
-    top = max(y for y, _ in rungs) + half
-    shapes.rect(METAL[7], TRUNK_X - half, bottom, TRUNK_X + half, top)
-    # the port sits at the top end, where the returns leave the trunk open to the level above
-    trunks = {"d": (TRUNK_X, top - half)}
+    if rungs:
+        bottom = min(y for y, _ in rungs) - half
+        top = max(y for y, _ in rungs) + half
+        shapes.rect(METAL[7], TRUNK_X - half, bottom, TRUNK_X + half, top)
+        # the port sits at the top end, where the returns leave the trunk open to the level above
+        trunks["d"] = (TRUNK_X, top - half)
 
     # a return above each bar, tied at its right end
     for y, end in bars.items():
@@ -674,23 +705,33 @@ def route(rows):
             shapes.vias(3, spine_x - width / 2, y - w / 2, spine_x + width / 2, y + w / 2)
 
     # the trunk's return on its left, tied at both ends to the vss spine
-    return_x = TRUNK_X - half - RETURN_GAP - half
-    shapes.rect(METAL[7], return_x - half, bottom, return_x + half, top)
-    for y in (bottom + half, top - half):
-        shapes.rect(METAL[7], spines["vss"] - half, y - half, return_x, y + half)
-        shapes.stack(4, 7, spines["vss"], y, TOP_WIDTH)
+    if rungs:
+        return_x = TRUNK_X - half - RETURN_GAP - half
+        shapes.rect(METAL[7], return_x - half, bottom, return_x + half, top)
+        for y in (bottom + half, top - half):
+            shapes.rect(METAL[7], spines["vss"] - half, y - half, return_x, y + half)
+            shapes.stack(4, 7, spines["vss"], y, TOP_WIDTH)
     return shapes, spines, tracks, trunks, labels
 
 
-def draw(output):
-    lib = Library()
+# the drawn cells: rows from the bottom up, and the ports labelled in the top cell
+CELLS = {
+    "lna_core": (lambda lib: bank(lib) + stage(lib)[::-1] + detector(lib) + comparator(lib) + decoupling(lib),
+                 PORTS),
+    "bias_mirror": (mirror, MIRROR_PORTS),
+}
+
+
+def draw(name, output):
+    lib = Library(name)
     folder = output.parent
     folder.mkdir(parents=True, exist_ok=True)
+    circuit, ports = CELLS[name]
 
     # placing can ask for PCells that only the first PCells' geometry reveals (taps beside
     # tall devices), so the list is built again until it stops growing
     for _ in range(4):
-        rows = bank(lib) + stage(lib)[::-1] + detector(lib) + comparator(lib) + decoupling(lib)
+        rows = circuit(lib)
         if set(lib.wanted) <= set(lib.cells):
             break
         lib.build(folder)
@@ -699,7 +740,7 @@ def draw(output):
     shapes, spines, tracks, trunks, labels = route(rows)
 
     out = gdstk.Library("osarel", unit=1e-6, precision=1e-9)
-    top = gdstk.Cell("lna_core")
+    top = gdstk.Cell(name)
     used = {name for name, *_ in shapes.refs}
     for cell in lib.gds.cells:
         if cell.name in used:
@@ -710,7 +751,7 @@ def draw(output):
         top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
 
     # port labels: on the landing, the trunk, the spine or the one track
-    for net in PORTS:
+    for net in ports:
         width = 0.2
         found = [(x, y, metal) for x, y, name, metal in labels if name == net]
         if found:
@@ -730,4 +771,7 @@ def draw(output):
 
 
 if __name__ == "__main__":
-    draw(ROOT / "build/gds/lna_core.gds")
+    for cell in sys.argv[1:] or CELLS:
+        if cell not in CELLS:
+            sys.exit(f"draw_core: no cell {cell}; the cells are {', '.join(CELLS)}")
+        draw(cell, ROOT / f"build/gds/{cell}.gds")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import io
 import math
 import sys
 from pathlib import Path
@@ -175,14 +176,33 @@ def measure(path, top_name=None, out=sys.stdout, netlist=None):
     return figures
 
 
+def measure_all(paths, top_name=None, out=sys.stdout, netlist=None):
+    """Judges each layout on its own and prints one line a figure, summed over the layouts."""
+    if len(paths) == 1:
+        return measure(paths[0], top_name, out, netlist)
+    total = {}
+    for path in paths:
+        own = io.StringIO()
+        figures = measure(path, top_name, own, netlist)
+        for line in own.getvalue().splitlines():
+            if line.split(" = ")[0] not in figures:
+                print(f"{path}: {line}", file=out)
+        for figure, value in figures.items():
+            print(f"{path}: {figure} {value}", file=out)
+            total[figure] = total.get(figure, 0) + value
+    for figure, value in total.items():
+        print(f"{figure} = {value}", file=out)
+    return total
+
+
 def main():
-    parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of a drawn SG13G2 layout")
-    parser.add_argument("gds")
-    parser.add_argument("--top", help="top cell (default: the only top cell)")
-    parser.add_argument("--netlist", help="SPICE netlist that must define the top cell as a subcircuit")
+    parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of drawn SG13G2 layouts")
+    parser.add_argument("gds", nargs="+", help="layouts, each judged on its own; the last figures printed are their sums")
+    parser.add_argument("--top", help="top cell (default: the only top cell of each layout)")
+    parser.add_argument("--netlist", help="SPICE netlist that must define each top cell as a subcircuit")
     arguments = parser.parse_args()
     try:
-        measure(arguments.gds, arguments.top, netlist=arguments.netlist)
+        measure_all(arguments.gds, arguments.top, netlist=arguments.netlist)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1

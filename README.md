@@ -121,7 +121,8 @@ The couplings are k(Lg, Ld) = -0.0012 and k(Ls, Ld) = -0.0011.
 
 ## Layout
 
-tools/draw_core.py draws lna_core (`make layout`, part of `make all`) into build/gds/lna_core.gds.
+tools/draw_core.py draws lna_core and bias_mirror (`make layout`, part of `make all`) into
+build/gds/lna_core.gds and build/gds/bias_mirror.gds.
 It builds each kit PCell through the klayout module of $PYTHON_EXE, places the devices in rows with
 gdstk, and routes every pin on a Metal2 stub to a Metal3 track in the channel above its row. Nets
 that span rows join through Metal4 spines on the left. The RF nets, the bank's switch nodes and
@@ -145,6 +146,16 @@ The cap_bank units form one 6 by 10 array whose outer ring is dummy units, with 
 spread symmetrically over the inner 4 by 8. The comparator's input pair is drawn as halves in the
 order A B B A between two dummies, and Cenv and Chold sit side by side in the same orientation.
 All dummies are tied wholly to vss, so LVS drops them.
+
+The bias mirror is drawn by the same script with the same row router: one row of devices (the
+stage diode and its 7 um copy side by side, the 14 to 1 pMOS mirror in equal 4 um fingers with the
+copy at the end nearest the tail's diode, the tail's diode, the two 20 um rppd filters) under one
+row holding the two MIM filter capacitors. It has no RF net, so it has no TopMetal2 lines. It is
+100.1 by 67.9 um (6 801 um2) with 85 fF of extracted wiring capacitance, where the schematic had
+carried 100 fF of wire estimates (both from `signoff run signoff/core.toml --only drc,lvs,pex`,
+which passed DRC and LVS on both cells).
+
+![bias_mirror](doc/bias_mirror_layout.png)
 
 signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF PASS:
 

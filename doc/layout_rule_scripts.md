@@ -70,3 +70,9 @@ areas and 54 ties) every figure was 0 (`make rules`, drawn layout, no corner). T
 layer colours (`make png`).
 
 ![lna_core layout](lna_core_layout.png)
+
+## Drawn bias mirror
+
+The bias mirror (build/gds/bias_mirror.gds, 100.1 by 67.9 um, 11 active areas) is judged by the
+same script in the same run; `make rules` passes both layouts and prints each one's figures and
+then their sums, which the rows of signoff/core.toml read. Every figure of the bias mirror was 0.
