@@ -7,7 +7,7 @@ COSIM = build/logic/peak_search_cosim.vvp
 GMID = build/gmid/sg13_lv_nmos_tt.csv
 LAYOUT = build/gds/lna_core.gds build/gds/bias_mirror.gds
 
-.PHONY: all deps coils logic gmid layout test typical signoff corners crossings clean
+.PHONY: all deps coils logic gmid layout test typical signoff corners crossings flow clean
 
 all: coils logic gmid layout
 
@@ -22,9 +22,11 @@ layout: $(LAYOUT)
 $(COILS): tools/coilgen.py coils/coils.toml
 	$(PYTHON) tools/coilgen.py coils/coils.toml -o $@
 
-$(COSIM): rtl/peak_search.sv rtl/peak_search_cosim.sv
+LOGIC_RTL = rtl/peak_search_cosim.sv rtl/osarel_logic.sv rtl/reset_synchroniser.sv rtl/peak_search.sv
+
+$(COSIM): $(LOGIC_RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/peak_search_cosim.sv rtl/peak_search.sv
+	iverilog -g2012 -o $@ $(LOGIC_RTL)
 
 $(GMID): tools/gmid.py
 	$(PYTHON) tools/gmid.py
@@ -68,6 +70,10 @@ crossings: all
 	done
 	cat build/crossings/*.log
 	! test -s build/crossings/failed.txt || cat build/crossings/failed.txt
+
+# The search logic through the stock OpenROAD flow, by hand
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-// Packs peak_search into one input and one output vector for d_cosim.
+// Packs the hardened search logic into one input and one output vector for d_cosim.
 `timescale 1ns / 1ps
 
 // Bit order of both vectors, most significant bit first, so every d_cosim
@@ -13,7 +13,7 @@ module peak_search_cosim (
   output logic [9:0] out
 );
 
-  peak_search search (
+  osarel_logic search_logic (
     .clk   (in[0]),
     .rst_n (in[1]),
     .q     (in[2]),

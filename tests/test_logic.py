@@ -61,6 +61,22 @@ def test_unreset_output_is_caught(tmp_path):
     assert figures(result)["unknown_outputs"] > 0
 
 
+def test_top_output_left_unknown_is_caught(tmp_path):
+    copy = patched_copy(tmp_path / "copy", CASES / "logic_top_done_open.patch")
+    result = run_benches(copy, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["unknown_outputs"] > 0
+    assert "UNKNOWN" in (tmp_path / "out" / "logic_top_reset.log").read_text()
+
+
+def test_early_release_is_caught(tmp_path):
+    copy = patched_copy(tmp_path / "copy", CASES / "logic_sync_one_flop.patch")
+    result = run_benches(copy, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["failures"] > 0
+    assert "FAIL" in (tmp_path / "out" / "logic_top_reset.log").read_text()
+
+
 # RUNNER FAILURES
 
 def test_broken_rtl_fails(tmp_path):

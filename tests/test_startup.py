@@ -28,8 +28,9 @@ def compile_logic(folder):
         pytest.fail("iverilog is not installed")
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / "Peak_Search_Cosim.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(output),
-                             str(ROOT / "rtl" / "peak_search_cosim.sv"), str(ROOT / "rtl" / "peak_search.sv")],
+    sources = [ROOT / "rtl" / name for name in ("peak_search_cosim.sv", "osarel_logic.sv",
+                                                 "reset_synchroniser.sv", "peak_search.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(output), *map(str, sources)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return output

@@ -60,11 +60,11 @@ Rcmp_en cmp_en_o cmp_en 1k
 
 .control
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(done_late)
-* 45 ns of reset, then at most 302 cycles of 20 ns: 21 of tracking and release, 9 for each
-* of 31 kept codes, and two to spare. A lost code takes 6 cycles, so the run stops when
-* done_late rises.
+* 45 ns of reset, then at most 304 cycles of 20 ns: 2 while the reset synchroniser releases,
+* 21 of tracking and release, 9 for each of 31 kept codes, and two to spare. A lost code takes
+* 6 cycles, so the run stops when done_late rises.
 stop when v(done_late) > 0.9
-tran 10n 6.085u 0 25p
+tran 10n 6.125u 0 25p
 let last = length(time) - 1
 let time_end = time[last]
 let done_end = v(done)[last]

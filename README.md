@@ -27,7 +27,7 @@ the amplifier carries those couplings.
  iref ── bias_mirror ── vb, vbd                     ┌─────────┴──────────┐
                                                     │ strongarm          │── q
                                                     └────────────────────┘
-                     q ── peak_search (SystemVerilog, 50 MHz) ── b0..b4, det_en, smp, swap, cmp_en
+                     q ── osarel_logic (SystemVerilog, 50 MHz) ── b0..b4, det_en, smp, swap, cmp_en
 ```
 
 | Block | File | Function |
@@ -39,13 +39,15 @@ the amplifier carries those couplings.
 | strongarm | blocks/strongarm.sp | StrongARM comparator with a delayed input swap network |
 | lna_core | blocks/lna_core.sp | the drawn core (the four blocks above), laid out by tools/draw_core.py |
 | osarel | blocks/osarel.sp | core, bias mirror and the coils |
+| osarel_logic | rtl/osarel_logic.sv | the search logic as hardened: reset synchroniser and peak_search |
 | peak_search | rtl/peak_search.sv | the search sequence |
 | coils | coils/coils.toml | coil geometry and placement for tools/coilgen.py |
 
 ## Search sequence
 
-After reset, det_en and smp rise together and the detector tracks code 0 for 20 cycles, so the
-hold starts from a real level. Each later code then runs through these 20 ns cycles:
+On the third clock edge after rst_n rises, det_en and smp rise together and the detector tracks
+code 0 for 20 cycles, so the hold starts from a real level. Each later code then runs through these
+20 ns cycles:
 
 | Cycle | Action |
 |---|---|
@@ -62,6 +64,71 @@ swap changes once a code, so odd codes compare straight first and even codes swa
 lost code takes 6 cycles and a kept one 9. After code 31 the best code is applied, det_en falls
 and done rises. A search takes 207 cycles (4.14 us) when no code is kept and 300 cycles (6.0 us)
 when every code is.
+
+## Search logic
+
+osarel_logic is the logic that the flow hardens and that the startup bench simulates through
+d_cosim (rtl/peak_search_cosim.sv wraps it). It holds peak_search and a reset synchroniser.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 50 MHz clock |
+| rst_n | in | reset, active low, asynchronous to clk |
+| q | in | comparator decision |
+| code[4:0] | out | bank code, b0 to b4 |
+| det_en | out | detector enable |
+| smp | out | hold sample |
+| swap | out | comparator input swap |
+| cmp_en | out | comparator fire |
+| done | out | search finished, best code applied |
+
+rst_n comes from outside the IP, so it passes through two flops with asynchronous clear
+(rtl/reset_synchroniser.sv). Reset is asserted at once and released on the second clock edge after
+rst_n rises, and the search takes its first step on the third. q needs no synchroniser, because
+the logic fires the comparator with cmp_en and reads q one whole cycle later, when it has settled.
+
+The logic bench (`python3 benches/logic/run.py`) runs three Icarus testbenches and adds up their
+figures. The self-checking bench of peak_search counts failures, its reset bench counts unknown
+outputs, and the reset bench of osarel_logic counts both: unknown outputs after reset, and failed
+checks that the reset is asserted between edges and released on the synchroniser's edges.
+
+### Flow
+
+flow/run.py takes osarel_logic through the stock OpenROAD flow (OpenROAD-flow-scripts in
+$FLOW_HOME, platform ihp-sg13g2) with flow/config.mk and flow/constraint.sdc, and then reads the
+routed design with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners,
+with the flow's extracted parasitics and a derate of 0.95 early and 1.05 late. It prints the worst
+setup and hold slack over both corners and the detailed router's count of violations left. Under
+`signoff run` it is the bench flow and works in $SIGNOFF_DIR. By hand, `make flow` runs it into
+build/flow, or `python3 flow/run.py FOLDER` into any folder outside the source tree.
+
+The clock is 20 ns. Every clocked port leaves a fifth of the period (4 ns) outside the logic, for
+the comparator behind q and for the 1 kohm lines that the outputs drive into the core. rst_n is
+bounded by one period and has no hold check. The flow settings follow the platform's known traps:
+
+- both corners are repaired (CORNERS = slow fast), with a hold margin of 0.1 ns
+- clock tree leaves of at most 8 sinks and a buffer every 100 um, for the fanout limit of 8
+- timing repair after the tree in flow/post_cts.tcl, on the constraints read again
+- routing tracks on the cells' grid (0.48 um across, 0.42 um up) on Metal1 to Metal5, and a global
+  routing layer adjustment of 0.3
+- fill cells without decaps, placed before detailed routing
+- a core at 55 % utilisation
+
+The flow bench run `signoff sim signoff/osarel.toml flow --corner tt --out build/signoff/flow_try`
+gave these figures, and a run of `make flow` gave the same.
+
+| Figure | Result | Limit |
+|---|---|---|
+| setup slack (slow corner) | 14.989 ns | at least 0 |
+| hold slack (fast corner) | 0.122 ns | at least 0 |
+| violations after detailed routing | 0 | 0 |
+| die | 105.1 by 105.1 um | |
+| cells, fill aside | 173 (34 flops) | |
+| cell area | 2 996 um2, 63 % of the core | |
+| CPU time | 70 s, OpenROAD on two threads | |
+
+The flow's GDS is written but not judged here, since the specification's rows for the logic are
+its timing and the router's count, and the flow's own `make lvs` fails as installed.
 
 ## Results
 
@@ -182,8 +249,9 @@ CPU time on 8 cores, above the 30 minutes aimed at.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
-Icarus Verilog and Python 3 with NumPy. Only a `signoff run` whose last line is SIGNOFF PASS is
-signed off. Until every row is met and built, it ends SIGNOFF OPEN.
+Icarus Verilog and Python 3 with NumPy, and OpenROAD-flow-scripts in $FLOW_HOME for the search
+logic. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Until every row is met
+and built, it ends SIGNOFF OPEN.
 
 On a fresh machine, these two commands set up and run the project:
 
@@ -195,12 +263,14 @@ make test       # the project's tests, as CI runs them
 `make signoff` runs `signoff run` on signoff/osarel.toml and signoff/core.toml whole, as CI does
 after the tests, `make corners` runs every bench at every corner, and `make crossings` runs each
 block's shortest bench at the crossings of the supply and temperature ranges, both outside CI.
+`make flow` takes the search logic through the OpenROAD flow into build/flow.
 
 | Path | Contents |
 |---|---|
 | blocks/ | the hand-written subcircuits |
 | benches/ | ngspice benches and the scripts that measure them |
-| rtl/ | the peak search and its d_cosim wrapper |
+| rtl/ | the search logic (top, reset synchroniser, peak search) and its d_cosim wrapper |
+| flow/ | OpenROAD flow settings, constraints and script of the search logic |
 | tools/ | coil generator, core layout script, gm/ID tables, RF measurements, own layout rules and the layout picture |
 | signoff/ | sign-off configuration, locked limits, pending rows |
 | doc/ | design review and design notes |
