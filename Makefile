@@ -4,18 +4,20 @@ CONFIG = signoff/osarel.toml
 
 COILS = build/coils/coils.sp
 COSIM = build/logic/peak_search_cosim.vvp
+MODEL = build/model/osarel.osdi
 GMID = build/gmid/sg13_lv_nmos_tt.csv
 LAYOUT = build/gds/lna_core.gds build/gds/bias_mirror.gds
 
-.PHONY: all deps coils logic gmid layout test typical signoff corners crossings flow clean
+.PHONY: all deps coils logic model gmid layout test typical signoff corners crossings flow clean
 
-all: coils logic gmid layout
+all: coils logic model gmid layout
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --no-cache-dir -r requirements.txt
 
 coils: $(COILS)
 logic: $(COSIM)
+model: $(MODEL)
 gmid: $(GMID)
 layout: $(LAYOUT)
 
@@ -27,6 +29,10 @@ LOGIC_RTL = rtl/peak_search_cosim.sv rtl/osarel_logic.sv rtl/reset_synchroniser.
 $(COSIM): $(LOGIC_RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(LOGIC_RTL)
+
+$(MODEL): model/osarel.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 $(GMID): tools/gmid.py
 	$(PYTHON) tools/gmid.py

@@ -1,0 +1,21 @@
+Admittance of the compiled stage model at its four ports
+
+Vrf rf 0 dc 0 ac 0
+Vs s 0 dc 0 ac 0
+Vd d 0 dc 0 ac 0
+Vout out 0 dc 0 ac 0
+Nstage rf s d out stage
+.model stage osarel_stage cin=2e-12 rb=15e3 cgs=0.7e-12 ggs=2e-4 cgd=0.05e-12 gm=0.08 gds=2e-3
++ cx=0.4e-12 gm2=0.12 gds2=4e-3 cd=0.6e-12 gd=1.5e-3 cout=0.8e-12 co=0.04e-12 cs=0.3e-12
+
+.control
+set wr_vecnames
+set wr_singlescale
+foreach port rf s d out
+  alter @v{$port}[acmag] = 1
+  ac lin 2 2g 3g
+  wrdata stage_{$port}.txt i(vrf) i(vs) i(vd) i(vout)
+  alter @v{$port}[acmag] = 0
+end
+.endc
+.end

@@ -1,0 +1,189 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+OSDI = ROOT / "build" / "model" / "osarel.osdi"
+
+sys.path.insert(0, str(ROOT))
+from benches.model import run  # noqa: E402
+from model import fit  # noqa: E402
+from tools import rfmeas  # noqa: E402
+
+KNOWN = dict(cin=2e-12, rb=15e3, cgs=0.7e-12, ggs=2e-4, cgd=0.05e-12, gm=0.08, gds=2e-3, cx=0.4e-12,
+             gm2=0.12, gds2=4e-3, cd=0.6e-12, gd=1.5e-3, cout=0.8e-12, co=0.04e-12, cs=0.3e-12)
+
+
+# HELPERS
+
+def ngspice(folder, deck, outputs):
+    if not OSDI.is_file():
+        pytest.fail(f"{OSDI} is missing (make model)")
+    init = folder / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text(f"osdi '{OSDI}'\n")
+    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, capture_output=True, text=True,
+                            env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SPICE_USERINIT_DIR": str(init),
+                                 "HOME": str(folder)}, timeout=120)
+    for name in outputs:
+        assert (folder / name).is_file(), result.stdout + result.stderr
+
+
+# STAGE
+
+def test_stage_equations_match_the_compiled_model(tmp_path):
+    outputs = [f"stage_{port}.txt" for port in fit.PORTS]
+    ngspice(tmp_path, "model_stage.sp", outputs)
+    columns = [run.admittance(tmp_path, name) for name in outputs]
+    freqs = columns[0][0]
+    simulated = np.stack([column for _, column in columns], axis=2).transpose(1, 0, 2)
+    for index, freq in enumerate(freqs):
+        written = fit.stage_y(KNOWN, freq)
+        assert np.allclose(simulated[index], written, rtol=1e-6, atol=1e-12), freq
+
+
+def test_stage_fit_reproduces_a_known_stage():
+    freqs = [1.96e9, 2.44e9, 2.92e9]
+    measured = np.array([fit.stage_y(KNOWN, freq) for freq in freqs])
+    params, worst = fit.fit_stage(freqs, measured)
+    assert worst < 1e-3
+    assert params["cout"] == pytest.approx(KNOWN["cout"], rel=1e-2)
+
+
+def test_stage_fit_stays_finite_on_nonsense():
+    freqs = [1.96e9, 2.44e9, 2.92e9]
+    measured = np.full((3, 4, 4), 1e3 + 1e3j)
+    params, worst = fit.fit_stage(freqs, measured, iterations=30)
+    assert all(math.isfinite(value) for value in params.values())
+    assert worst > 0.1
+
+
+# BANK
+
+def test_bank_reads_each_bit():
+    jw = 2j * math.pi * fit.CENTRE
+    open_dd = 1e-3 + jw * 1e-12
+    added = [(2e-5 * 2 ** bit, 10e-15 * 2 ** bit) for bit in fit.BITS]
+    closed = [open_dd + g + jw * c for g, c in added]
+    bank = fit.fit_bank(closed, open_dd)
+    for bit, (g, c) in enumerate(added):
+        assert bank[f"c{bit}"] == pytest.approx(c)
+        assert bank[f"g{bit}"] == pytest.approx(g)
+    closed_all = open_dd + sum(g + jw * c for g, c in added)
+    assert fit.bank_check(bank, closed_all, open_dd) == pytest.approx(0, abs=1e-12)
+    assert fit.bank_check(bank, closed_all * 1.01, open_dd) > 0.005
+
+
+def test_bank_refuses_a_bit_that_adds_no_capacitance():
+    jw = 2j * math.pi * fit.CENTRE
+    open_dd = jw * 1e-12
+    closed = [open_dd + jw * 10e-15] * 4 + [open_dd - jw * 1e-15]
+    with pytest.raises(fit.FitError, match="bit 4"):
+        fit.fit_bank(closed, open_dd)
+
+
+# DETECTOR
+
+def detector_inputs(cenv=1.4e-12, c1=2.2e-12, rf=900.0, chold=1.5e-12):
+    def at(freq):
+        jw = 2j * math.pi * freq
+        return freq, 1 / (jw * cenv + 1 / (rf + 1 / (jw * c1)))
+
+    levels = dict(env_on=0.68, i_on=115e-6, env_more=0.68 - 0.05 * math.log(1.2), i_more=138e-6,
+                  hold_closed=0.68, hold_pushed=0.6825, env_pushed=0.6815)
+    hold = (1e6, 1 / (2j * math.pi * 1e6 * chold))
+    return levels, 0.55 + 0.01j, at(1e6), at(3e9), hold, dict(hold_end=0.6811, env_end=0.68)
+
+
+def test_detector_fit_recovers_each_element():
+    detector = fit.fit_detector(*detector_inputs())
+    assert detector["cenv"] == pytest.approx(1.4e-12, rel=1e-3)
+    assert detector["c1"] == pytest.approx(2.2e-12, rel=1e-3)
+    assert detector["rf"] == pytest.approx(900, rel=1e-3)
+    assert detector["chold"] == pytest.approx(1.5e-12, rel=1e-6)
+    assert detector["nut"] == pytest.approx(0.05, rel=1e-6)
+    assert detector["itail"] == pytest.approx(115e-6)
+    assert detector["gsw"] == pytest.approx(1e-6 / 0.001, rel=1e-6)
+    assert detector["eps"] == pytest.approx(1.1e-3)
+    assert detector["k"] == pytest.approx(abs(0.55 + 0.01j))
+
+
+@pytest.mark.parametrize("i_more", [100e-6, 115e-6])
+def test_detector_refuses_a_tail_that_does_not_rise(i_more):
+    levels, *rest = detector_inputs()
+    levels["i_more"] = i_more
+    with pytest.raises(fit.FitError, match="tail current"):
+        fit.fit_detector(levels, *rest)
+
+
+def test_detector_refuses_a_slope_that_is_no_follower():
+    levels, *rest = detector_inputs()
+    levels["env_more"] = levels["env_on"] - 1e-4
+    with pytest.raises(fit.FitError, match="slope"):
+        fit.fit_detector(levels, *rest)
+
+
+def test_detector_level_follows_the_envelope_law(tmp_path):
+    ngspice(tmp_path, "model_detector.sp", ["detector_level.txt"])
+    level = rfmeas.read_printed(tmp_path / "detector_level.txt", ["v(env)", "v(hold)"])
+    x = 0.5 * 0.4 / 0.04
+    expected = 0.6 + 0.04 * math.log(np.i0(x))
+    assert level["v(env)"] == pytest.approx(expected, abs=2e-4)
+    assert level["v(hold)"] - level["v(env)"] == pytest.approx(1e-3, abs=1e-5)
+
+
+# NETLISTS
+
+def test_probe_core_brings_out_the_inner_nets_and_the_tail():
+    lines = run.core_lines(CASES / "model_core.spice")
+    probe = run.probe_core(lines)
+    assert probe[0].split()[-4:] == list(run.PROBED)
+    assert "X1 xdet_tail vbd vss vss" in " ".join(probe)
+    assert "X2 vss vbd xdet_tail vss" in " ".join(probe)
+    assert "X3 vdd xdet_gf xdet_fs vss" in " ".join(probe)
+    assert "Vtail xdet_fs xdet_tail 0" in probe
+
+
+def test_probe_core_needs_every_inner_net(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text((CASES / "model_core.spice").read_text().replace("xdet_gf", "xdet_gate"))
+    with pytest.raises(run.ModelError, match="xdet_gf"):
+        run.probe_core(run.core_lines(netlist))
+
+
+def test_core_lines_need_the_core(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt lna_stage a b\n.ends\n")
+    with pytest.raises(run.ModelError, match="does not define lna_core"):
+        run.core_lines(netlist)
+
+
+def test_comparator_cut_keeps_its_own_devices(monkeypatch):
+    monkeypatch.setattr(run, "COMPARATOR_DEVICES", 2)
+    cut = run.cut_comparator(run.core_lines(CASES / "model_core.spice"))
+    assert cut[0] == ".subckt comparator env hold swap cmp_en q vdd vss"
+    names = [line.split()[0] for line in cut[1:-1]]
+    assert names == ["X5", "X6", "Cw0", "Cw1", "Cw2"]
+    assert "Cw1 xcmp_ina vss 2e-16" in cut
+
+
+def test_comparator_cut_refuses_a_device_that_reaches_the_detector(monkeypatch):
+    monkeypatch.setattr(run, "COMPARATOR_DEVICES", 1)
+    with pytest.raises(run.ModelError, match="X2 reaches xdet_gf"):
+        run.cut_comparator(run.core_lines(CASES / "model_core_leaky.spice"))
+
+
+def test_comparator_cut_needs_a_whole_comparator():
+    with pytest.raises(run.ModelError, match="comparator devices"):
+        run.cut_comparator(run.core_lines(CASES / "model_core.spice"))
+
+
+# TONE
+
+def test_tone_of_minus_20_dbm():
+    assert run.tone_volts(-20) == pytest.approx(2 * math.sqrt(2 * 50 * 1e-5))
