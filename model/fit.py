@@ -14,7 +14,8 @@ class FitError(Exception):
 # STAGE
 # Parameters of osarel_stage in model/osarel.va, with the values that every fit starts from.
 START = {
-    "cin": 2.4e-12, "rb": 20e3, "cgs": 0.6e-12, "ggs": 1e-4, "cgd": 0.1e-12, "gm": 0.1,
+    "cin": 2.4e-12, "crf": 0.1e-12, "rb": 20e3, "cgs": 0.6e-12, "cgb": 0.1e-12, "ggs": 1e-4,
+    "cgd": 0.1e-12, "gm": 0.1, "gmb": 0.01, "cm": 0.05e-12,
     "gds": 5e-3, "cx": 0.3e-12, "gm2": 0.1, "gds2": 5e-3, "cd": 0.5e-12, "gd": 1e-3,
     "cout": 0.7e-12, "co": 0.05e-12, "cs": 0.2e-12,
 }
@@ -35,7 +36,8 @@ def stage_y(p, freq):
             y[b, a] -= value
 
     branch(rf, g, jw * p["cin"])
-    branch(g, None, 1 / p["rb"])
+    branch(rf, None, jw * p["crf"])
+    branch(g, None, 1 / p["rb"] + jw * p["cgb"])
     branch(g, s, jw * p["cgs"] + p["ggs"])
     branch(g, x, jw * p["cgd"])
     branch(x, s, p["gds"])
@@ -46,11 +48,13 @@ def stage_y(p, freq):
     branch(out, None, jw * p["co"])
     branch(s, None, jw * p["cs"])
 
-    # M1 drives gm v(g, s) from x to s, and M2 passes -gm2 v(x) from d to x
-    y[x, g] += p["gm"]
-    y[x, s] -= p["gm"]
-    y[s, g] -= p["gm"]
-    y[s, s] += p["gm"]
+    # M1 drives gm v(g, s) - cm dv(g, s)/dt - gmb v(s) from x to s, and M2 passes -gm2 v(x)
+    # from d to x
+    forward = p["gm"] - jw * p["cm"]
+    y[x, g] += forward
+    y[x, s] -= forward + p["gmb"]
+    y[s, g] -= forward
+    y[s, s] += forward + p["gmb"]
     y[d, x] -= p["gm2"]
     y[x, x] += p["gm2"]
 

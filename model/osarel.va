@@ -10,11 +10,15 @@ module osarel_stage(rf, s, d, out);
   electrical rf, s, d, out, g, x;
 
   parameter real cin = 2.4e-12 from (0:inf);   // input coupling
+  parameter real crf = 0 from [0:inf);         // input coupling bottom plate
   parameter real rb = 20e3 from (0:inf);       // gate bias resistor to the filtered vb
   parameter real cgs = 0.6e-12 from (0:inf);   // M1 and the extra gate-source capacitor
+  parameter real cgb = 0 from [0:inf);         // gate to substrate and wiring
   parameter real ggs = 0 from [0:inf);         // loss across the gate
   parameter real cgd = 0.1e-12 from [0:inf);
   parameter real gm = 0.1 from (0:inf);
+  parameter real gmb = 0 from [0:inf);         // body effect of M1
+  parameter real cm = 0 from [0:inf);          // transcapacitance, the lag of M1's channel charge
   parameter real gds = 5e-3 from [0:inf);
   parameter real cx = 0.3e-12 from (0:inf);    // cascode node
   parameter real gm2 = 0.1 from (0:inf);
@@ -27,10 +31,11 @@ module osarel_stage(rf, s, d, out);
 
   analog begin
     I(rf, g) <+ cin * ddt(V(rf, g));
-    I(g) <+ V(g) / rb;
+    I(rf) <+ crf * ddt(V(rf));
+    I(g) <+ V(g) / rb + cgb * ddt(V(g));
     I(g, s) <+ cgs * ddt(V(g, s)) + ggs * V(g, s);
     I(g, x) <+ cgd * ddt(V(g, x));
-    I(x, s) <+ gm * V(g, s) + gds * V(x, s);
+    I(x, s) <+ gm * V(g, s) - cm * ddt(V(g, s)) - gmb * V(s) + gds * V(x, s);
     I(x) <+ cx * ddt(V(x));
     I(d, x) <+ -gm2 * V(x) + gds2 * V(d, x);
     I(d) <+ cd * ddt(V(d)) + gd * V(d);

@@ -15,8 +15,9 @@ from benches.model import run  # noqa: E402
 from model import fit  # noqa: E402
 from tools import rfmeas  # noqa: E402
 
-KNOWN = dict(cin=2e-12, rb=15e3, cgs=0.7e-12, ggs=2e-4, cgd=0.05e-12, gm=0.08, gds=2e-3, cx=0.4e-12,
-             gm2=0.12, gds2=4e-3, cd=0.6e-12, gd=1.5e-3, cout=0.8e-12, co=0.04e-12, cs=0.3e-12)
+KNOWN = dict(cin=2e-12, crf=0.05e-12, rb=15e3, cgs=0.7e-12, cgb=0.08e-12, ggs=2e-4, cgd=0.05e-12, gm=0.08,
+             gmb=0.01, cm=0.1e-12, gds=2e-3, cx=0.4e-12, gm2=0.12, gds2=4e-3, cd=0.6e-12, gd=1.5e-3,
+             cout=0.8e-12, co=0.04e-12, cs=0.3e-12)
 
 
 # HELPERS
