@@ -81,3 +81,18 @@ rules:
 png:
 	$(PYTHON) tools/plot_layout.py build/gds/lna_core.gds -o doc/lna_core_layout.png
 	$(PYTHON) tools/plot_layout.py build/gds/bias_mirror.gds -o doc/bias_mirror_layout.png --top bias_mirror
+
+# DATASHEET
+# The calibrated codes come from a finished sign-off run of signoff/osarel.toml. The sweeps run
+# one corner at a time and are kept in build/datasheet/sim until an input changes.
+DATASHEET_RUN ?= build/signoff/osarel
+.PHONY: touchstone datasheet datasheet_model
+
+touchstone: deps coils layout
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) touchstone
+
+datasheet: deps coils layout png
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) datasheet
+
+datasheet_model: deps
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) model

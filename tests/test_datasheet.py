@@ -1,0 +1,135 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+sys.path.insert(0, str(ROOT))
+from tools import datasheet  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+ROWS = [
+    datasheet.Row("s21", "startup.s21_db", "S21", "dB", minimum=10),
+    datasheet.Row("power", "power.p_mw", "power", "mW", maximum=11, corners=["tt"]),
+    datasheet.Row("hold_track", "hold.hold_err_track_mv", "hold", "mV", minimum=0, maximum=3, samples=3),
+    datasheet.Row("mc_cal", "mc.within_1db", "mc", minimum=0.95, samples=200, corners=["ss_hot"]),
+]
+
+
+# HELPERS
+
+def check(name):
+    values = datasheet.read_values(CASES / name)
+    pending = datasheet.read_pending(CASES / "datasheet_pending")
+    return datasheet.check_values(values, ROWS, CORNERS, pending, name)
+
+
+def startup_run(tmp_path, logs):
+    run = tmp_path / "build" / "signoff" / "osarel"
+    for corner, name in logs.items():
+        folder = run / "spec" / "startup" / corner
+        folder.mkdir(parents=True)
+        shutil.copyfile(CASES / name, folder / "command.log")
+    return run
+
+
+# VALUES OF A RUN
+
+def test_complete_values_are_read():
+    built, missing = check("datasheet_values.csv")
+    assert built["s21"]["ss_cold"].value == pytest.approx(14.797)
+    assert built["s21"]["ff_cold"].netlist == "extracted"
+    assert list(built["power"]) == ["tt"]
+    assert [value.value for value in built["hold_track"].values()] == pytest.approx([1.7311, 1.4472, 1.6111])
+    assert missing == ["mc_cal"]
+
+
+def test_missing_corner_fails():
+    with pytest.raises(datasheet.DatasheetError, match="row s21 has no value at ff_cold"):
+        check("datasheet_values_no_corner.csv")
+
+
+def test_missing_sample_fails():
+    with pytest.raises(datasheet.DatasheetError, match="row hold_track has no value at tt sample 2"):
+        check("datasheet_values_no_sample.csv")
+
+
+def test_missing_row_that_is_not_pending_fails():
+    with pytest.raises(datasheet.DatasheetError, match="row power is missing"):
+        check("datasheet_values_no_row.csv")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("datasheet_values_short_line.csv", r":4: 4 fields"),
+    ("datasheet_values_not_a_number.csv", r":6: not a number"),
+    ("datasheet_values_bad_header.csv", r":1: the header"),
+    ("datasheet_values_twice.csv", r":10: s21 at tt appears twice"),
+])
+def test_garbled_values_fail(name, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(CASES / name)
+
+
+# CALIBRATED CODES
+
+def test_codes_are_read_at_every_corner(tmp_path):
+    run = startup_run(tmp_path, {corner: "datasheet_startup.log" for corner in CORNERS})
+    assert datasheet.calibrated_codes(run, CORNERS) == {corner: (8, 19) for corner in CORNERS}
+
+
+def test_corner_without_a_search_fails(tmp_path):
+    run = startup_run(tmp_path, {corner: "datasheet_startup.log" for corner in CORNERS[:3]})
+    with pytest.raises(datasheet.DatasheetError, match="no start-up search at ff_cold"):
+        datasheet.calibrated_codes(run, CORNERS)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("datasheet_startup_garbled.log", "not a 'name = value' line"),
+    ("datasheet_startup_no_code.log", "no value for code"),
+    ("datasheet_startup_bad_code.log", "not a bank code"),
+])
+def test_bad_search_log_fails(tmp_path, name, message):
+    run = startup_run(tmp_path, {"tt": name})
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.calibrated_codes(run, ["tt"])
+
+
+# CONFIGURATION
+
+def test_corners_are_the_sign_off_corners():
+    assert list(datasheet.corners()) == CORNERS
+
+
+def test_every_row_of_the_sign_off_has_places():
+    rows = datasheet.read_rows()
+    assert {"s21", "nf", "s11", "mc_cal", "model_agree", "hold_track", "comparator_offset"} <= {r.name for r in rows}
+    offset = next(row for row in rows if row.name == "comparator_offset")
+    assert offset.places(CORNERS)[:2] == ["tt sample 1", "tt sample 2"]
+    assert len(offset.places(CORNERS)) == 60
+
+
+# MODEL PLOTS
+
+def test_model_trace_that_is_absent_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="model is not built yet"):
+        datasheet.plot_model_trace(tmp_path / "model_trace.txt")
+
+
+def test_monte_carlo_that_is_absent_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="Monte Carlo is not built yet"):
+        datasheet.plot_mc_loss(tmp_path, "run")
+
+
+def test_document_without_marks_fails(tmp_path):
+    document = tmp_path / "datasheet.md"
+    document.write_text("# Osarel\n")
+    with pytest.raises(datasheet.DatasheetError, match="marks of the generated part"):
+        datasheet.write_tables(["| a |"], document)
