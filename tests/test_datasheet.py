@@ -15,7 +15,10 @@ ROWS = [
     datasheet.Row("s21", "startup.s21_db", "S21", "dB", minimum=10),
     datasheet.Row("power", "power.p_mw", "power", "mW", maximum=11, corners=["tt"]),
     datasheet.Row("hold_track", "hold.hold_err_track_mv", "hold", "mV", minimum=0, maximum=3, samples=3),
-    datasheet.Row("mc_cal", "mc.within_1db", "mc", minimum=0.95, samples=200, corners=["ss_hot"]),
+    datasheet.Row("comparator_offset", "offset.offset_mv", "offset", "mV", maximum=4, samples=30,
+                  statistic="sigma", corners=["tt", "ss_hot"]),
+    datasheet.Row("mc_cal", "mc.within_1db", "mc", minimum=0.95, samples=200, statistic="mean",
+                  corners=["ss_hot"]),
 ]
 
 
@@ -41,7 +44,8 @@ def startup_run(tmp_path, logs):
 def test_complete_values_are_read():
     built, missing = check("datasheet_values.csv")
     assert built["s21"]["ss_cold"].value == pytest.approx(14.797)
-    assert built["s21"]["ff_cold"].netlist == "extracted"
+    assert built["s21"]["ff_cold"].netlist == "configured"
+    assert built["comparator_offset"]["ss_hot, sigma of 30 samples"].value == pytest.approx(2.6528, abs=1e-4)
     assert list(built["power"]) == ["tt"]
     assert [value.value for value in built["hold_track"].values()] == pytest.approx([1.7311, 1.4472, 1.6111])
     assert missing == ["mc_cal"]
@@ -55,6 +59,11 @@ def test_missing_corner_fails():
 def test_missing_sample_fails():
     with pytest.raises(datasheet.DatasheetError, match="row hold_track has no value at tt sample 2"):
         check("datasheet_values_no_sample.csv")
+
+
+def test_missing_statistic_fails():
+    with pytest.raises(datasheet.DatasheetError, match="row comparator_offset has no value at ss_hot, sigma"):
+        check("datasheet_values_no_statistic.csv")
 
 
 def test_missing_row_that_is_not_pending_fails():
@@ -112,8 +121,22 @@ def test_every_row_of_the_sign_off_has_places():
     rows = datasheet.read_rows()
     assert {"s21", "nf", "s11", "mc_cal", "model_agree", "hold_track", "comparator_offset"} <= {r.name for r in rows}
     offset = next(row for row in rows if row.name == "comparator_offset")
-    assert offset.places(CORNERS)[:2] == ["tt sample 1", "tt sample 2"]
-    assert len(offset.places(CORNERS)) == 60
+    assert offset.places(CORNERS) == ["tt, sigma of 30 samples", "ss_hot, sigma of 30 samples"]
+    hold = next(row for row in rows if row.name == "hold_track")
+    assert hold.places(CORNERS)[0] == "tt sample 1" and len(hold.places(CORNERS)) == 30
+
+
+# STATUS OF EACH ROW
+
+def test_status_is_read_by_the_row_text():
+    statuses = datasheet.read_statuses(CASES / "datasheet_table.md")
+    assert statuses["stretch: noise figure at typical"] == "met (stretch)"
+    assert len(statuses) == 2
+
+
+def test_table_without_status_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no table of rows with a Status column"):
+        datasheet.read_statuses(CASES / "datasheet_table_no_status.md")
 
 
 # MODEL PLOTS

@@ -32,6 +32,7 @@ MC_CORNER = "ss_hot"
 CENTRE = 2.44e9
 BAND = (2.40e9, 2.48e9)
 COILS = {"lg": "Lg", "ls": "Ls", "ld": "Ld"}
+OWN_RUNS = {"logic": "logic, RTL in Icarus", "mc": "model", "model": "model"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # sources of the design, which must equal those of the run's checkout
 DESIGN_FILES = ["blocks/*.sp", "coils/coils.toml", "tools/coilgen.py", "tools/draw_core.py"]
@@ -89,7 +90,12 @@ class Row:
         chosen = self.corners or (["tt"] if self.samples else list(names))
         if not self.samples:
             return chosen
+        if self.statistic:
+            return [f"{corner}, {self.statistic} of {self.samples} samples" for corner in chosen]
         return [f"{corner} sample {index}" for corner in chosen for index in range(1, self.samples + 1)]
+
+    def meaning(self):
+        return self.about.split(";")[0].removeprefix("stretch: ")
 
     def limit(self):
         unit = f" {self.unit}" if self.unit else ""
@@ -102,9 +108,9 @@ class Row:
         return text + (" (stretch)" if self.stretch else "")
 
 
-def read_rows():
+def read_rows(root=ROOT):
     rows = []
-    for path in (LIMITS, SIGNOFF_CONFIG):
+    for path in (root / LIMITS.relative_to(ROOT), root / SIGNOFF_CONFIG.relative_to(ROOT)):
         for spec in read_toml(path).get("spec", []):
             rows.append(Row(spec["name"], spec["figure"], spec.get("about", ""), spec.get("unit", ""),
                             spec.get("min"), spec.get("max"), spec.get("corners"), spec.get("samples", 0),
@@ -112,7 +118,7 @@ def read_rows():
     return rows
 
 
-def read_pending(path=PENDING):
+def read_pending(path):
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
     reasons = {}
@@ -183,16 +189,23 @@ def check_values(values, rows, corner_names, pending, path="values.csv"):
     return built, missing
 
 
-def read_statuses(report):
-    """Each row's status in the sign-off report ({row: (status, text)})."""
-    if not report.is_file():
-        raise DatasheetError(f"{report}: no such file, so the run has not finished")
-    try:
-        data = json.loads(report.read_text())
-        items = data["checks"]["spec"]["items"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise DatasheetError(f"{report}: no spec check items ({error})") from None
-    return {item["name"]: (item["status"], item.get("text", "")) for item in items}
+def read_statuses(table):
+    """Each row's status in the run's spec/table.md, by the row's about text."""
+    if not table.is_file():
+        raise DatasheetError(f"{table}: no such file, so the run has not finished")
+    lines = [line for line in table.read_text().splitlines() if line.startswith("|")]
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")] if lines else []
+    if not header or header[0] != "Row" or header[-1] != "Status":
+        raise DatasheetError(f"{table}: no table of rows with a Status column")
+    statuses = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise DatasheetError(f"{table}: {len(cells)} cells in '{line}'")
+        if cells[0] in statuses:
+            raise DatasheetError(f"{table}: the row '{cells[0]}' appears twice")
+        statuses[cells[0]] = cells[-1]
+    return statuses
 
 
 def calibrated_codes(run, corner_names):
@@ -216,9 +229,11 @@ def calibrated_codes(run, corner_names):
 @dataclass
 class Run:
     path: Path
+    checkout: Path
     commit: str
     subject: str
     verdict: str
+    netlists: str  # what the run's "configured" netlists were
 
     def short(self):
         return f"run {self.commit}"
@@ -227,11 +242,29 @@ class Run:
         return f'the sign-off run of commit {self.commit} ("{self.subject}"), verdict {self.verdict}'
 
 
+def and_join(names):
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+
+
 def describe_run(run):
     report = run / "report.json"
     if not report.is_file():
         raise DatasheetError(f"{report}: no such file, so the run at {run} has not finished")
-    verdict = json.loads(report.read_text()).get("verdict", "unknown")
+    try:
+        data = json.loads(report.read_text())
+        verdict = data["verdict"]
+        checks = {name: check["status"] for name, check in data["checks"].items()}
+        notes = data["checks"]["spec"]["notes"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{report}: no verdict, checks or spec notes ({error})") from None
+    failed = [name for name, status in checks.items() if status == "fail"]
+    still_open = [name for name, status in checks.items() if status == "open"]
+    if failed:
+        verdict += f" from the {and_join(failed)} check{'s' if len(failed) > 1 else ''}"
+    if still_open:
+        verdict += f", with the {and_join(still_open)} check{'s' if len(still_open) > 1 else ''} open"
+
     checkout = run.resolve().parents[2]
     result = subprocess.run(["git", "-C", str(checkout), "log", "-1", "--format=%h%n%s"],
                             capture_output=True, text=True)
@@ -239,7 +272,22 @@ def describe_run(run):
         raise DatasheetError(f"cannot name the commit of the run's checkout {checkout}: {result.stderr.strip()}")
     commit, subject = result.stdout.strip().split("\n", 1)
     check_design(checkout)
-    return Run(run, commit, subject, verdict)
+    return Run(run, checkout, commit, subject, verdict,
+               configured_netlists(checkout / SIGNOFF_CONFIG.relative_to(ROOT), notes))
+
+
+def configured_netlists(config_path, notes):
+    """Extracted or schematic, for the cells of the run's configuration."""
+    kinds = {}
+    for cell in read_toml(config_path).get("cell", []):
+        drawn = cell.get("layout") and cell.get("parasitics")
+        schematic = any(note.startswith(f"{cell['name']}: simulated from the SPICE netlist") for note in notes)
+        kinds[cell["name"]] = "schematic" if schematic or not drawn else "extracted"
+    if not kinds:
+        raise DatasheetError(f"{config_path}: no [[cell]] entry")
+    if len(set(kinds.values())) == 1:
+        return next(iter(kinds.values()))
+    return and_join(f"{name} {kind}" for name, kind in kinds.items())
 
 
 def check_design(checkout):
@@ -349,11 +397,11 @@ def print_figures(bench):
         band = (sweep.freq >= BAND[0]) & (sweep.freq <= BAND[1])
         print(f"s21_db = {rfmeas.db(rfmeas.value_at(sweep.freq, sweep.s[:, 1, 0], CENTRE)):.3f}")
         print(f"nf_db = {rfmeas.value_at(sweep.noise_freq, sweep.nf_db, CENTRE):.3f}")
-        print(f"s11_db = {np.max(rfmeas.db(sweep.s[band, 0, 0])):.3f}")
+        print(f"s11_db = {rfmeas.worst(rfmeas.db(sweep.s[band, 0, 0]), 'max')[0]:.3f}")
     elif bench == "codes":
-        gains = read_codes(folder)
-        print(f"best_code = {int(np.argmax(gains))}")
-        print(f"s21_best_db = {np.max(gains):.3f}")
+        best, code, _ = rfmeas.worst(read_codes(folder), "max")
+        print(f"best_code = {code}")
+        print(f"s21_best_db = {best:.3f}")
     elif bench == "coil_q":
         freq, impedance = read_coils(folder)
         for coil, values in impedance.items():
@@ -370,7 +418,7 @@ def write_touchstone(path, sweep, corner, code, run):
     lines = ["! Generated by tools/datasheet.py (make touchstone), do not edit",
              f"! Osarel at {corner}, bank code {code} as calibrated in {run.long()}",
              "! Extracted lna_core and bias_mirror, generated coil models, detector off",
-             "! Ports: 1 rfin, 2 rfout, each behind 0.2 pF of pad capacitance",
+             "! Ports: 1 rfin, 2 rfout, with the 0.2 pF pad capacitance of each included",
              "# GHZ S RI R 50"]
     for index, frequency in enumerate(sweep.freq):
         s = sweep.s[index]
@@ -476,7 +524,7 @@ def plot_coils(coil_runs):
     save(plt, canvas, "coil_q.png", "coil models from tools/coilgen.py")
 
 
-def plot_model_trace(path=MODEL_TRACE, run_label="model"):
+def plot_model_trace(path=MODEL_TRACE):
     """env, hold and code against time from the model's search (wrdata: time, env, hold, code)."""
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file. The model's search bench writes it with wrdata "
@@ -501,7 +549,7 @@ def plot_model_trace(path=MODEL_TRACE, run_label="model"):
     code.set_ylabel("code")
     code.set_xlabel("time (us)")
     code.grid(alpha=0.3)
-    save(plt, canvas, "model_trace.png", run_label)
+    save(plt, canvas, "model_trace.png", f"the model's search in {path.name}")
 
 
 def plot_mc_loss(run_path, run_label):
@@ -557,18 +605,18 @@ PLOTS = [
 ]
 
 
-def results_lines(rows, built, missing, statuses, corner_names):
-    corner_rows = [row for row in rows if not row.samples]
-    sample_rows = [row for row in rows if row.samples]
-    lines = ["| Row | Limit | " + " | ".join(corner_names) + " | Run | Status |",
-             "|---" * (len(corner_names) + 4) + "|"]
-    for row in corner_rows:
-        lines.append(table_line(row, built, missing, statuses, corner_names))
-    lines += ["", "The mismatch rows use fixed seeds, and each limit holds for every sample unless a "
-              "statistic is named.", "",
-              "| Row | Limit | Samples | Least | Greatest | Run | Status |", "|---" * 7 + "|"]
-    for row in sample_rows:
-        lines.append(sample_line(row, built, missing, statuses))
+def results_lines(run, rows, built, missing, statuses, corner_names):
+    lines = ["| Row | Figure | Limit | " + " | ".join(corner_names) + " | Run | Status |",
+             "|---" * (len(corner_names) + 5) + "|"]
+    for row in rows:
+        if not row.samples:
+            lines.append(corner_line(run, row, built, missing, statuses, corner_names))
+    lines += ["", "The mismatch rows use fixed seeds. Each sample must meet the limit unless a statistic "
+              "is named, and then the statistic must.", "",
+              "| Row | Figure | Limit | Samples | Value | Run | Status |", "|---" * 7 + "|"]
+    for row in rows:
+        if row.samples:
+            lines.append(sample_line(run, row, built, missing, statuses))
     return lines
 
 
@@ -584,49 +632,56 @@ def generated_part(run, run_path, codes, rows, built, missing, statuses, corner_
     for name, caption in PLOTS:
         lines += [f"![{name[:-4]}](datasheet/{name})", "", caption, ""]
     lines += ["### Rows", "",
-              "Each row at each corner, with the sign-off's own status. Run names the bench and the "
-              "netlist that the run reported.", ""]
-    lines += results_lines(rows, built, missing, statuses, corner_names)
+              "Each row at each corner, with the status that the run gave it. Run names the bench and "
+              "the netlists.", ""]
+    lines += results_lines(run, rows, built, missing, statuses, corner_names)
     return lines
 
 
 def status_of(row, statuses):
-    if row.name not in statuses:
-        raise DatasheetError(f"the sign-off report has no status for row {row.name}")
-    status, _ = statuses[row.name]
-    return {"pass": "met", "fail": "not met"}.get(status, status)
+    if row.about not in statuses:
+        raise DatasheetError(f"the run's table has no status for row {row.name} ({row.about})")
+    return statuses[row.about]
 
 
-def made_by(row, found):
-    netlists = sorted({value.netlist for value in found.values()})
-    return f"{row.bench}, {' and '.join(netlists)}"
+def made_by(run, row, found=None):
+    if row.bench in OWN_RUNS:
+        return OWN_RUNS[row.bench]
+    if found is None:
+        return row.bench
+    netlists = sorted({run.netlists if value.netlist == "configured" else value.netlist for value in found.values()})
+    return f"{row.bench}, {and_join(netlists)}"
 
 
-def table_line(row, built, missing, statuses, corner_names):
-    cells = [row.name, row.limit()]
+def corner_line(run, row, built, missing, statuses, corner_names):
+    cells = [row.name, row.meaning(), row.limit()]
     if row.name in missing:
-        cells += ["not built yet"] + [""] * (len(corner_names) - 1)
-        cells += ["model" if row.bench in ("model", "mc") else row.bench, "not built yet"]
-        return "| " + " | ".join(cells) + " |"
-    found = built[row.name]
-    for corner in corner_names:
-        cells.append(number(found[corner].value, row.unit) if corner in found else "")
-    cells += [made_by(row, found), status_of(row, statuses)]
+        cells += ["not built yet"] + [""] * (len(corner_names) - 1) + [made_by(run, row), "not built yet"]
+    else:
+        found = built[row.name]
+        cells += [number(found[corner].value, row.unit) if corner in found else "" for corner in corner_names]
+        cells += [made_by(run, row, found), status_of(row, statuses)]
     return "| " + " | ".join(cells) + " |"
 
 
-def sample_line(row, built, missing, statuses):
+def sample_line(run, row, built, missing, statuses):
     chosen = row.corners or ["tt"]
-    count = f"{row.samples} at {' and '.join(chosen)}"
+    count = f"{row.samples} at {and_join(chosen)}"
     if row.statistic:
         count += f", {row.statistic}"
+    cells = [row.name, row.meaning(), row.limit(), count]
     if row.name in missing:
-        bench = "model" if row.bench in ("model", "mc") else row.bench
-        return f"| {row.name} | {row.limit()} | {count} | not built yet |  | {bench} | not built yet |"
-    found = built[row.name]
-    values = [value.value for value in found.values()]
-    return (f"| {row.name} | {row.limit()} | {count} | {number(min(values), row.unit)} | "
-            f"{number(max(values), row.unit)} | {made_by(row, found)} | {status_of(row, statuses)} |")
+        cells += ["not built yet", made_by(run, row), "not built yet"]
+    else:
+        found = built[row.name]
+        if row.statistic:
+            value = ", ".join(f"{number(value.value, row.unit)} ({place.split(',')[0]})"
+                              for place, value in found.items())
+        else:
+            values = [value.value for value in found.values()]
+            value = f"{number(min(values), row.unit)} to {number(max(values), row.unit)}"
+        cells += [value, made_by(run, row, found), status_of(row, statuses)]
+    return "| " + " | ".join(cells) + " |"
 
 
 def write_tables(lines, document=DOCUMENT):
@@ -645,10 +700,13 @@ def datasheet(run_path):
     corner_table = corners()
     corner_names = list(corner_table)
     run = describe_run(run_path)
-    rows = read_rows()
+
+    # the rows and pending list that the run judged, from its own checkout
+    rows = read_rows(run.checkout)
+    pending = read_pending(run.checkout / PENDING.relative_to(ROOT))
     values_path = run_path / "spec" / "values.csv"
-    built, missing = check_values(read_values(values_path), rows, corner_names, read_pending(), values_path)
-    statuses = read_statuses(run_path / "report.json")
+    built, missing = check_values(read_values(values_path), rows, corner_names, pending, values_path)
+    statuses = read_statuses(run_path / "spec" / "table.md")
     codes = calibrated_codes(run_path, corner_names)
 
     # SWEEPS AT THE CALIBRATED CODE
@@ -676,7 +734,7 @@ def datasheet(run_path):
 
 def model_plots(run_path):
     run = describe_run(run_path)
-    plot_model_trace(run_label=run.short())
+    plot_model_trace()
     plot_mc_loss(run_path, run.short())
 
 
@@ -700,7 +758,7 @@ def main(argv=None):
             datasheet(arguments.run.resolve())
         else:
             model_plots(arguments.run.resolve())
-    except (DatasheetError, OSError) as error:
+    except (DatasheetError, rfmeas.MeasurementError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

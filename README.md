@@ -179,6 +179,15 @@ maximum step, and stops once done has settled. On the extracted core its search 
 run, with all eight cores busy). That CI run took 38.6 minutes of wall time and 287 minutes of
 CPU time on 8 cores, above the 30 minutes aimed at.
 
+## Datasheet
+
+doc/datasheet.md describes the IP for its users: ports, operating conditions, the start-up
+sequence, plots at each corner's calibrated code and every row of a sign-off run. `make datasheet`
+rewrites its plots and tables from a finished run of signoff/osarel.toml (DATASHEET_RUN, by
+default build/signoff/osarel) with the sweeps of datasheet/datasheet.toml, outside CI. It needs
+matplotlib, which requirements.txt installs. `make touchstone` writes a 50 ohm .s2p file of each
+corner at its calibrated code into build/datasheet/.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice,
