@@ -108,7 +108,8 @@ benches of datasheet/datasheet.toml at that code (the same corners, with lna_cor
 bias_mirror from their extracted layouts), and writes the plots into doc/datasheet/ and the part
 of this note between the two marks. `make touchstone` writes a 50 ohm .s2p file of each corner at
 its calibrated code into build/datasheet/. The run is chosen with DATASHEET_RUN (by default
-build/signoff/osarel).
+build/signoff/osarel). From an empty build/datasheet/, `make touchstone` took 20 s of CPU time
+and the `make datasheet` after it 49 s, since it reuses the sweeps at the calibrated codes.
 
 The clean-clone CI run of commit e667aa9 ended SIGNOFF FAIL on its planted-fault check alone. The
 fault mirror_diode_width patches the schematic of the bias mirror, which that run no longer
