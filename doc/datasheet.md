@@ -1,0 +1,203 @@
+# Osarel datasheet
+
+Osarel is a 2.44 GHz low-noise amplifier for IHP SG13G2. It is a cascode common-source stage with
+inductive source degeneration and a tuned load. A 5-bit cap_cmim bank sits on the load tank, and at
+power-up a peak search steps through all 32 bank codes with a -20 dBm tone applied and keeps the
+code that gives the highest output level. The gain peak then stays in the 2.40 to 2.48 GHz band
+over process, supply and temperature without a trim.
+
+The IP contains these parts:
+
+- lna_core, the drawn core (stage, bank, envelope detector with its hold capacitor, StrongARM comparator)
+- bias_mirror, drawn, which biases the stage and the detector tail from the 100 uA reference
+- the gate, source and load coils Lg, Ls and Ld, which are placed outside the core and modelled by tools/coilgen.py from their geometry
+- peak_search, the search logic in SystemVerilog, clocked at 50 MHz
+
+Every figure in this note comes from simulation. We take lna_core and bias_mirror from their
+extracted layouts (transistors, kit passives and wiring capacitance) unless a table says otherwise.
+
+## Ports
+
+The analog ports are those of the osarel subcircuit (blocks/osarel.sp). clk, rst_n and done
+belong to peak_search, whose outputs drive b0 to b4, smp, det_en, swap and cmp_en and whose
+input is q. Every digital input of the core enters through the core's own inverters.
+
+| Port | Direction | Level | Timing | Function |
+|---|---|---|---|---|
+| rfin | input | 50 ohm source, AC coupled inside | -20 dBm tone at 2.44 GHz from the release of rst_n until done rises | RF input, through Lg to the gate of the common-source device |
+| rfout | output | 50 ohm load, AC coupled inside | | RF output from the tank |
+| iref | input | 100 uA into the port | present before rst_n is released | reference for the stage and detector bias |
+| vdd | supply | 1.08 to 1.32 V | | supply of the core, the mirror and the load coil |
+| vss | ground | 0 V | | ground and substrate |
+| b0 to b4 | input | CMOS, 0 and vdd | change on a rising clk edge | bank code, b0 the least significant bit, a high bit adds its capacitors |
+| smp | input | CMOS | high for 20 cycles after reset and 2 cycles for each kept code | high: hold tracks env |
+| det_en | input | CMOS | high from the first cycle after reset until done | high: detector follower and tail on |
+| swap | input | CMOS | changes once a code, one cycle after the first compare | high: comparator inputs crossed |
+| cmp_en | input | CMOS | high for one cycle, twice a code | high: comparator evaluates |
+| q | output | CMOS, 0 and vdd | valid at the rising clk edge that ends cmp_en | high when env is above hold with swap low, or below hold with swap high |
+| clk | input | CMOS | 50 MHz | search clock |
+| rst_n | input | CMOS, active low | asynchronous | reset, code 16 and every other output low |
+| done | output | CMOS | rises 4.14 to 6.0 us after rst_n is released | high once the chosen code is applied and the detector is off |
+
+In the testbenches every digital input is driven through 1 kohm with 100 ps edges, q is loaded
+with 2 fF, and iref comes from a current source with 100 kohm beside it.
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V, 1.2 V typical |
+| Temperature | -20 to 85 C |
+| Reference current | 100 uA |
+| Search clock | 50 MHz |
+| Source and load | 50 ohm, each with 0.2 pF of pad capacitance |
+| Supply feed in the testbenches | 0.5 nH and 0.5 ohm |
+| Calibration tone | -20 dBm at 2.44 GHz |
+| Band | 2.40 to 2.48 GHz |
+
+The sign-off corners take the kit's worst or best resistor, capacitor and HBT corners with the
+process corner, and scale the coils' metal resistance by coil_rs (the TopMetal2 sheet-resistance
+spread of the kit).
+
+| Corner | Process | Supply | Temperature | Passives | coil_rs |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical | 1.0 |
+| ss_hot | ss | 1.08 V | 85 C | wcs | 1.318 |
+| ss_cold | ss | 1.08 V | -20 C | wcs | 1.318 |
+| ff_cold | ff | 1.32 V | -20 C | bcs | 0.682 |
+
+## Start-up sequence
+
+The search starts when rst_n is released with vdd, iref, clk and the tone present. On the first
+clock edge det_en and smp rise together and the code goes from 16 to 0, so that the hold tracks
+the level of code 0 for 20 cycles before the first compare. Each further code then runs through
+these 20 ns cycles:
+
+| Cycle | Action |
+|---|---|
+| SET | the new code settles in the tank and the detector |
+| COMPARE_A | cmp_en high, env compared with hold |
+| SETTLE_A | cmp_en low, env and hold recover from the latch's kick |
+| SWAP | swap changes |
+| COMPARE_B | cmp_en high, with the inputs the other way round |
+| SETTLE_B | the code is kept when both compares say that env is above hold |
+| SAMPLE (2 cycles) | kept code only, smp high and the hold takes env |
+| RELEASE | kept code only, smp low one edge before the code moves |
+
+A lost code takes 6 cycles and a kept one 9. After code 31 the kept code is applied, det_en falls
+and done rises. The search takes 207 cycles (4.14 us) when no code is kept and 300 cycles (6.0 us)
+when every code is. Note that the search keeps a code only when it beats the held level by the
+comparator's keep level, so it can stop short of the best code where the gain curve is flat. The
+gain lost that way is the function row below.
+
+## Layout
+
+![lna_core](lna_core_layout.png)
+
+lna_core as drawn by tools/draw_core.py (`make layout`, picture by `make png`).
+
+![bias_mirror](bias_mirror_layout.png)
+
+bias_mirror as drawn by the same script.
+
+## Results
+
+The plots and tables below are written by tools/datasheet.py. `make datasheet` reads the
+calibrated code of each corner from a finished sign-off run of signoff/osarel.toml, runs the
+benches of datasheet/datasheet.toml at that code (the same corners, with lna_core and
+bias_mirror from their extracted layouts), and writes the plots into doc/datasheet/ and the part
+of this note between the two marks. `make touchstone` writes a 50 ohm .s2p file of each corner at
+its calibrated code into build/datasheet/. The run is chosen with DATASHEET_RUN (by default
+build/signoff/osarel). From an empty build/datasheet/, `make touchstone` took 20 s of CPU time
+and the `make datasheet` after it 49 s, since it reuses the sweeps at the calibrated codes.
+
+The clean-clone CI run of commit e667aa9 ended SIGNOFF FAIL on its planted-fault check alone. The
+fault mirror_diode_width patches the schematic of the bias mirror, which that run no longer
+simulated because the mirror is taken from its extracted layout, so the power row did not move.
+Every row of that run that is built was met, and the rows below come from its spec check.
+
+<!-- Generated by tools/datasheet.py (make datasheet) from here to the end mark. -->
+
+The calibrated codes and every figure of this part come from the sign-off run of commit e667aa9 ("Bias mirror drawn by the core's layout script and taken from its extracted layout in every configuration; layout rules judge both cells"), verdict FAIL from the faults check, with the spec check open. The plots were made at those codes with datasheet/datasheet.toml, with lna_core and bias_mirror from their extracted layouts and the detector off.
+
+### Start-up search
+
+The startup bench releases rst_n at 45 ns and stops the transient once done has settled.
+
+| Corner | Chosen code | Best code | Transient stopped at |
+|---|---|---|---|
+| tt | 8 | 19 | 4.265 us |
+| ss_hot | 0 | 11 | 4.209 us |
+| ss_cold | 6 | 13 | 4.329 us |
+| ff_cold | 13 | 31 | 4.323 us |
+
+### Plots
+
+![s21](datasheet/s21.png)
+
+S21 at each corner's calibrated code (sweep bench).
+
+![nf](datasheet/nf.png)
+
+Noise figure at each corner's calibrated code, from .noise with the source at 290 K (sweep bench).
+
+![s11](datasheet/s11.png)
+
+S11 at each corner's calibrated code (sweep bench).
+
+![gain_codes](datasheet/gain_codes.png)
+
+S21 at 2.44 GHz for every bank code, with the chosen code filled and the best code open (codes bench).
+
+![coil_q](datasheet/coil_q.png)
+
+Q of each generated coil model driven alone, at every corner's coil_rs and temperature (coil_q bench).
+
+### Rows
+
+Each row at each corner, with the status that the run gave it. Run names the bench and the netlists.
+
+| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| s21 | S21 at 2.44 GHz with the code that the start-up search chose | at least 10 dB | 15.07 | 13.33 | 14.80 | 16.41 | startup, extracted | met |
+| nf | noise figure at 2.44 GHz with the calibrated code, from .noise | at most 5 dB | 1.84 | 2.43 | 1.63 | 1.35 | startup, extracted | met |
+| s11 | worst S11 from 2.40 to 2.48 GHz with the calibrated code | at most -7 dB | -8.67 | -8.72 | -8.27 | -8.07 | startup, extracted | met |
+| peak_in_band | distance of the gain peak from 2.44 GHz, for the bank code that comes closest | at most 1 % | 0.07 | 0.03 | 0.15 | 0.08 | tuning, extracted | met |
+| stability | least Rollett K from 0.1 to 10 GHz over all 32 bank codes | at least 1 | 3.10 | 3.89 | 3.63 | 2.45 | tuning, extracted | met |
+| power | supply power with the detector off | at most 11 mW | 4.37 |  |  |  | power, extracted | met |
+| model_agree | model minus transistors on calibrated S21 at 2.44 GHz, signed | -0.5 to 0.5 dB | not built yet |  |  |  | model | not built yet |
+| nf_typ | noise figure at typical | at most 3.5 dB (stretch) | 1.84 |  |  |  | startup, extracted | met (stretch) |
+| p1db | input 1 dB compression point at 2.44 GHz, typical | at least -20 dBm (stretch) | -11.26 |  |  |  | p1db, extracted | met (stretch) |
+| function_tt | gain lost by the chosen code against the best code, after the start-up search | at most 1 dB | 0.34 |  |  |  | startup, extracted | met |
+| function | the same at every corner | at most 1 dB | 0.34 | 0.35 | 0.18 | 0.80 | startup, extracted | met |
+| logic_bench | failed checks of the self-checking bench of the peak search | at most 0 | 0 |  |  |  | logic, RTL in Icarus | met |
+| logic_reset | outputs still unknown after reset, in Icarus | at most 0 | 0 |  |  |  | logic, RTL in Icarus | met |
+| flow_setup | worst setup slack at the slow and fast corners, 5% derate, 50 MHz | at least 0 ns | not built yet |  |  |  | flow | not built yet |
+| flow_hold | worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | not built yet |  |  |  | flow | not built yet |
+| flow_drc | violations left after detailed routing | at most 0 | not built yet |  |  |  | flow | not built yet |
+| hold_track_corners | signed hold error after 100 ns of tracking, nominal devices | 0 to 3 mV | 1.54 | 1.05 | 0.18 | 1.85 | hold, extracted | met |
+| hold_step_corners | signed hold error after a 1 dB step and a kept sample, nominal devices | 0 to 3 mV | 1.94 | 1.46 | 0.59 | 2.11 | hold, extracted | met |
+| hold_search | signed hold error after eight codes of compares with swap and no code kept | 0 to 3 mV | 1.53 | 1.28 | 0.62 | 1.53 | hold_search, extracted | met |
+| code_margin | bank code whose gain peak lies closest to 2.44 GHz, at least 3 codes inside either end | 3 to 28 | 14 | 5 | 7 | 26 | tuning, extracted | met |
+
+The mismatch rows use fixed seeds. Each sample must meet the limit unless a statistic is named, and then the statistic must.
+
+| Row | Figure | Limit | Samples | Value | Run | Status |
+|---|---|---|---|---|---|---|
+| mc_cal | share of samples whose calibrated gain lies within 1 dB of the best code's gain | at least 0.95 | 200 at ss_hot, mean | not built yet | model | not built yet |
+| hold_track | signed hold error after 100 ns of tracking | 0 to 3 mV | 30 at tt | 1.34 to 1.73 | hold, extracted | met |
+| hold_step | signed hold error after a 1 dB step and a kept sample | 0 to 3 mV | 30 at tt | 1.73 to 2.12 | hold, extracted | met |
+| comparator_offset | sigma of the comparator's input offset, read through the detector | at most 4 mV | 30 at tt and ss_hot, sigma | 2.97 (tt), 2.65 (ss_hot) | offset, extracted | met |
+
+<!-- End of the generated part. -->
+
+## Not built yet
+
+The Verilog-A model of stage, bank and detector is not built, so these parts are missing:
+
+- the rows mc_cal and model_agree, shown above as not built yet
+- the search trace of the model (env, hold and code against time), which `make datasheet_model` plots from build/datasheet/model_trace.txt once the model's search bench writes it with wrdata (vectors time, env, hold and code)
+- the histogram of the calibration loss over the 200 Monte Carlo samples, which the same target plots from loss_db in each sample's command.log of the mc bench (spec/mc/ss_hot_sample_N in the run)
+
+Until then `make datasheet_model` stops with the name of the missing file. The rows of the
+peak search's OpenROAD flow (flow_setup, flow_hold and flow_drc) are also not built yet.
