@@ -139,7 +139,8 @@ def fit_detector(levels, gate, env_low, env_high, hold_low, pedestal):
     i_more are the tail's current, the second with vbd raised)
     gate: v(gf) for 1 V at the tank, at the tone
     env_low, env_high, hold_low: (freq, complex impedance) with 1 A into env or hold
-    pedestal: hold_end, env_end after one sample with no tone
+    pedestal: hold_end, env_end after one sample with no tone, and hold_lifted, env_lifted after
+    one with env lifted by current pushed into fs
     """
     itail, more = levels["i_on"], levels["i_more"]
     if itail <= 0 or more <= itail:
@@ -173,6 +174,13 @@ def fit_detector(levels, gate, env_low, env_high, hold_low, pedestal):
     cenv = 0.5 * (low + high)
     rf = (1 / (y_high - 1j * w_high * cenv)).real
 
+    # the switches' charge grows with the level that they sample
+    eps = pedestal["hold_end"] - pedestal["env_end"]
+    lifted = pedestal["hold_lifted"] - pedestal["env_lifted"]
+    if pedestal["env_lifted"] - pedestal["env_end"] < 0.02:
+        raise FitError("pushing current into fs did not lift env")
+    eps_slope = (lifted - eps) / (pedestal["env_lifted"] - pedestal["env_end"])
+
     return {
         "k": abs(gate),
         "nut": nut,
@@ -183,5 +191,38 @@ def fit_detector(levels, gate, env_low, env_high, hold_low, pedestal):
         "cenv": cenv,
         "chold": (1 / hold_low[1]).imag / (2 * math.pi * hold_low[0]),
         "gsw": gsw,
-        "eps": pedestal["hold_end"] - pedestal["env_end"],
+        "eps": eps,
+        "eps_slope": eps_slope,
+        "vbd": levels["vbd_on"],
     }
+
+
+def fit_envelope(none, low, high, k, nut, iterations=50):
+    """k and nut of the envelope law from env at two tank swings with the tone.
+
+    none: env with no tone; low, high: (swing at d, env). k and nut start from their small-signal
+    values and are moved until nut ln I0(k a / nut) gives both rises of env.
+    """
+    swings = np.array([low[0], high[0]])
+    rises = np.array([low[1] - none, high[1] - none])
+    if not 0 < rises[0] < rises[1]:
+        raise FitError(f"env rises by {rises[0] * 1e3:.2f} and {rises[1] * 1e3:.2f} mV with the tone")
+
+    def error(values):
+        k_now, nut_now = values
+        return nut_now * np.log(np.i0(k_now * swings / nut_now)) - rises
+
+    values = np.array([k, nut])
+    for _ in range(iterations):
+        residual = error(values)
+        jacobian = np.empty((2, 2))
+        for index in range(2):
+            step = np.zeros(2)
+            step[index] = 1e-6 * values[index]
+            jacobian[:, index] = (error(values + step) - residual) / step[index]
+        values = values - np.linalg.solve(jacobian, residual)
+        if np.any(values <= 0):
+            raise FitError("the envelope law has no positive k and nut for these levels")
+        if np.max(np.abs(error(values))) < 1e-7:
+            return float(values[0]), float(values[1])
+    raise FitError("the envelope law did not converge on the two levels with the tone")

@@ -74,8 +74,8 @@ endmodule
 // Envelope level: the tank amplitude of the driven code comes from a table made with the
 // fitted stage and bank at the tone. The follower's current, averaged over the carrier, is
 // the tail current scaled by exp((vq - v(fs)) / nut) I0(k a / nut), so fs settles at vq with
-// no tone and rises with the amplitude. The hold follows env plus its signed error while smp
-// is high.
+// no tone and rises with the amplitude. The hold follows env plus its signed error, which grows
+// with the level, while smp is high.
 module osarel_detector(b0, b1, b2, b3, b4, det_en, smp, env, hold, vdd);
   input b0, b1, b2, b3, b4, det_en, smp, vdd;
   inout env, hold;
@@ -95,7 +95,8 @@ module osarel_detector(b0, b1, b2, b3, b4, det_en, smp, env, hold, vdd);
   parameter real cenv = 1.45e-12 from (0:inf);
   parameter real chold = 1.45e-12 from (0:inf);
   parameter real gsw = 2e-3 from (0:inf);      // hold switch while smp is high
-  parameter real eps = 1e-3;                   // signed hold error
+  parameter real eps = 1e-3;                   // signed hold error at vq
+  parameter real eps_slope = 0;                // its growth with the level sampled
   parameter real vs = 0.02 from (0:inf);
 
   integer code;
@@ -140,7 +141,7 @@ module osarel_detector(b0, b1, b2, b3, b4, det_en, smp, env, hold, vdd);
     // RIPPLE FILTER AND HOLD
     I(fs, env) <+ V(fs, env) / rf;
     I(env) <+ cenv * ddt(V(env));
-    I(env, hold) <+ closed * gsw * (V(env) + eps - V(hold));
+    I(env, hold) <+ closed * gsw * (V(env) + eps + eps_slope * (V(env) - vq) - V(hold));
     I(hold) <+ chold * ddt(V(hold));
   end
 endmodule

@@ -142,7 +142,7 @@ def test_table_without_status_fails():
 # MODEL PLOTS
 
 def test_model_trace_that_is_absent_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="model is not built yet"):
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
         datasheet.plot_model_trace(tmp_path / "model_trace.txt")
 
 

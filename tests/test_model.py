@@ -96,9 +96,10 @@ def detector_inputs(cenv=1.4e-12, c1=2.2e-12, rf=900.0, chold=1.5e-12):
         return freq, 1 / (jw * cenv + 1 / (rf + 1 / (jw * c1)))
 
     levels = dict(env_on=0.68, i_on=115e-6, env_more=0.68 - 0.05 * math.log(1.2), i_more=138e-6,
-                  hold_closed=0.68, hold_pushed=0.6825, env_pushed=0.6815)
+                  hold_closed=0.68, hold_pushed=0.6825, env_pushed=0.6815, vbd_on=0.55)
     hold = (1e6, 1 / (2j * math.pi * 1e6 * chold))
-    return levels, 0.55 + 0.01j, at(1e6), at(3e9), hold, dict(hold_end=0.6811, env_end=0.68)
+    pedestal = dict(hold_end=0.6811, env_end=0.68, hold_lifted=0.8016, env_lifted=0.8)
+    return levels, 0.55 + 0.01j, at(1e6), at(3e9), hold, pedestal
 
 
 def test_detector_fit_recovers_each_element():
@@ -111,6 +112,7 @@ def test_detector_fit_recovers_each_element():
     assert detector["itail"] == pytest.approx(115e-6)
     assert detector["gsw"] == pytest.approx(1e-6 / 0.001, rel=1e-6)
     assert detector["eps"] == pytest.approx(1.1e-3)
+    assert detector["eps_slope"] == pytest.approx(0.5e-3 / 0.12)
     assert detector["k"] == pytest.approx(abs(0.55 + 0.01j))
 
 
@@ -127,6 +129,34 @@ def test_detector_refuses_a_slope_that_is_no_follower():
     levels["env_more"] = levels["env_on"] - 1e-4
     with pytest.raises(fit.FitError, match="slope"):
         fit.fit_detector(levels, *rest)
+
+
+def test_detector_refuses_a_lift_that_does_not_move_env():
+    levels, gate, low, high, hold, pedestal = detector_inputs()
+    pedestal["env_lifted"] = pedestal["env_end"] + 1e-3
+    with pytest.raises(fit.FitError, match="did not lift"):
+        fit.fit_detector(levels, gate, low, high, hold, pedestal)
+
+
+def test_envelope_law_from_two_levels():
+    k, nut, none = 0.45, 0.06, 0.8
+    swings = (0.4, 0.5)
+    levels = [(swing, none + nut * math.log(np.i0(k * swing / nut))) for swing in swings]
+    assert fit.fit_envelope(none, *levels, k=0.55, nut=0.05) == pytest.approx((k, nut), rel=1e-5)
+
+
+def test_envelope_law_refuses_levels_that_do_not_rise():
+    with pytest.raises(fit.FitError, match="env rises"):
+        fit.fit_envelope(0.8, (0.4, 0.9), (0.5, 0.89), k=0.5, nut=0.05)
+
+
+def test_detector_cut_keeps_its_own_devices_and_plates(monkeypatch):
+    monkeypatch.setattr(run, "DETECTOR_DEVICES", 2)
+    cut = run.cut_detector(run.core_lines(CASES / "model_core.spice"))
+    assert cut[0] == ".subckt detector d env hold smp det_en vbd vdd vss"
+    names = [line.split()[0] for line in cut[1:-1]]
+    assert names == ["X1", "X2", "X3", "X4", "X7", "Cw0", "Cw1", "Cw3"]
+    assert "Cw1 vss xdet_fs 2e-16" in cut
 
 
 def test_detector_level_follows_the_envelope_law(tmp_path):

@@ -25,8 +25,6 @@ BUILD = ROOT / "build" / "datasheet"
 PICTURES = ROOT / "doc" / "datasheet"
 DOCUMENT = ROOT / "doc" / "datasheet.md"
 
-# Written by the model's search bench with wr_vecnames and wr_singlescale: time, env, hold, code
-MODEL_TRACE = BUILD / "model_trace.txt"
 MC_CORNER = "ss_hot"
 
 CENTRE = 2.44e9
@@ -524,32 +522,44 @@ def plot_coils(coil_runs):
     save(plt, canvas, "coil_q.png", "coil models from tools/coilgen.py")
 
 
-def plot_model_trace(path=MODEL_TRACE):
-    """env, hold and code against time from the model's search (wrdata: time, env, hold, code)."""
+def plot_model_trace(path):
+    """env, hold and code against time from the model's search at tt, as the model bench wrote it
+    (wrdata: time, v(env), v(hold), v(q), v(c0) to v(c4))."""
     if not path.is_file():
-        raise DatasheetError(f"{path}: no such file. The model's search bench writes it with wrdata "
-                             f"(time, env, hold, code), and the model is not built yet")
+        raise DatasheetError(f"{path}: no such file. The model bench writes it in its run folder")
+    bits = [f"v(c{bit})" for bit in range(5)]
     try:
-        trace = rfmeas.read_wrdata(path, ["env", "hold", "code"])
+        trace = rfmeas.read_wrdata(path, ["v(env)", "v(hold)"] + bits)
     except rfmeas.MeasurementError as error:
         raise DatasheetError(str(error)) from None
     if trace.scale_name != "time":
         raise DatasheetError(f"{path}: the scale is {trace.scale_name}, not time")
+    # the run stops once done has settled, and linearize pads the rest of the span with zeros
+    try:
+        end = rfmeas.read_printed(path.parent / "search_end.txt", ["time_end"])["time_end"]
+    except rfmeas.MeasurementError as error:
+        raise DatasheetError(str(error)) from None
+    kept = trace.scale <= end
+    high = 0.5 * max(float(np.max(trace[name])) for name in bits)
+    code = sum((trace[name][kept] > high).astype(int) << bit for bit, name in enumerate(bits))
     plt = pyplot()
-    canvas, (levels, code) = plt.subplots(2, 1, figsize=(WIDTH_IN, 4.8), dpi=DPI, sharex=True,
-                                          height_ratios=[2, 1], layout="constrained")
-    time = trace.scale * 1e6
-    levels.plot(time, trace["env"], label="env")
-    levels.plot(time, trace["hold"], label="hold")
+    canvas, (levels, code_axes) = plt.subplots(2, 1, figsize=(WIDTH_IN, 4.8), dpi=DPI, sharex=True,
+                                               height_ratios=[2, 1], layout="constrained")
+    time = trace.scale[kept] * 1e6
+    searching = (time > 0.5) & (time < end * 1e6 - 0.05)
+    env, hold = trace["v(env)"][kept], trace["v(hold)"][kept]
+    levels.plot(time[searching], env[searching], label="env", linewidth=0.8)
+    levels.plot(time[searching], hold[searching], label="hold", linewidth=0.8)
     levels.set_ylabel("level (V)")
     levels.legend(fontsize=8)
     levels.grid(alpha=0.3)
-    levels.set_title("Start-up search, model", fontsize=10)
-    code.step(time, trace["code"], where="post")
-    code.set_ylabel("code")
-    code.set_xlabel("time (us)")
-    code.grid(alpha=0.3)
-    save(plt, canvas, "model_trace.png", f"the model's search in {path.name}")
+    levels.set_title("Start-up search at tt, model", fontsize=10)
+    code_axes.step(time, code, where="post")
+    code_axes.set_xlim(0, end * 1e6)
+    code_axes.set_ylabel("code")
+    code_axes.set_xlabel("time (us)")
+    code_axes.grid(alpha=0.3)
+    save(plt, canvas, "model_trace.png", f"the model's search in {path}")
 
 
 def plot_mc_loss(run_path, run_label):
@@ -734,7 +744,7 @@ def datasheet(run_path):
 
 def model_plots(run_path):
     run = describe_run(run_path)
-    plot_model_trace()
+    plot_model_trace(run_path / "spec" / "model" / "tt" / "model" / "model_trace.txt")
     plot_mc_loss(run_path, run.short())
 
 

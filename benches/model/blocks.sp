@@ -35,6 +35,7 @@ Cq q 0 5f
 * INNER NETS
 Ienv 0 env dc 0 ac 0
 Ihold 0 hold dc 0 ac 0
+Ifs 0 xdet_fs dc 0
 Cfs xdet_fs 0 1a
 Cgf xdet_gf 0 1a
 
@@ -113,9 +114,11 @@ op
 let env_on = v(env)
 let i_on = i(v.xcore.vtail)
 let hold_closed = v(hold)
-let vbd_on = v(vbd_m)
+let vbd_on = v(vbd)
 set tail_off = "$&vbd_on"
-print env_on i_on hold_closed > detector.txt
+let lift = 0.9 * i_on
+set lifted = "$&lift"
+print env_on i_on hold_closed vbd_on > detector.txt
 alter @ihold[dc] = 1u
 op
 let hold_pushed = v(hold)
@@ -145,10 +148,17 @@ alter @ihold[acmag] = 0
 alter @vshift[dc] = 0
 
 * HOLD ERROR WITH NO TONE
+* The second sample has 90 % of the tail's current pushed into fs, which lifts env by about
+* 2.3 nUT, near where it sits with the tone at the top codes.
 alter @vden[dc] = $high
 tran 1n 110n
 meas tran hold_end find v(hold) at=100n
 meas tran env_end find v(env) at=100n
 print hold_end env_end > pedestal.txt
+alter @ifs[dc] = $lifted
+tran 1n 110n
+meas tran hold_lifted find v(hold) at=100n
+meas tran env_lifted find v(env) at=100n
+print hold_lifted env_lifted > pedestal_lifted.txt
 .endc
 .end

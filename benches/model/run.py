@@ -26,6 +26,9 @@ PROBED = ("env", "hold", "xdet_fs", "xdet_gf")
 COMPARATOR_PREFIX = "xcmp_"
 COMPARATOR_PORTS = ("env", "hold", "swap", "cmp_en", "q", "vdd", "vss")
 COMPARATOR_DEVICES = 40  # fewer means that the prefix no longer finds the comparator
+DETECTOR_PREFIX = "xdet_"
+DETECTOR_PORTS = ("d", "env", "hold", "smp", "det_en", "vbd", "vdd", "vss")
+DETECTOR_DEVICES = 30
 
 
 class ModelError(Exception):
@@ -121,6 +124,38 @@ def cut_comparator(lines):
     return [f".subckt comparator {' '.join(COMPARATOR_PORTS)}"] + kept + [".ends comparator"]
 
 
+def cut_detector(lines):
+    """The detector's devices and wiring, cut from the extracted core.
+
+    A device belongs to it when one of its nets carries the detector's prefix, or when it sits
+    between env or hold and a supply (Cenv, Chold). Wiring to a net outside goes to vss.
+    """
+    inside = set(DETECTOR_PORTS)
+    kept = []
+    for line in lines[1:-1]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0][0] == "X":
+            nets = nets_of(fields)
+            own = any(net.startswith(DETECTOR_PREFIX) for net in nets)
+            plate = set(nets) <= {"env", "hold", "vdd", "vss"} and bool({"env", "hold"} & set(nets))
+            if own or plate:
+                outside = [net for net in nets if not net.startswith(DETECTOR_PREFIX) and net not in inside]
+                if outside:
+                    raise ModelError(f"detector device {fields[0]} reaches {', '.join(outside)}")
+                kept.append(line)
+        elif fields[0][0] == "C":
+            ends = [net if net.startswith(DETECTOR_PREFIX) or net in inside else "vss" for net in fields[1:3]]
+            if ends[0] != ends[1] and any(net != "vss" for net in ends) and \
+                    any(net.startswith(DETECTOR_PREFIX) or net in ("env", "hold") for net in fields[1:3]):
+                kept.append(" ".join([fields[0]] + ends + fields[3:]))
+    devices = sum(1 for line in kept if line.startswith("X"))
+    if devices < DETECTOR_DEVICES:
+        raise ModelError(f"only {devices} detector devices found in the extracted core")
+    return [f".subckt detector {' '.join(DETECTOR_PORTS)}"] + kept + [".ends detector"]
+
+
 def prepare(folder):
     netlist = Path(setting("SIGNOFF_NETLIST"))
     header = Path(setting("SIGNOFF_HEADER"))
@@ -132,8 +167,9 @@ def prepare(folder):
     (folder / "blocks.inc").write_text(
         note + f'.include "{header}"\n.include "{netlist}"\n' + "\n".join(probe_core(lines)) + "\n")
     (folder / "comparator.inc").write_text(note + "\n".join(cut_comparator(lines)) + "\n")
+    (folder / "detector.inc").write_text(note + "\n".join(cut_detector(lines)) + "\n")
     startup.stage_logic(folder)
-    for name in ("blocks.sp", "model_ac.sp", "model_search.sp"):
+    for name in ("blocks.sp", "tone.sp", "model_ac.sp", "model_search.sp"):
         (folder / name).write_text((DECKS / name).read_text())
     return header
 
@@ -154,7 +190,7 @@ def impedance(folder, name, net):
 def fit_blocks(folder):
     outputs = [f"y_{port}.txt" for port in fit.PORTS] + [f"bit_{bit}.txt" for bit in fit.BITS]
     outputs += ["bit_all.txt", "gate.txt", "detector.txt", "env_low.txt", "env_high.txt",
-                "hold_low.txt", "pedestal.txt"]
+                "hold_low.txt", "pedestal.txt", "pedestal_lifted.txt"]
     rfmeas.run_ngspice(folder / "blocks.sp", folder, outputs)
 
     # columns: the driven port; rows: the port whose current is read
@@ -170,10 +206,11 @@ def fit_blocks(folder):
     bank = fit.fit_bank(closed, open_dd)
     bank_error = fit.bank_check(bank, closed_all, open_dd)
 
-    names = ["env_on", "i_on", "i_more", "env_more", "hold_closed", "hold_pushed", "env_pushed"]
+    names = ["env_on", "i_on", "i_more", "env_more", "hold_closed", "hold_pushed", "env_pushed", "vbd_on"]
     levels = rfmeas.read_printed(folder / "detector.txt", names)
     gate = complex(rfmeas.read_wrdata(folder / "gate.txt", ["v(xdet_gf)"])["v(xdet_gf)"][0])
     pedestal = rfmeas.read_printed(folder / "pedestal.txt", ["hold_end", "env_end"])
+    pedestal.update(rfmeas.read_printed(folder / "pedestal_lifted.txt", ["hold_lifted", "env_lifted"]))
     detector = fit.fit_detector(levels, gate, impedance(folder, "env_low.txt", "env"),
                                 impedance(folder, "env_high.txt", "env"),
                                 impedance(folder, "hold_low.txt", "hold"), pedestal)
@@ -191,7 +228,9 @@ def write_model(folder, header, stage, bank, detector, swing=None):
     text += card("stage", "osarel_stage", stage)
     text += card("bank", "osarel_bank", bank)
     if swing is not None:
-        text += card("detector", "osarel_detector", dict(detector, **{f"a{code}": swing[code] for code in CODES}))
+        params = {key: value for key, value in detector.items() if key != "vbd"}
+        params.update({f"a{code}": swing[code] for code in CODES})
+        text += card("detector", "osarel_detector", params)
     (folder / "model.inc").write_text(text)
 
 
@@ -215,6 +254,22 @@ def model_codes(folder):
     return gains, swings, errors
 
 
+def tone_levels(folder, header, detector, swings):
+    """Refits k and nut of the envelope law on the cut detector with the tone, at the top swing of
+    this run and 85 % of it, where the search compares."""
+    top = max(swings)
+    (folder / "tone.inc").write_text(
+        "* Written by benches/model/run.py for this run\n"
+        f'.include "{header}"\n.include "detector.inc"\n'
+        f".param tail_bias = {detector['vbd']:.6g}\n"
+        f".param swing_low = {0.85 * top:.6g} swing_high = {top:.6g}\n")
+    rfmeas.run_ngspice(folder / "tone.sp", folder, ["tone_levels.txt"])
+    levels = rfmeas.read_printed(folder / "tone_levels.txt", ["env_none", "env_low", "env_high"])
+    k, nut = fit.fit_envelope(levels["env_none"], (0.85 * top, levels["env_low"]),
+                              (top, levels["env_high"]), detector["k"], detector["nut"])
+    return dict(detector, k=k, nut=nut, vq=levels["env_none"])
+
+
 def model_search(folder):
     rfmeas.run_ngspice(folder / "model_search.sp", folder, ["search_end.txt", "model_trace.txt"])
     bits = [f"c{bit}_end" for bit in range(5)]
@@ -234,6 +289,7 @@ def model(folder):
     fitted = cpu_seconds()
     write_model(folder, header, stage, bank, detector)
     gains, swings, errors = model_codes(folder)
+    detector = tone_levels(folder, header, detector, swings)
     write_model(folder, header, stage, bank, detector, swings)
     code = model_search(folder)
     done = cpu_seconds()
@@ -254,7 +310,7 @@ def print_model(result):
     print(f"model_loss_db = {best - gains[code]:.3f}")
     print(f"stage_fit_error = {result['checks']['stage_fit_error']:.4f}")
     print(f"bank_sum_error = {result['checks']['bank_sum_error']:.4f}")
-    for name in ("k", "nut", "itail", "eps"):
+    for name in ("k", "nut", "vq", "itail", "eps", "eps_slope"):
         print(f"detector_{name} = {result['detector'][name]:.5g}")
     print(f"model_fit_cpu_s = {result['fit_cpu_s']:.1f}")
     print(f"model_search_cpu_s = {result['search_cpu_s']:.1f}")

@@ -49,7 +49,9 @@ the carrier, is
 against the tail current itail, so fs sits at vq with no tone and rises with the swing a. k is
 the share of the tank swing that reaches the follower's gate. The tail leaves saturation below
 50 mV, which holds env near vss while det_en is low. Rf and Cenv filter fs into env, and the hold
-follows env plus its signed error eps through the switch conductance gsw while smp is high.
+follows env plus its signed error through the switch conductance gsw while smp is high. The error
+is eps at vq and grows by eps_slope for each volt that env sits above vq, because the switches'
+charge grows with the level that they sample.
 
 | Parameter | Block simulation of the extracted core |
 |---|---|
@@ -60,6 +62,7 @@ follows env plus its signed error eps through the switch conductance gsw while s
 | chold | AC current into hold at 1 MHz with the switch open |
 | gsw | 1 uA pushed into hold with the switch closed |
 | eps | hold less env 40 ns after one sample with no tone |
+| eps_slope | the same with 90 % of the tail's current pushed into fs, which lifts env by about 80 mV |
 
 ## Runs
 
@@ -83,5 +86,5 @@ model_search.sp (the search from reset with the logic through d_cosim).
   the 0.5 nH feed).
 - The cut comparator draws its mismatch from the sample's seed as a circuit of its own, so it is
   another draw from the same spread as the comparator in the whole core, not the same one.
-- The hold error comes from one sample with no tone. The transistor hold rows measure it with the
-  tone.
+- The hold error comes from samples with no tone, at two levels. The transistor hold rows measure
+  it with the tone.
