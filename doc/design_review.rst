@@ -96,9 +96,9 @@ Findings
      - The model agreement row would compare both sides at the model's code. A transistor search
        that picks another code and loses 0.8 dB would still report agreement.
      - high
-     - The transistor side of model_agree takes S21 at the code that the transistor startup
-       search chose at the same corner, and the model side keeps its own code.
-     - not built yet (listed as pending)
+     - The model bench runs the transistor start-up search itself at its corner and takes S21 at
+       the code that it chose. The model side takes S21 at the code of the model's own search.
+     - model bench (s21_err_db, with model_code and transistor_code printed beside it)
    * - F1
      - The skin ladder R1 || (R2 + L2) of each coil section added L2 (R1 / (R1 + R2))^2 on top of
        the Greenhouse self term, which already holds the bar's internal inductance. Lg read 5.7 %

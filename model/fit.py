@@ -3,7 +3,8 @@ import math
 import numpy as np
 
 CENTRE = 2.44e9
-PORTS = ("rf", "s", "d", "out")
+PORTS = ("rf", "s", "d", "out", "vdd")
+LUMPED = 4  # the lumped stage has no vdd terminal, which the residual alone reaches
 BITS = range(5)
 
 
@@ -109,6 +110,33 @@ def fit_stage(freqs, measured, iterations=200):
     return params, worst
 
 
+def fit_residual(freqs, measured, params):
+    """What the lumped stage leaves of the measured admittances at every port, vdd included, as
+    g + jwc for each entry by linear least squares over the frequencies."""
+    freqs = np.asarray(freqs)
+    measured = np.asarray(measured)
+    ports = measured.shape[1]
+    lumped = np.zeros_like(measured)
+    lumped[:, :LUMPED, :LUMPED] = [stage_y(params, f) for f in freqs]
+    left = measured - lumped
+    basis = np.stack([np.ones(len(freqs)), 2j * np.pi * freqs], axis=1)
+    residual = {}
+    for row in range(ports):
+        for column in range(ports):
+            rows = np.concatenate([basis.real, basis.imag])
+            target = np.concatenate([left[:, row, column].real, left[:, row, column].imag])
+            (g, c), *_ = np.linalg.lstsq(rows, target, rcond=None)
+            residual[f"rg_{row}{column}"] = g
+            residual[f"rc_{row}{column}"] = c
+    return residual
+
+
+def residual_y(residual, freq, ports=len(PORTS)):
+    jw = 2j * math.pi * freq
+    return np.array([[residual[f"rg_{row}{column}"] + jw * residual[f"rc_{row}{column}"]
+                      for column in range(ports)] for row in range(ports)])
+
+
 # BANK
 def fit_bank(closed_dd, open_dd, freq=CENTRE):
     """Capacitance and loss that each bit adds at the tank node, from Y(d, d) with the bit alone
@@ -197,32 +225,42 @@ def fit_detector(levels, gate, env_low, env_high, hold_low, pedestal):
     }
 
 
-def fit_envelope(none, low, high, k, nut, iterations=50):
-    """k and nut of the envelope law from env at two tank swings with the tone.
 
-    none: env with no tone; low, high: (swing at d, env). k and nut start from their small-signal
-    values and are moved until nut ln I0(k a / nut) gives both rises of env.
+def ln_i0_inverse(value):
+    """x >= 0 with ln I0(x) = value, by bisection."""
+    low, high = 0.0, 600.0
+    if not 0 <= value < math.log(np.i0(high)):
+        raise FitError(f"ln I0(x) = {value:.4g} has no root below {high:g}")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if math.log(np.i0(middle)) < value:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def fit_swing(vq, nut, low, top, real_top):
+    """Tank swing table and follower gain from env at two codes in the whole circuit with the tone.
+
+    low, top: (linear swing from the fitted two-port, env) at the codes of the smallest and
+    largest linear swing, so that every code lies between them. The swing that reaches the
+    follower goes as the linear swing to the power beta, which holds the stage's compression and
+    what the I0 law misses of the follower; the table is scaled to the transistors' swing real_top
+    at the top code, and k takes the rest.
+    Returns alpha, beta and k, with swing = alpha (linear swing) ^ beta.
     """
-    swings = np.array([low[0], high[0]])
-    rises = np.array([low[1] - none, high[1] - none])
-    if not 0 < rises[0] < rises[1]:
-        raise FitError(f"env rises by {rises[0] * 1e3:.2f} and {rises[1] * 1e3:.2f} mV with the tone")
-
-    def error(values):
-        k_now, nut_now = values
-        return nut_now * np.log(np.i0(k_now * swings / nut_now)) - rises
-
-    values = np.array([k, nut])
-    for _ in range(iterations):
-        residual = error(values)
-        jacobian = np.empty((2, 2))
-        for index in range(2):
-            step = np.zeros(2)
-            step[index] = 1e-6 * values[index]
-            jacobian[:, index] = (error(values + step) - residual) / step[index]
-        values = values - np.linalg.solve(jacobian, residual)
-        if np.any(values <= 0):
-            raise FitError("the envelope law has no positive k and nut for these levels")
-        if np.max(np.abs(error(values))) < 1e-7:
-            return float(values[0]), float(values[1])
-    raise FitError("the envelope law did not converge on the two levels with the tone")
+    (linear_low, env_low), (linear_top, env_top) = low, top
+    if not 0 < linear_low < linear_top:
+        raise FitError(f"linear swings {linear_low:.4g} and {linear_top:.4g} V do not rise")
+    if not 0 < env_low - vq < env_top - vq:
+        raise FitError(f"env rises by {(env_low - vq) * 1e3:.2f} and {(env_top - vq) * 1e3:.2f} mV with the tone")
+    gate_low = nut * ln_i0_inverse((env_low - vq) / nut)
+    gate_top = nut * ln_i0_inverse((env_top - vq) / nut)
+    beta = math.log(gate_top / gate_low) / math.log(linear_top / linear_low)
+    if not 0.25 < beta < 2:
+        raise FitError(f"an exponent of {beta:.3g} between the linear swing and env is no detector's")
+    if real_top <= 0:
+        raise FitError(f"a tank swing of {real_top:.4g} V at the top code")
+    alpha = real_top / linear_top ** beta
+    return alpha, beta, gate_top / real_top

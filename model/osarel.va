@@ -4,10 +4,12 @@
 
 // STAGE
 // M1 in common source with the cascode M2 as a current buffer, between the core's rf, s, d and
-// out ports. Every element is linear, so the AC response is exact at any operating point.
-module osarel_stage(rf, s, d, out);
-  inout rf, s, d, out;
-  electrical rf, s, d, out, g, x;
+// out ports. The residual admittance, g + jwc for each pair of ports with vdd among them, carries
+// what these elements leave of the measured core: the supply decoupling, the cascode gate at vdd
+// and the wiring. Every element is linear, so the AC response holds at any operating point.
+module osarel_stage(rf, s, d, out, vdd);
+  inout rf, s, d, out, vdd;
+  electrical rf, s, d, out, vdd, g, x;
 
   parameter real cin = 2.4e-12 from (0:inf);   // input coupling
   parameter real crf = 0 from [0:inf);         // input coupling bottom plate
@@ -29,6 +31,18 @@ module osarel_stage(rf, s, d, out);
   parameter real co = 0.05e-12 from [0:inf);   // output tap bottom plate
   parameter real cs = 0.2e-12 from [0:inf);    // source node
 
+  // RESIDUAL ADMITTANCE, row and column in the order rf, s, d, out, vdd
+  parameter real rg_00 = 0, rg_01 = 0, rg_02 = 0, rg_03 = 0, rg_04 = 0;
+  parameter real rc_00 = 0, rc_01 = 0, rc_02 = 0, rc_03 = 0, rc_04 = 0;
+  parameter real rg_10 = 0, rg_11 = 0, rg_12 = 0, rg_13 = 0, rg_14 = 0;
+  parameter real rc_10 = 0, rc_11 = 0, rc_12 = 0, rc_13 = 0, rc_14 = 0;
+  parameter real rg_20 = 0, rg_21 = 0, rg_22 = 0, rg_23 = 0, rg_24 = 0;
+  parameter real rc_20 = 0, rc_21 = 0, rc_22 = 0, rc_23 = 0, rc_24 = 0;
+  parameter real rg_30 = 0, rg_31 = 0, rg_32 = 0, rg_33 = 0, rg_34 = 0;
+  parameter real rc_30 = 0, rc_31 = 0, rc_32 = 0, rc_33 = 0, rc_34 = 0;
+  parameter real rg_40 = 0, rg_41 = 0, rg_42 = 0, rg_43 = 0, rg_44 = 0;
+  parameter real rc_40 = 0, rc_41 = 0, rc_42 = 0, rc_43 = 0, rc_44 = 0;
+
   analog begin
     I(rf, g) <+ cin * ddt(V(rf, g));
     I(rf) <+ crf * ddt(V(rf));
@@ -42,6 +56,18 @@ module osarel_stage(rf, s, d, out);
     I(d, out) <+ cout * ddt(V(d, out));
     I(out) <+ co * ddt(V(out));
     I(s) <+ cs * ddt(V(s));
+
+    // RESIDUAL
+    I(rf) <+ rg_00 * V(rf) + rg_01 * V(s) + rg_02 * V(d) + rg_03 * V(out) + rg_04 * V(vdd)
+      + ddt(rc_00 * V(rf) + rc_01 * V(s) + rc_02 * V(d) + rc_03 * V(out) + rc_04 * V(vdd));
+    I(s) <+ rg_10 * V(rf) + rg_11 * V(s) + rg_12 * V(d) + rg_13 * V(out) + rg_14 * V(vdd)
+      + ddt(rc_10 * V(rf) + rc_11 * V(s) + rc_12 * V(d) + rc_13 * V(out) + rc_14 * V(vdd));
+    I(d) <+ rg_20 * V(rf) + rg_21 * V(s) + rg_22 * V(d) + rg_23 * V(out) + rg_24 * V(vdd)
+      + ddt(rc_20 * V(rf) + rc_21 * V(s) + rc_22 * V(d) + rc_23 * V(out) + rc_24 * V(vdd));
+    I(out) <+ rg_30 * V(rf) + rg_31 * V(s) + rg_32 * V(d) + rg_33 * V(out) + rg_34 * V(vdd)
+      + ddt(rc_30 * V(rf) + rc_31 * V(s) + rc_32 * V(d) + rc_33 * V(out) + rc_34 * V(vdd));
+    I(vdd) <+ rg_40 * V(rf) + rg_41 * V(s) + rg_42 * V(d) + rg_43 * V(out) + rg_44 * V(vdd)
+      + ddt(rc_40 * V(rf) + rc_41 * V(s) + rc_42 * V(d) + rc_43 * V(out) + rc_44 * V(vdd));
   end
 endmodule
 

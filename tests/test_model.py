@@ -43,9 +43,23 @@ def test_stage_equations_match_the_compiled_model(tmp_path):
     columns = [run.admittance(tmp_path, name) for name in outputs]
     freqs = columns[0][0]
     simulated = np.stack([column for _, column in columns], axis=2).transpose(1, 0, 2)
+    residual = {f"r{kind}_{row}{column}": 0.0 for kind in "gc" for row in range(5) for column in range(5)}
+    residual.update(rg_04=1e-3, rc_40=2e-13, rc_44=1e-10, rg_22=5e-4, rc_13=-3e-14)
     for index, freq in enumerate(freqs):
-        written = fit.stage_y(KNOWN, freq)
+        written = fit.residual_y(residual, freq)
+        written[:fit.LUMPED, :fit.LUMPED] += fit.stage_y(KNOWN, freq)
         assert np.allclose(simulated[index], written, rtol=1e-6, atol=1e-12), freq
+
+
+def test_residual_takes_what_the_lumped_stage_leaves():
+    freqs = [1.96e9, 2.44e9, 2.92e9]
+    extra = {f"r{kind}_{row}{column}": 0.0 for kind in "gc" for row in range(5) for column in range(5)}
+    extra.update(rg_44=0.02, rc_44=100e-12, rc_24=-50e-15, rg_12=1e-4)
+    measured = np.array([fit.residual_y(extra, f) for f in freqs])
+    measured[:, :fit.LUMPED, :fit.LUMPED] += [fit.stage_y(KNOWN, f) for f in freqs]
+    residual = fit.fit_residual(freqs, measured, KNOWN)
+    for name, value in extra.items():
+        assert residual[name] == pytest.approx(value, rel=1e-6, abs=1e-18), name
 
 
 def test_stage_fit_reproduces_a_known_stage():
@@ -58,7 +72,7 @@ def test_stage_fit_reproduces_a_known_stage():
 
 def test_stage_fit_stays_finite_on_nonsense():
     freqs = [1.96e9, 2.44e9, 2.92e9]
-    measured = np.full((3, 4, 4), 1e3 + 1e3j)
+    measured = np.full((3, fit.LUMPED, fit.LUMPED), 1e3 + 1e3j)
     params, worst = fit.fit_stage(freqs, measured, iterations=30)
     assert all(math.isfinite(value) for value in params.values())
     assert worst > 0.1
@@ -138,25 +152,24 @@ def test_detector_refuses_a_lift_that_does_not_move_env():
         fit.fit_detector(levels, gate, low, high, hold, pedestal)
 
 
-def test_envelope_law_from_two_levels():
-    k, nut, none = 0.45, 0.06, 0.8
-    swings = (0.4, 0.5)
-    levels = [(swing, none + nut * math.log(np.i0(k * swing / nut))) for swing in swings]
-    assert fit.fit_envelope(none, *levels, k=0.55, nut=0.05) == pytest.approx((k, nut), rel=1e-5)
+def test_swing_law_from_two_levels():
+    vq, nut, k, alpha, beta = 0.8, 0.05, 0.45, 1.1, 0.6
+    linear = (0.4, 0.55)
+    levels = [(swing, vq + nut * math.log(np.i0(k * alpha * swing ** beta / nut))) for swing in linear]
+    real_top = alpha * linear[1] ** beta
+    assert fit.fit_swing(vq, nut, *levels, real_top) == pytest.approx((alpha, beta, k), rel=1e-6)
 
 
-def test_envelope_law_refuses_levels_that_do_not_rise():
+def test_swing_law_refuses_levels_that_do_not_rise():
     with pytest.raises(fit.FitError, match="env rises"):
-        fit.fit_envelope(0.8, (0.4, 0.9), (0.5, 0.89), k=0.5, nut=0.05)
+        fit.fit_swing(0.8, 0.05, (0.4, 0.9), (0.5, 0.89), 0.5)
 
 
-def test_detector_cut_keeps_its_own_devices_and_plates(monkeypatch):
-    monkeypatch.setattr(run, "DETECTOR_DEVICES", 2)
-    cut = run.cut_detector(run.core_lines(CASES / "model_core.spice"))
-    assert cut[0] == ".subckt detector d env hold smp det_en vbd vdd vss"
-    names = [line.split()[0] for line in cut[1:-1]]
-    assert names == ["X1", "X2", "X3", "X4", "X7", "Cw0", "Cw1", "Cw3"]
-    assert "Cw1 vss xdet_fs 2e-16" in cut
+def test_swing_law_refuses_growth_beyond_a_stage():
+    vq, nut = 0.8, 0.05
+    levels = [(swing, vq + nut * math.log(np.i0(0.5 * swing ** 3 / nut))) for swing in (0.4, 0.5)]
+    with pytest.raises(fit.FitError, match="no detector's"):
+        fit.fit_swing(vq, nut, *levels, 0.5)
 
 
 def test_detector_level_follows_the_envelope_law(tmp_path):

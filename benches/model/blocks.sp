@@ -7,7 +7,7 @@ Osarel model fit: block simulations of the extracted core and bias mirror
 
 * SUPPLIES
 * The tank node is held by a source of its own at vdd.
-Vcore vdd 0 {vdd}
+Vvdd vdd 0 dc {vdd} ac 0
 Vmirror vdd_m 0 {vdd}
 Iref 0 iref 100u
 Rref iref 0 100k
@@ -51,22 +51,27 @@ let supply = v(vdd)
 set high = "$&supply"
 
 * Y PARAMETERS OF THE CORE, EVERY BIT OPEN
+* vdd is a port too, because the supply feed outside the core moves the tank
 alter @vrf[acmag] = 1
 ac lin 3 1.96g 2.92g
-wrdata y_rf.txt i(vrf) i(vs) i(vd) i(vout)
+wrdata y_rf.txt i(vrf) i(vs) i(vd) i(vout) i(vvdd)
 alter @vrf[acmag] = 0
 alter @vs[acmag] = 1
 ac lin 3 1.96g 2.92g
-wrdata y_s.txt i(vrf) i(vs) i(vd) i(vout)
+wrdata y_s.txt i(vrf) i(vs) i(vd) i(vout) i(vvdd)
 alter @vs[acmag] = 0
 alter @vd[acmag] = 1
 ac lin 3 1.96g 2.92g
-wrdata y_d.txt i(vrf) i(vs) i(vd) i(vout)
+wrdata y_d.txt i(vrf) i(vs) i(vd) i(vout) i(vvdd)
 alter @vd[acmag] = 0
 alter @vout[acmag] = 1
 ac lin 3 1.96g 2.92g
-wrdata y_out.txt i(vrf) i(vs) i(vd) i(vout)
+wrdata y_out.txt i(vrf) i(vs) i(vd) i(vout) i(vvdd)
 alter @vout[acmag] = 0
+alter @vvdd[acmag] = 1
+ac lin 3 1.96g 2.92g
+wrdata y_vdd.txt i(vrf) i(vs) i(vd) i(vout) i(vvdd)
+alter @vvdd[acmag] = 0
 
 * EACH BIT ALONE, AND ALL FIVE
 alter @vd[acmag] = 1

@@ -1,12 +1,13 @@
 Osarel model: gain and tank swing at every bank code
 
 * Runs in the bench's run folder, which holds model.inc (corner, coils, the compiled model and the
-* fitted parameters) from benches/model/run.py. The supply is ideal here, because the fitted stage
-* already holds the core's decoupling as a short at vdd.
+* fitted parameters) from benches/model/run.py.
 .include "model.inc"
 
 * SUPPLY
-Vsup vdd 0 {vdd}
+Vsup vdd_s 0 {vdd}
+Lfeed vdd_s vdd_f 0.5n
+Rfeed vdd_f vdd 0.5
 
 * PORTS
 Vin src 0 dc 0 ac 1
@@ -23,7 +24,7 @@ Vb3 b3 0 0
 Vb4 b4 0 0
 
 Xcoils rfin rf s 0 vdd d 0 coils
-Nstage rf s d rfout stage
+Nstage rf s d rfout vdd stage
 Nbank d b0 b1 b2 b3 b4 vdd bank
 
 .control

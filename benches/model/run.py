@@ -26,9 +26,6 @@ PROBED = ("env", "hold", "xdet_fs", "xdet_gf")
 COMPARATOR_PREFIX = "xcmp_"
 COMPARATOR_PORTS = ("env", "hold", "swap", "cmp_en", "q", "vdd", "vss")
 COMPARATOR_DEVICES = 40  # fewer means that the prefix no longer finds the comparator
-DETECTOR_PREFIX = "xdet_"
-DETECTOR_PORTS = ("d", "env", "hold", "smp", "det_en", "vbd", "vdd", "vss")
-DETECTOR_DEVICES = 30
 
 
 class ModelError(Exception):
@@ -124,38 +121,6 @@ def cut_comparator(lines):
     return [f".subckt comparator {' '.join(COMPARATOR_PORTS)}"] + kept + [".ends comparator"]
 
 
-def cut_detector(lines):
-    """The detector's devices and wiring, cut from the extracted core.
-
-    A device belongs to it when one of its nets carries the detector's prefix, or when it sits
-    between env or hold and a supply (Cenv, Chold). Wiring to a net outside goes to vss.
-    """
-    inside = set(DETECTOR_PORTS)
-    kept = []
-    for line in lines[1:-1]:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0][0] == "X":
-            nets = nets_of(fields)
-            own = any(net.startswith(DETECTOR_PREFIX) for net in nets)
-            plate = set(nets) <= {"env", "hold", "vdd", "vss"} and bool({"env", "hold"} & set(nets))
-            if own or plate:
-                outside = [net for net in nets if not net.startswith(DETECTOR_PREFIX) and net not in inside]
-                if outside:
-                    raise ModelError(f"detector device {fields[0]} reaches {', '.join(outside)}")
-                kept.append(line)
-        elif fields[0][0] == "C":
-            ends = [net if net.startswith(DETECTOR_PREFIX) or net in inside else "vss" for net in fields[1:3]]
-            if ends[0] != ends[1] and any(net != "vss" for net in ends) and \
-                    any(net.startswith(DETECTOR_PREFIX) or net in ("env", "hold") for net in fields[1:3]):
-                kept.append(" ".join([fields[0]] + ends + fields[3:]))
-    devices = sum(1 for line in kept if line.startswith("X"))
-    if devices < DETECTOR_DEVICES:
-        raise ModelError(f"only {devices} detector devices found in the extracted core")
-    return [f".subckt detector {' '.join(DETECTOR_PORTS)}"] + kept + [".ends detector"]
-
-
 def prepare(folder):
     netlist = Path(setting("SIGNOFF_NETLIST"))
     header = Path(setting("SIGNOFF_HEADER"))
@@ -167,11 +132,10 @@ def prepare(folder):
     (folder / "blocks.inc").write_text(
         note + f'.include "{header}"\n.include "{netlist}"\n' + "\n".join(probe_core(lines)) + "\n")
     (folder / "comparator.inc").write_text(note + "\n".join(cut_comparator(lines)) + "\n")
-    (folder / "detector.inc").write_text(note + "\n".join(cut_detector(lines)) + "\n")
     startup.stage_logic(folder)
-    for name in ("blocks.sp", "tone.sp", "model_ac.sp", "model_search.sp"):
+    for name in ("blocks.sp", "envelope.sp", "model_ac.sp", "model_search.sp"):
         (folder / name).write_text((DECKS / name).read_text())
-    return header
+    return header, netlist
 
 
 # BLOCK SIMULATIONS AND FIT
@@ -197,7 +161,9 @@ def fit_blocks(folder):
     columns = [admittance(folder, f"y_{port}.txt") for port in fit.PORTS]
     freqs = columns[0][0]
     measured = np.stack([column for _, column in columns], axis=2).transpose(1, 0, 2)
-    stage, stage_error = fit.fit_stage(freqs, measured)
+    lumped = measured[:, :fit.LUMPED, :fit.LUMPED]
+    stage, stage_error = fit.fit_stage(freqs, lumped)
+    stage.update(fit.fit_residual(freqs, measured, stage))
 
     centre = int(np.argmin(abs(freqs - CENTRE)))
     open_dd = measured[centre, 2, 2]
@@ -228,7 +194,7 @@ def write_model(folder, header, stage, bank, detector, swing=None):
     text += card("stage", "osarel_stage", stage)
     text += card("bank", "osarel_bank", bank)
     if swing is not None:
-        params = {key: value for key, value in detector.items() if key != "vbd"}
+        params = {key: value for key, value in detector.items() if key not in ("vbd", "beta")}
         params.update({f"a{code}": swing[code] for code in CODES})
         text += card("detector", "osarel_detector", params)
     (folder / "model.inc").write_text(text)
@@ -254,20 +220,20 @@ def model_codes(folder):
     return gains, swings, errors
 
 
-def tone_levels(folder, header, detector, swings):
-    """Refits k and nut of the envelope law on the cut detector with the tone, at the top swing of
-    this run and 85 % of it, where the search compares."""
-    top = max(swings)
-    (folder / "tone.inc").write_text(
+def tone_levels(folder, header, netlist, detector, swings, vdd):
+    """Runs the whole circuit with the tone at the codes of the smallest and largest linear swing,
+    and refits the swing table and the follower's gain k to env at both. Returns the detector and
+    the table."""
+    top, low = int(np.argmax(swings)), int(np.argmin(swings))
+    levels = " ".join(f"top{bit}={vdd * (top >> bit & 1):g} low{bit}={vdd * (low >> bit & 1):g}" for bit in range(5))
+    (folder / "envelope.inc").write_text(
         "* Written by benches/model/run.py for this run\n"
-        f'.include "{header}"\n.include "detector.inc"\n'
-        f".param tail_bias = {detector['vbd']:.6g}\n"
-        f".param swing_low = {0.85 * top:.6g} swing_high = {top:.6g}\n")
-    rfmeas.run_ngspice(folder / "tone.sp", folder, ["tone_levels.txt"])
-    levels = rfmeas.read_printed(folder / "tone_levels.txt", ["env_none", "env_low", "env_high"])
-    k, nut = fit.fit_envelope(levels["env_none"], (0.85 * top, levels["env_low"]),
-                              (top, levels["env_high"]), detector["k"], detector["nut"])
-    return dict(detector, k=k, nut=nut, vq=levels["env_none"])
+        f'.include "{header}"\n.include "{netlist}"\n.param {levels}\n')
+    rfmeas.run_ngspice(folder / "envelope.sp", folder, ["envelope_levels.txt"])
+    env = rfmeas.read_printed(folder / "envelope_levels.txt", ["env_top", "env_low", "swing_top"])
+    alpha, beta, k = fit.fit_swing(detector["vq"], detector["nut"], (swings[low], env["env_low"]),
+                                   (swings[top], env["env_top"]), env["swing_top"])
+    return dict(detector, k=k, beta=beta), [alpha * swing ** beta for swing in swings]
 
 
 def model_search(folder):
@@ -283,13 +249,13 @@ def model_search(folder):
 def model(folder):
     """Fit, sweep the codes, and search; returns the figures of the model at this corner."""
     folder.mkdir(exist_ok=True)
-    header = prepare(folder)
+    header, netlist = prepare(folder)
     start = cpu_seconds()
     stage, bank, detector, checks = fit_blocks(folder)
     fitted = cpu_seconds()
     write_model(folder, header, stage, bank, detector)
     gains, swings, errors = model_codes(folder)
-    detector = tone_levels(folder, header, detector, swings)
+    detector, swings = tone_levels(folder, header, netlist, detector, swings, float(setting("SIGNOFF_VDD")))
     write_model(folder, header, stage, bank, detector, swings)
     code = model_search(folder)
     done = cpu_seconds()
@@ -310,7 +276,7 @@ def print_model(result):
     print(f"model_loss_db = {best - gains[code]:.3f}")
     print(f"stage_fit_error = {result['checks']['stage_fit_error']:.4f}")
     print(f"bank_sum_error = {result['checks']['bank_sum_error']:.4f}")
-    for name in ("k", "nut", "vq", "itail", "eps", "eps_slope"):
+    for name in ("k", "nut", "vq", "itail", "eps", "eps_slope", "beta"):
         print(f"detector_{name} = {result['detector'][name]:.5g}")
     print(f"model_fit_cpu_s = {result['fit_cpu_s']:.1f}")
     print(f"model_search_cpu_s = {result['search_cpu_s']:.1f}")
@@ -348,7 +314,7 @@ def bench_mc(folder):
 
 def bench_tuning(folder):
     """Gain peak of the fitted model for the code that comes closest to the tone."""
-    header = prepare(folder)
+    header, _ = prepare(folder)
     stage, bank, detector, checks = fit_blocks(folder)
     write_model(folder, header, stage, bank, detector)
     _, _, errors = model_codes(folder)

@@ -1,0 +1,56 @@
+Osarel model fit: detector levels with the tone, in the whole extracted circuit
+
+* Runs in the bench's run folder, which holds envelope.inc (corner, the extracted core and bias
+* mirror, and the two codes of this run) from benches/model/run.py. The stage drives the tank from
+* the -20 dBm tone, so the tank's swing is the real one, compression included, and env follows it.
+* The detector tracks throughout, and the code rises from the low one to the top at 40 ns, so that
+* env climbs, which the follower does fast.
+.include "envelope.inc"
+
+* SUPPLY AND REFERENCE
+Vsup vdd_s 0 {vdd}
+Lfeed vdd_s vdd_f 0.5n
+Rfeed vdd_f vdd 0.5
+Iref 0 iref_s 100u
+Rref iref_s 0 100k
+Rref_s iref_s iref 1
+
+* TONE
+.param tone_v = {2 * sqrt(2 * 50 * 1m * pwr(10, -20 / 10))}
+Vin src 0 dc 0 sin(0 {tone_v} 2.44g)
+Rsrc src rfin 50
+Cpad_in rfin 0 0.2p
+Rload rfout 0 50
+Cpad_out rfout 0 0.2p
+
+* CONTROLS
+.param t_top = 40n
+Vb0 b0 0 pwl(0 {low0} {t_top} {low0} {t_top + 0.1n} {top0})
+Vb1 b1 0 pwl(0 {low1} {t_top} {low1} {t_top + 0.1n} {top1})
+Vb2 b2 0 pwl(0 {low2} {t_top} {low2} {t_top + 0.1n} {top2})
+Vb3 b3 0 pwl(0 {low3} {t_top} {low3} {t_top + 0.1n} {top3})
+Vb4 b4 0 pwl(0 {low4} {t_top} {low4} {t_top + 0.1n} {top4})
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Cq q 0 5f
+
+Xcore rf s d rfout vb vbd b0 b1 b2 b3 b4 high high low low q vdd 0 lna_core
+Xmirror iref vb vbd vdd 0 bias_mirror
+Xcoils rfin rf s 0 vdd d 0 coils
+
+* The carrier sets the time step, and the step limit of the transistor search serves here too.
+* At 40 ps env came out 9 mV lower at the top code of ff_cold, so the law would not have matched
+* the search.
+.option reltol=1e-3 method=trap
+
+.control
+set num_threads=1
+tran 0.1n 80n 0 25p
+meas tran env_low avg v(xcore.env) from=30n to=40n
+meas tran env_top avg v(xcore.env) from=70n to=80n
+meas tran d_top_peak max v(d) from=70n to=80n
+meas tran d_top_mean avg v(d) from=70n to=80n
+let swing_top = d_top_peak - d_top_mean
+print env_top env_low swing_top > envelope_levels.txt
+.endc
+.end

@@ -130,6 +130,27 @@ gave these figures, and a run of `make flow` gave the same.
 The flow's GDS is written but not judged here, since the specification's rows for the logic are
 its timing and the router's count, and the flow's own `make lvs` fails as installed.
 
+## Model
+
+model/osarel.va holds the stage, the bank and the detector in Verilog-A, compiled by OpenVAF
+(`make model`, part of `make all`). Each model bench fits it inside its own run, at its corner and
+seed, from block simulations of the extracted core: admittances at the core's ports, each bank bit
+alone, and the detector's operating points, capacitances, hold error and levels with the tone on
+the detector cut from the core. The model then runs the start-up search with the transistor
+comparator cut from the extracted core and the logic through d_cosim, with a time step that
+follows the logic, not the carrier. doc/verilog_a_model.md gives its equations and each fit.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| model | the model's search, and the transistor start-up search at the same corner | s21_err_db: the model's S21 at its own code less the transistors' at theirs |
+| mc | one mismatch sample at ss_hot (signoff runs 200) | within_1db and loss_db, the model's best gain less its searched code's |
+| model_tuning | the model's AC over every code | model_peak_err_pct (row model_peak), which the bank_cfix_size fault moves |
+
+The planted circuit faults are mirror_diode_width (the stage's bias diode drawn at a tenth, which
+the power row catches) and bank_cfix_size (the bank's fixed capacitor drawn at twice its side,
+which the model's peak row catches). Both patch the layout script with the schematic, because the
+benches take both cells from their extracted layouts.
+
 ## Results
 
 Every figure below comes from the clean-clone CI run of the commit "1 Tohm node shunt in the
