@@ -134,9 +134,9 @@ its timing and the router's count, and the flow's own `make lvs` fails as instal
 
 model/osarel.va holds the stage, the bank and the detector in Verilog-A, compiled by OpenVAF
 (`make model`, part of `make all`). Each model bench fits it inside its own run, at its corner and
-seed, from block simulations of the extracted core: admittances at the core's ports, each bank bit
-alone, and the detector's operating points, capacitances, hold error and levels with the tone on
-the detector cut from the core. The model then runs the start-up search with the transistor
+seed, from block simulations of the extracted core: admittances at the core's ports with vdd
+among them, each bank bit alone, the detector's operating points, capacitances and hold error, and
+env with the tone in the whole circuit at two codes. The model then runs the start-up search with the transistor
 comparator cut from the extracted core and the logic through d_cosim, with a time step that
 follows the logic, not the carrier. doc/verilog_a_model.md gives its equations and each fit.
 

@@ -9,7 +9,7 @@ build/model/osarel.osdi, which the sign-off configuration loads.
 
 ## Stage
 
-osarel_stage is the small-signal stage between the core's ports rf, s, d and out. All of its
+osarel_stage is the small-signal stage between the core's ports rf, s, d, out and vdd. All of its
 elements are linear, so it needs no bias and its AC response holds at any operating point.
 
 | Element | Between | Parameter |
@@ -24,11 +24,20 @@ elements are linear, so it needs no bias and its AC response holds at any operat
 | M2 as a current buffer | d to x | -gm2 v(x) + gds2 v(d, x) |
 | tank node with every bank switch open, and the output tap | d to ground, d to out, out to ground | cd, gd, cout, co |
 | source node | s to ground | cs |
+| residual admittance | every pair of rf, s, d, out and vdd | rg_ij + jw rc_ij |
 
-The parameters are fitted to the admittance matrix of the extracted core at rf, s, d and out at
+The lumped elements are fitted to the admittance matrix of the extracted core at rf, s, d and out at
 1.96, 2.44 and 2.92 GHz, with vdd, vb and the controls held by sources and every bank switch open.
 model/fit.py eliminates g and x from the nodal matrix and fits the logarithm of each parameter by
-damped least squares. Each entry is weighted by its own size, with a floor at 2 % of the largest.
+damped least squares, each entry weighted by its own size with a floor at 2 % of the largest. The
+lumped elements leave 12 to 14 % of an entry's size at worst (stage_fit_error at the four corners,
+nominal devices), most of it in the small reverse entries, and the residual admittance takes what
+they leave of the measured matrix, vdd's row and column included, as g + jwc per entry by linear
+least squares over the three frequencies. vdd is a port because the supply feed outside the core
+(0.5 nH and 0.5 ohm in every bench) works against the core's decoupling and the cascode gate: on the
+transistors it moved S21 by 0.06 dB at tt at code 19 and 0.19 dB at ss_cold at code 0 (AC runs
+with and without the feed, from the start-up bench's run folders of the clean-clone CI run of e667aa9).
+The model's AC deck has the same feed.
 
 ## Bank
 
@@ -46,16 +55,20 @@ the carrier, is
 
     i = itail exp((vq - v(fs)) / nut) I0(k a / nut)
 
-against the tail current itail, so fs sits at vq with no tone and rises with the swing a. k is
-the share of the tank swing that reaches the follower's gate. The tail leaves saturation below
-50 mV, which holds env near vss while det_en is low. Rf and Cenv filter fs into env, and the hold
-follows env plus its signed error through the switch conductance gsw while smp is high. The error
-is eps at vq and grows by eps_slope for each volt that env sits above vq, because the switches'
-charge grows with the level that they sample.
+against the tail current itail, so fs sits at vq with no tone and rises with the swing a. The
+tail leaves saturation below 50 mV, which holds env near vss while det_en is low. Rf and Cenv
+filter fs into env, and the hold follows env plus its signed error through the switch conductance
+gsw while smp is high. The error is eps at vq and grows by eps_slope for each volt that env sits
+above vq, because the switches' charge grows with the level that they sample.
+
+A linear table overstates how far the swing rises between the codes, because the stage compresses
+at the top codes. The bench therefore runs the whole extracted circuit with the tone for 80 ns,
+at the code of the smallest linear swing and then at the code of the largest, and refits the
+table as alpha (linear swing) ^ beta and the follower's gain k so that the law gives env at both
+codes. The table is scaled to the transistors' swing at d at the top code.
 
 | Parameter | Block simulation of the extracted core |
 |---|---|
-| k | AC from d to gf at 2.44 GHz, detector tracking |
 | vq, itail | operating point with the detector tracking and no tone; the tail's current is read in a 0 V source put into its drains |
 | nut | the same with vbd raised by 10 mV: the fall of env over the log of the tail's current ratio |
 | c1, rf, cenv | AC current into env at 1 MHz and 3 GHz with the follower and tail off |
@@ -63,14 +76,20 @@ charge grows with the level that they sample.
 | gsw | 1 uA pushed into hold with the switch closed |
 | eps | hold less env 40 ns after one sample with no tone |
 | eps_slope | the same with 90 % of the tail's current pushed into fs, which lifts env by about 80 mV |
+| k, alpha, beta | env with the tone in the whole circuit at two codes, with the swing at d at the top code |
+
+The tone run needs the 25 ps step limit of the transistor search. With 40 ps, env at the top code
+of ff_cold came out 9 mV lower (939.5 and 930.6 mV, the same deck run both ways), against about
+941 mV in the transistor search at that code.
 
 ## Runs
 
 The block simulations, the fit and the model runs are made inside each bench, at the bench's corner
 and seed, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. benches/model/run.py writes the extracted core
 with env, hold, fs and gf brought out as ports (lna_core_probe) and the comparator cut from it, and
-runs three decks in the run folder: blocks.sp (block simulations), model_ac.sp (every code) and
-model_search.sp (the search from reset with the logic through d_cosim).
+runs four decks in the run folder: blocks.sp (block simulations), model_ac.sp (every code),
+envelope.sp (the whole circuit with the tone at two codes) and model_search.sp (the search from
+reset with the logic through d_cosim).
 
 | Bench | Figures |
 |---|---|
@@ -80,10 +99,8 @@ model_search.sp (the search from reset with the logic through d_cosim).
 
 ## Limits of the model
 
-- The stage is linear, so the tank swing of a code does not compress at -20 dBm.
-- The model runs hold the supply ideal. The core's decoupling is a short in the fit, and the supply
-  feed of the transistor benches moved S21 at tt by 0.06 dB (AC run of code 19 with and without
-  the 0.5 nH feed).
+- The stage is linear, so S21 of the model carries no compression. The detector's swing table
+  carries it through beta, fitted at two codes.
 - The cut comparator draws its mismatch from the sample's seed as a circuit of its own, so it is
   another draw from the same spread as the comparator in the whole core, not the same one.
 - The hold error comes from samples with no tone, at two levels. The transistor hold rows measure
