@@ -7,8 +7,8 @@ CPU time of the longest run). Each finding below gives the failing case, its sev
 that the design carries, and the test or run that covers it. A second reading of the plan and the
 specification added cases C1 and C2, which were not simulated when they were raised. A reading
 of the first landing as built added F1 to F5. The cure of F3 changed the detector, so it was
-reviewed again by working cases through the change (D1 to D4), and the drawn core added L1 to
-L3.
+reviewed again by working cases through the change (D1 to D4), the drawn core added L1 to L3,
+and the model added M1.
 
 Findings
 --------
@@ -208,3 +208,13 @@ Findings
        wiring's asymmetry into a systematic offset of -4 to -6 mV on the extracted core, which
        widens the dead zone but keeps it positive.
      - comparator_offset row (offset bench, 30 samples at tt and ss_hot), function rows
+   * - M1
+     - The model's search kept codes up to 18 at ff_cold where the transistor search stopped at
+       13, so its calibrated S21 lay 0.54 dB above the transistors'. A linear swing table let
+       env rise 51 mV from code 1 to code 31 where the transistors' env rose 31 mV, because the
+       stage compresses at the top codes.
+     - high
+     - The model bench refits the swing table and the follower's gain to env in the whole
+       extracted circuit with the tone, at the codes of the smallest and largest swing, with the
+       transistor search's 25 ps step.
+     - model bench (s21_err_db at every corner), design note on the model search at ff_cold
