@@ -133,12 +133,12 @@ its timing and the router's count, and the flow's own `make lvs` fails as instal
 ## Model
 
 model/osarel.va holds the stage, the bank and the detector in Verilog-A, compiled by OpenVAF
-(`make model`, part of `make all`). Each model bench fits it inside its own run, at its corner and
-seed, from block simulations of the extracted core: admittances at the core's ports with vdd
-among them, each bank bit alone, the detector's operating points, capacitances and hold error, and
-env with the tone in the whole circuit at two codes. The model then runs the start-up search with the transistor
-comparator cut from the extracted core and the logic through d_cosim, with a time step that
-follows the logic, not the carrier. doc/verilog_a_model.md gives its equations and each fit.
+(`make model`, part of `make all`). Each model bench fits it inside its own run, at its corner and seed,
+from block simulations of the extracted core: admittances at the core's ports with vdd among them,
+each bank bit alone, the detector's operating points, capacitances and hold error, and env with the
+tone in the whole circuit at two codes. The model then runs the start-up search with the transistor
+comparator cut from the extracted core and the logic through d_cosim, with a time step that follows
+the logic, not the carrier. doc/verilog_a_model.md gives its equations and each fit.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -301,7 +301,9 @@ block's shortest bench at the crossings of the supply and temperature ranges, bo
 | benches/ | ngspice benches and the scripts that measure them |
 | rtl/ | the search logic (top, reset synchroniser, peak search) and its d_cosim wrapper |
 | flow/ | OpenROAD flow settings, constraints and script of the search logic |
+| model/ | the Verilog-A model and its fit |
+| datasheet/ | the sweeps of the datasheet, a configuration outside sign-off |
 | tools/ | coil generator, core layout script, gm/ID tables, RF measurements, own layout rules and the layout picture |
 | signoff/ | sign-off configuration, locked limits, pending rows |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
 | tests/ | tests, their cases and the planted faults |
