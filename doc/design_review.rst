@@ -8,7 +8,7 @@ that the design carries, and the test or run that covers it. A second reading of
 specification added cases C1 and C2, which were not simulated when they were raised. A reading
 of the first landing as built added F1 to F5. The cure of F3 changed the detector, so it was
 reviewed again by working cases through the change (D1 to D4), the drawn core added L1 to L3,
-and the model added M1.
+and the model added M1 and M2.
 
 Findings
 --------
@@ -218,3 +218,13 @@ Findings
        extracted circuit with the tone, at the codes of the smallest and largest swing, with the
        transistor search's 25 ps step.
      - model bench (s21_err_db at every corner), design note on the model search at ff_cold
+   * - M2
+     - The model search ran at the transistor search's reltol of 1e-3, plain and then damped
+       trapezoidal. 2 and then 7 of the 200 Monte Carlo samples at ss_hot stopped on a time step
+       too small while the comparator regenerated, so mc_cal had no figure for them, and the
+       last code moved with the method, because 0.6 mV of Newton tolerance at env exceeds the
+       margin on which a code is kept.
+     - high
+     - The model search keeps the sign-off header's Gear rule at reltol 1e-4. Every sample
+       finishes, and the trapezoidal rule at 1e-4 gives the same nominal codes.
+     - mc bench (mc_cal, 200 samples at ss_hot), model bench, design note on the model search

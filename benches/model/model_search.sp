@@ -50,11 +50,11 @@ Cdet_en det_en 0 5f
 Ndet b0 b1 b2 b3 b4 det_en smp env hold vdd detector
 Xcmp env hold swap cmp_en q vdd 0 comparator
 
-* The clock edges and the comparator's decisions set the time step. The transistor search's
-* setting serves here too, with the trapezoidal rule damped (xmu 0.3 against 0.5): undamped, 2 of
-* the 200 Monte Carlo samples at ss_hot stopped on a time step too small in a latch decision
-* (clean-clone CI run of 3ef1580), and both finish damped.
-.option reltol=1e-3 method=trap xmu=0.3
+* The clock edges and the comparator's decisions set the time step. The run keeps the sign-off
+* header's Gear rule and reltol of 1e-4: a code is kept or lost on a fraction of a millivolt
+* between env and hold, and at reltol 1e-3 (0.6 mV at env) the trapezoidal rule, damped or not,
+* stopped on a time step too small in 2 and in 7 of the 200 Monte Carlo samples at ss_hot, in latch
+* decisions (doc/model_search_agreement.md).
 
 .control
 set num_threads=1

@@ -44,22 +44,31 @@ transistors keep 6 and 13.
 
 ## Integration method
 
-In the clean-clone CI run of 3ef1580, 2 of the 200 Monte Carlo samples at ss_hot (seeds 21 and
-162) stopped with a time step too small in a latch decision of the model search, which used the
-transistor search's undamped trapezoidal rule. Both finish with Gear and with the trapezoidal rule
-damped (xmu 0.3). The search's last code moves with such a change, because a code is kept or lost
-on differences of a fraction of a millivolt at the dead zone's edge.
+The model search first ran with the transistor search's setting, the trapezoidal rule at reltol
+1e-3. In the clean-clone CI run of 3ef1580, 2 of the 200 Monte Carlo samples at ss_hot (seeds 21
+and 162) stopped there with a time step too small in a latch decision. Damping the rule (xmu 0.3)
+finished those two, but in the clean-clone CI run of a568085 it stopped 7 others (seeds 10, 14, 69,
+82, 117, 140 and 141), each 2 to 3 ns after a clock edge while the comparator regenerated. At
+reltol 1e-3 Newton may leave 0.6 mV at env, more than the margin on which a code is kept or lost,
+so the last code also moved with the method.
 
-| Corner | Transistor search | Undamped | Gear | Damped, as used |
-|---|---|---|---|---|
-| tt | 8, 15.073 dB | 12 | 12 | 12, 15.344 dB, +0.27 dB |
-| ss_hot | 0, 13.332 dB | 0 | 0 | 8, 13.745 dB, +0.41 dB |
-| ss_cold | 6, 14.797 dB | 8 | 8 | 8, 14.954 dB, +0.16 dB |
-| ff_cold | 13, 16.413 dB | 19 | 20 (+0.56 dB) | 18, 16.841 dB, +0.43 dB |
+The search now keeps the sign-off header's own setting, Gear at reltol 1e-4. Run over the 200
+sample folders of the CI run of a568085 (the same fitted models, the search deck alone), every
+sample finished; the model's loss to its best code was 0.226 dB on average and 0.36 dB at most, and
+25 of the first 89 samples ended on another code than with the damped rule. With nominal devices
+the trapezoidal rule at reltol 1e-4 gave the same codes as Gear at every corner, which the
+setting of reltol 1e-3 did not:
 
-The model codes are from the model part of the model bench with nominal devices (`signoff sim
-signoff/osarel.toml mc --corner CORNER --samples 0`), the transistor codes and S21 from the model
-bench's own transistor searches (`signoff sim signoff/osarel.toml model`, every corner). The damped
-rule is kept because it finishes both samples that stopped. The agreement at ss_hot and ff_cold
-holds with 0.07 to 0.09 dB to spare, and a change of one or two kept codes can take it past the
-limit.
+| Corner | Transistor search | Trapezoidal, 1e-3 | Gear, 1e-3 | Damped, 1e-3 | Trapezoidal, 1e-4 | Gear, 1e-4, as used |
+|---|---|---|---|---|---|---|
+| tt | 8, 15.073 dB | 12 | 12 | 12 | 12 | 12, 15.344 dB, +0.27 dB |
+| ss_hot | 0, 13.332 dB | 0 | 0 | 8 | 0 | 0, 13.417 dB, +0.09 dB |
+| ss_cold | 6, 14.797 dB | 8 | 8 | 8 | 8 | 8, 14.954 dB, +0.16 dB |
+| ff_cold | 13, 16.413 dB | 19 | 20 (+0.56 dB) | 18 | 18 | 18, 16.841 dB, +0.43 dB |
+
+The nominal model codes at reltol 1e-4 are from the search deck run alone in the model folders of
+the model bench of the CI run of a568085; the codes at reltol 1e-3 are from the model part of the
+model bench (`signoff sim signoff/osarel.toml mc --corner CORNER --samples 0`); the transistor
+codes and S21 are from the model bench's own transistor searches, which still run at reltol 1e-3
+because each takes 1 300 to 1 600 s of CPU time at it. The agreement at ff_cold holds with 0.07 dB
+to spare, and one more kept code there can take it past the limit.
