@@ -3,6 +3,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 # DEVICE SIZES
@@ -189,7 +190,11 @@ class Library:
         gds = folder / f"{self.name}_pcells.gds"
         spec.write_text(json.dumps(self.wanted, indent=1))
         python = os.environ.get("PYTHON_EXE", "python3")
-        subprocess.run([python, __file__, "--pcells", str(spec), str(gds)], check=True)
+        # The kit's PCell library writes and deletes a preprocessed module under a fixed name in
+        # the temporary folder, so two layouts drawn at once would race on it: each run gets its own.
+        with tempfile.TemporaryDirectory(prefix="pcells_") as scratch:
+            subprocess.run([python, __file__, "--pcells", str(spec), str(gds)], check=True,
+                           env=dict(os.environ, TMPDIR=scratch))
         self.gds = gdstk.read_gds(str(gds))
         self.cells = {cell.name: cell for cell in self.gds.cells}
 
