@@ -30,7 +30,13 @@ MC_CORNER = "ss_hot"
 CENTRE = 2.44e9
 BAND = (2.40e9, 2.48e9)
 COILS = {"lg": "Lg", "ls": "Ls", "ld": "Ld"}
-OWN_RUNS = {"logic": "logic, RTL in Icarus", "mc": "model", "model": "model"}
+OWN_RUNS = {
+    "logic": "logic, RTL in Icarus",
+    "flow": "flow, routed logic with the flow's parasitics",
+    "mc": "model",
+    "model": "model",
+    "model_tuning": "model_tuning, model fitted on the extracted core",
+}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # sources of the design, which must equal those of the run's checkout
 DESIGN_FILES = ["blocks/*.sp", "coils/coils.toml", "tools/coilgen.py", "tools/draw_core.py"]

@@ -153,26 +153,33 @@ benches take both cells from their extracted layouts.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of the commit "1 Tohm node shunt in the
-sign-off configurations" (`.ci/run`, whole, empty HOME), in which both sign-off configurations
-take lna_core from its extracted layout (transistors, kit passives, the layout's wiring
-capacitance) with the bias mirror as a schematic and the generated coil models. Because the bias
-mirror is not drawn, the sign-off report of signoff/osarel.toml labels its rows "schematic";
-signoff/core.toml, which holds the drawn core alone, labels its row "layout". The Verilog-A model
-is not built. Rows that are not met or not built are in signoff/pending, which CI prints, with
-the reason for each.
+Every figure below comes from the clean-clone CI run of the commit "Layout script: each PCell
+build gets its own temporary folder" (`.ci/run`, whole, empty HOME), unless its line names
+another run. Both sign-off configurations take lna_core and bias_mirror from their extracted
+layouts (transistors, kit passives, the layouts' wiring capacitance) with the generated coil
+models. The sign-off report of signoff/osarel.toml labels its rows "configured", for the extracted
+netlists that its [[cell]] entries name, and signoff/core.toml, which holds the drawn core alone,
+labels its row "layout". Both ended SIGNOFF PASS. In that run signoff/pending, which CI prints,
+held only the datasheet, which `make datasheet` then wrote from the run, so the list is now empty.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| S21 at 2.44 GHz, calibrated code | at least 10 dB | 13.33 dB | startup, ss_hot, extracted core |
-| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB at tt) | 2.43 dB | startup, ss_hot, extracted core |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -8.07 dB | startup, ff_cold, extracted core |
-| Peak distance from 2.44 GHz, best code | at most 1 % | 0.15 % | tuning, ss_cold, extracted core |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.45 | tuning, ff_cold, extracted core |
-| Best code, 3 codes inside the range | 3 to 28 | 5 to 26 | tuning, ss_hot and ff_cold, extracted core |
-| Power, detector off | at most 11 mW | 4.37 mW | power, tt, extracted core |
-| Gain lost by the chosen code | at most 1 dB | 0.80 dB | startup, ff_cold, extracted core |
-| Input P1dB (stretch) | at least -20 dBm | -11.26 dBm | p1db, tt, extracted core |
+| S21 at 2.44 GHz, calibrated code | at least 10 dB | 13.33 dB | startup, ss_hot |
+| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB at tt) | 2.43 dB (1.84 dB at tt) | startup, ss_hot |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -8.07 dB | startup, ff_cold |
+| Peak distance from 2.44 GHz, best code | at most 1 % | 0.15 % | tuning, ss_cold |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.45 | tuning, ff_cold |
+| Best code, 3 codes inside the range | 3 to 28 | 5 to 26 | tuning, ss_hot and ff_cold |
+| Power, detector off | at most 11 mW | 4.37 mW | power, tt |
+| Gain lost by the chosen code | at most 1 dB | 0.80 dB | startup, ff_cold |
+| Input P1dB (stretch) | at least -20 dBm | -11.26 dBm | p1db, tt |
+| Model's calibrated S21 less the transistors', each at its own search's code | -0.5 to 0.5 dB | +0.43 dB | model, ff_cold |
+| Share of samples whose model search ends within 1 dB of the model's best code | at least 0.95 | 1.0: 200 of 200 (loss 0.23 dB on average, 0.36 dB at most) | mc, 200 samples at ss_hot |
+| Model's gain peak from 2.44 GHz, closest code | at most 1 % | 0.27 % | model_tuning, ss_cold |
+| Logic bench and reset test | no error | 0 errors | logic |
+| Setup slack, slow corner | at least 0 | 14.989 ns | flow |
+| Hold slack, fast corner | at least 0 | 0.122 ns | flow |
+| Violations after detailed routing | 0 | 0 | flow |
 
 | Corner | Code (best) | S21 | NF | Worst S11 | Gain lost | Peak distance | Least K |
 |---|---|---|---|---|---|---|---|
@@ -183,8 +190,22 @@ the reason for each.
 
 The search stops short of the best code at every corner, because the gain curve is flat near its
 peak while the comparator needs env to lead hold by its keep level (offset bench, extracted,
-nominal devices, 2.4 to 6.8 mV over the crossings in doc/crossings.rst). At ff_cold the best code is the last one, and the search
-ends 0.8 dB below it.
+nominal devices, 2.4 to 6.8 mV over the crossings in doc/crossings.rst). At ff_cold the best code
+is the last one, and the search ends 0.8 dB below it.
+
+The model against the transistors, each corner with nominal devices (model bench; the model's
+code from its own search, the transistors' from the transistor start-up search that the bench runs
+itself):
+
+| Corner | Model code, S21 | Transistor code, S21 | Difference | Model's peak distance |
+|---|---|---|---|---|
+| tt | 12, 15.344 dB | 8, 15.073 dB | +0.27 dB | 0.13 % |
+| ss_hot | 0, 13.417 dB | 0, 13.332 dB | +0.09 dB | 0.02 % |
+| ss_cold | 8, 14.954 dB | 6, 14.797 dB | +0.16 dB | 0.27 % |
+| ff_cold | 18, 16.841 dB | 13, 16.413 dB | +0.43 dB | 0.005 % |
+
+The agreement holds with 0.07 dB to spare at ff_cold, where the gain still rises by 0.07 dB a code
+and one more kept code would take it past the limit (doc/model_search_agreement.md).
 
 The detector and mismatch rows, on the extracted core:
 
@@ -192,9 +213,9 @@ The detector and mismatch rows, on the extracted core:
 |---|---|---|---|
 | hold error after tracking, nominal | +0.18 to +1.85 mV | 0 to 3 mV | hold, four corners |
 | hold error after a 1 dB step, nominal | +0.59 to +2.11 mV | 0 to 3 mV | hold, four corners |
-| hold error after tracking | +1.34 to +1.79 mV | 0 to 3 mV | hold, 30 samples at tt |
-| hold error after a 1 dB step | +1.74 to +2.20 mV | 0 to 3 mV | hold, 30 samples at tt |
-| comparator offset, sigma | 3.18 mV (tt), 3.03 mV (ss_hot) | at most 4 mV | offset, 30 samples each |
+| hold error after tracking | +1.34 to +1.73 mV | 0 to 3 mV | hold, 30 samples at tt |
+| hold error after a 1 dB step | +1.73 to +2.12 mV | 0 to 3 mV | hold, 30 samples at tt |
+| comparator offset, sigma | 2.97 mV (tt), 2.65 mV (ss_hot) | at most 4 mV | offset, 30 samples each |
 | hold error after eight codes, nominal | +0.62 to +1.53 mV | 0 to 3 mV | hold_search, four corners |
 
 The coil tool gives these figures at 2.44 GHz:
@@ -262,10 +283,24 @@ signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF
 
 The startup bench runs the whole circuit from reset with the search logic in Icarus through
 d_cosim and the carrier in every time step, with the trapezoidal rule, reltol 1e-3 and a 25 ps
-maximum step, and stops once done has settled. On the extracted core its search transient took
-1074 s of CPU time at tt and 1033 to 1219 s at the other corners (search_cpu_s, clean-clone CI
-run, with all eight cores busy). That CI run took 38.6 minutes of wall time and 287 minutes of
-CPU time on 8 cores, above the 30 minutes aimed at.
+maximum step, and stops once done has settled. The model bench runs the same transistor search
+again at its corner, as benches share no results. In the CI run above, with all eight cores busy:
+
+| Run | CPU time | Aim |
+|---|---|---|
+| transistor search, startup bench | 1 277 to 1 543 s (1 321 s at tt) | 15 minutes (900 s) |
+| transistor search, model bench | 1 271 to 1 455 s | 15 minutes (900 s) |
+| model fit, block simulations of the extracted core | 7.7 to 9.5 s | |
+| model AC over the codes, envelope refit and model search | 40.2 to 42.6 s | 10 s for the search |
+| one Monte Carlo sample, fit and search | 46.9 s on average, 56.8 s at most | 20 s |
+| flow bench | 74 s on two threads | |
+| whole CI run, wall time | 78.5 minutes (4 708 s) | 30 minutes |
+
+Each transistor search is above its aim of 15 minutes, the model's search and a Monte Carlo
+sample are above theirs, and the CI run is above the 30 minutes aimed at. The model search keeps
+Gear at reltol 1e-4 so that every sample finishes (doc/model_search_agreement.md). With the
+damped trapezoidal rule at reltol 1e-3 a sample had taken 37 s on average (clean-clone CI run of
+a568085).
 
 ## Datasheet
 

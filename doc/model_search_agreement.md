@@ -54,8 +54,8 @@ so the last code also moved with the method.
 
 The search now keeps the sign-off header's own setting, Gear at reltol 1e-4. Run over the 200
 sample folders of the CI run of a568085 (the same fitted models, the search deck alone), every
-sample finished; the model's loss to its best code was 0.226 dB on average and 0.36 dB at most, and
-25 of the first 89 samples ended on another code than with the damped rule. With nominal devices
+sample finished. The model's loss to its best code was 0.226 dB on average and 0.36 dB at most,
+and 25 of the first 89 samples ended on another code than with the damped rule. With nominal devices
 the trapezoidal rule at reltol 1e-4 gave the same codes as Gear at every corner, which the
 setting of reltol 1e-3 did not:
 
@@ -67,8 +67,8 @@ setting of reltol 1e-3 did not:
 | ff_cold | 13, 16.413 dB | 19 | 20 (+0.56 dB) | 18 | 18 | 18, 16.841 dB, +0.43 dB |
 
 The nominal model codes at reltol 1e-4 are from the search deck run alone in the model folders of
-the model bench of the CI run of a568085; the codes at reltol 1e-3 are from the model part of the
-model bench (`signoff sim signoff/osarel.toml mc --corner CORNER --samples 0`); the transistor
+the model bench of the CI run of a568085. The codes at reltol 1e-3 are from the model part of the
+model bench (`signoff sim signoff/osarel.toml mc --corner CORNER --samples 0`). The transistor
 codes and S21 are from the model bench's own transistor searches, which still run at reltol 1e-3
-because each takes 1 300 to 1 600 s of CPU time at it. The agreement at ff_cold holds with 0.07 dB
+because each takes 1 200 to 1 600 s of CPU time at it. The agreement at ff_cold holds with 0.07 dB
 to spare, and one more kept code there can take it past the limit.
