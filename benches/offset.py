@@ -10,23 +10,6 @@ from tools import rfmeas
 CARRIER = 1 / 2.44e9
 
 
-def edges(time, signal, level):
-    """Times where signal rises through level, interpolated."""
-    above = signal > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(index) == 0:
-        raise rfmeas.MeasurementError("no rising edge")
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def mean_before(time, signal, at, span=CARRIER):
-    window = (time > at - span) & (time <= at)
-    if not window.any():
-        raise rfmeas.MeasurementError(f"no samples in the carrier period before {at:.4g} s")
-    return float(signal[window].mean())
-
-
 def threshold(difference, decision, rising):
     """Level of difference where decision changes, midway between the last miss and the first hit.
 
@@ -47,10 +30,11 @@ def compares(time, env, hold, q, clock, swap, high):
     A compare's difference is taken over the carrier period before its clock edge, and its
     decision from q just before the next clock edge, where the latch still holds it.
     """
-    starts = edges(time, clock, high / 2)
+    starts = rfmeas.rising_edges(time, clock, high / 2)
     difference, decision, swapped = [], [], []
     for start, following in zip(starts[:-1], starts[1:]):
-        difference.append(mean_before(time, env, start) - mean_before(time, hold, start))
+        difference.append(rfmeas.mean_before(time, env, start, CARRIER)
+                          - rfmeas.mean_before(time, hold, start, CARRIER))
         decision.append(np.interp(following - 0.2e-9, time, q) > high / 2)
         swapped.append(np.interp(start, time, swap) > high / 2)
     return np.array(difference), np.array(decision), np.array(swapped)

@@ -334,6 +334,30 @@ def gain_peak(freq, s21, target=None):
     return float(peak), float(top), error
 
 
+
+# TRANSIENT TRACES
+
+def rising_edges(time, signal, level):
+    """Times where signal rises through level, interpolated."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasurementError("time and signal differ in shape")
+    above = signal > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(index) == 0:
+        raise MeasurementError("no rising edge")
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def mean_before(time, signal, at, span):
+    """Mean of signal over the span that ends at the time at."""
+    window = (time > at - span) & (time <= at)
+    if not window.any():
+        raise MeasurementError(f"no samples in the {span:.4g} s before {at:.4g} s")
+    return float(np.mean(signal[window]))
+
+
 # NOISE FIGURE
 
 def noise_figure(onoise_total, onoise_source, source_kelvin=T0):

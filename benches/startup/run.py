@@ -5,6 +5,8 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from tools import rfmeas
@@ -42,15 +44,45 @@ def setting(name):
     return os.environ[name]
 
 
+def instance_nets(fields):
+    """Nets of an X line: the fields between the name and the first key=value, less the model."""
+    end = next((i for i, field in enumerate(fields) if "=" in field), len(fields))
+    return fields[1:end - 1]
+
+
+def without_shorted(text):
+    """The netlist less the instances whose every terminal is on one net.
+
+    Such a device (a dummy tied wholly to vss) adds nothing to any node's equation, but the
+    simulator still evaluates it at every Newton step. Returns the text and the count dropped.
+    """
+    kept, dropped = [], 0
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0][0] in "Xx":
+            if index + 1 < len(lines) and lines[index + 1].startswith("+"):
+                raise rfmeas.MeasurementError(f"instance {fields[0]} continues on the next line")
+            nets = instance_nets(fields)
+            if len(nets) >= 2 and len(set(nets)) == 1:
+                dropped += 1
+                continue
+        kept.append(line)
+    return "\n".join(kept) + "\n", dropped
+
+
 def prepare(folder):
     netlist = Path(setting("SIGNOFF_NETLIST"))
     header = Path(setting("SIGNOFF_HEADER"))
     check_netlist(netlist)
     stage_logic(folder)
+    trimmed, _ = without_shorted(netlist.read_text())
+    (folder / "trimmed.spice").write_text(trimmed)
     (folder / "startup.inc").write_text(
-        "* Written by benches/startup/run.py for this run\n"
+        "* Written by benches/startup/run.py for this run: the sign-off netlist less its shorted\n"
+        "* dummies\n"
         f'.include "{header}"\n'
-        f'.include "{netlist}"\n'
+        f'.include "{folder / "trimmed.spice"}"\n'
         f'.include "{ROOT / "blocks" / "osarel.sp"}"\n')
     for name in ("search.sp", "all_codes.sp", "small_signal.sp"):
         shutil.copyfile(DECKS / name, folder / name)
@@ -63,13 +95,44 @@ def simulate(folder, name, outputs):
 # SEARCH
 
 def search(folder):
-    simulate(folder, "search", ["search_end.txt"])
+    simulate(folder, "search", ["search_end.txt", "search_trace.txt"])
     bits = [f"c{bit}_end" for bit in range(5)]
     end = rfmeas.read_printed(folder / "search_end.txt", ["time_end", "done_end"] + bits)
     high = float(setting("SIGNOFF_VDD")) / 2
     if end["done_end"] < high:
         raise rfmeas.MeasurementError("the search did not finish (done is low at the end)")
     return sum(1 << bit for bit, name in enumerate(bits) if end[name] > high), end["time_end"]
+
+
+# SEARCH TRACE
+
+TRACE = ["v(cmp_en)", "v(smp)", "v(xdut.xcore.env)", "v(xdut.xcore.hold)"] + [f"v(c{bit})" for bit in range(5)]
+CARRIER = 1 / CENTRE
+
+
+def code_at(trace, time, high):
+    return sum(1 << bit for bit in range(5)
+               if rfmeas.value_at(trace.scale, trace[f"v(c{bit})"], time) > high / 2)
+
+
+def compare_levels(trace, high):
+    """env minus hold over the carrier period before each rise of cmp_en, and the code then."""
+    starts = rfmeas.rising_edges(trace.scale, trace["v(cmp_en)"], high / 2)
+    env, hold = trace["v(xdut.xcore.env)"], trace["v(xdut.xcore.hold)"]
+    levels = [rfmeas.mean_before(trace.scale, env, start, CARRIER)
+              - rfmeas.mean_before(trace.scale, hold, start, CARRIER) for start in starts]
+    return np.array(starts), np.array(levels), [code_at(trace, start, high) for start in starts]
+
+
+def kept_codes(trace, high):
+    """Codes whose SAMPLE cycles follow their compares: every rise of smp after the first, which
+    starts the tracking of code 0."""
+    samples = rfmeas.rising_edges(trace.scale, trace["v(smp)"], high / 2)
+    return [code_at(trace, start, high) for start in samples[1:]]
+
+
+def read_trace(path):
+    return rfmeas.read_wrdata(path, TRACE)
 
 
 # EVERY CODE
@@ -109,6 +172,7 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     code, search_end = search(folder)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    kept = kept_codes(read_trace(folder / "search_trace.txt"), float(setting("SIGNOFF_VDD")))
     search_cpu = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
 
     gains = every_code(folder)
@@ -125,6 +189,8 @@ def main():
     print(f"s11_worst_freq_ghz = {s11_freq / 1e9:.4f}")
     print(f"search_cpu_s = {search_cpu:.1f}")
     print(f"search_end_us = {search_end * 1e6:.3f}")
+    print(f"kept_count = {len(kept)}")
+    print(f"# kept codes: {' '.join(map(str, kept)) or 'none'}")
 
 
 if __name__ == "__main__":

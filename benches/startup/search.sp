@@ -53,13 +53,16 @@ Rdet_en det_en_o det_en 1k
 Rswap swap_o swap 1k
 Rcmp_en cmp_en_o cmp_en 1k
 
-* The carrier sets the time step. The trapezoidal rule with reltol 1e-3 takes a quarter
-* of the points of gear with 1e-4 and moves the detector levels by under 1 mV, the same
-* for every code (300 ns from reset at tt, compared by reading both traces).
+* NUMERICS
+* The carrier sets the time step. `make convergence` compares this setting with the sign-off
+* header's Gear rule at reltol 1e-4 on env minus hold at every compare and on the kept codes
+* (doc/search_convergence.md).
 .option reltol=1e-3 method=trap
 
 .control
-save v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(done_late)
+set wr_vecnames
+set wr_singlescale
+save v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(done_late) v(cmp_en) v(smp) v(xdut.xcore.env) v(xdut.xcore.hold)
 * 45 ns of reset, then at most 304 cycles of 20 ns: 2 while the reset synchroniser releases,
 * 21 of tracking and release, 9 for each of 31 kept codes, and two to spare. A lost code takes
 * 6 cycles, so the run stops when done_late rises.
@@ -74,5 +77,6 @@ let c2_end = v(c2)[last]
 let c3_end = v(c3)[last]
 let c4_end = v(c4)[last]
 print time_end done_end c0_end c1_end c2_end c3_end c4_end > search_end.txt
+wrdata search_trace.txt v(cmp_en) v(smp) v(xdut.xcore.env) v(xdut.xcore.hold) v(c0) v(c1) v(c2) v(c3) v(c4)
 .endc
 .end
