@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -483,6 +484,37 @@ def test_run_ngspice_fails(deck, message, tmp_path):
     with pytest.raises(MeasurementError, match=message):
         simulate(deck, tmp_path, ["out.txt"])
     assert (tmp_path / (Path(deck).stem + ".log")).is_file()
+
+
+def test_stop_condition_ends_a_cosim_run(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    sources = [ROOT / "rtl" / name for name in ("peak_search_cosim.sv", "osarel_logic.sv",
+                                                 "reset_synchroniser.sv", "peak_search.sv")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "peak_search_cosim.vvp"),
+                               *map(str, sources)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    log = rfmeas.run_ngspice(CASES / "rfmeas_cosim_stop.sp", tmp_path, ["stop_end.txt"])
+    assert "pause requested" in log
+    end = rfmeas.read_printed(tmp_path / "stop_end.txt", ["time_end", "done_end"])
+    assert 4.1e-6 < end["time_end"] < 4.4e-6 and end["done_end"] > 0.9
+
+
+STOPPED = "1 : condition met: stop  when v(done_late) > 0.9\ndoAnalyses: {}\n"
+
+
+@pytest.mark.parametrize("report", ["pause requested", "Too many iterations without convergence"])
+def test_report_after_a_met_stop_is_the_pause(report):
+    assert rfmeas.failed_lines("Circuit: x\n" + STOPPED.format(report)) == []
+
+
+@pytest.mark.parametrize("log", [
+    "Circuit: x\ndoAnalyses: Too many iterations without convergence\n",
+    "doAnalyses: timestep too small\n1 : condition met: stop  when v(done_late) > 0.9\n",
+    "1 : condition met: stop  when v(a) > 1\nNote: x\ndoAnalyses: iteration limit reached\n",
+])
+def test_report_without_a_met_stop_fails(log):
+    assert rfmeas.failed_lines(log)
 
 
 def test_run_ngspice_removes_stale_output(tmp_path):

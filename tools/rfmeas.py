@@ -20,6 +20,29 @@ class MeasurementError(Exception):
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|cannot open|unknown subckt|"
                         r"could not find|no such (vector|file)|timestep too small|"
                         r"not available or has zero length|^\s*meas\b.*\bfailed!", re.IGNORECASE)
+STOP_LINE = re.compile(r"condition met: stop\b", re.IGNORECASE)
+ANALYSIS_LINE = re.compile(r"^\s*doAnalyses:", re.IGNORECASE)
+
+
+def failed_lines(log):
+    """Lines of an ngspice log that void the run.
+
+    An analysis that ends other than by running to its end reports "doAnalyses: ...". After a
+    met stop condition that report is the pause itself. ngspice then prints the last message
+    left by any Newton failure that the step control had already recovered from (often "Too
+    many iterations without convergence"), so the report's text says nothing there. Anywhere
+    else it is a failed analysis.
+    """
+    lines = log.splitlines()
+    bad = []
+    for index, line in enumerate(lines):
+        if ERROR_LINE.search(line):
+            bad.append(line)
+        elif ANALYSIS_LINE.search(line):
+            before = next((lines[i] for i in range(index - 1, -1, -1) if lines[i].strip()), "")
+            if not STOP_LINE.search(before):
+                bad.append(line)
+    return bad
 
 
 def run_ngspice(deck, folder, outputs=()):
@@ -43,7 +66,7 @@ def run_ngspice(deck, folder, outputs=()):
 
     log = result.stdout + result.stderr
     (folder / (Path(deck).stem + ".log")).write_text(log)
-    bad = [line for line in log.splitlines() if ERROR_LINE.search(line)]
+    bad = failed_lines(log)
     if result.returncode != 0 or bad:
         summary = "\n".join(bad[:10]) or log[-2000:]
         raise MeasurementError(f"ngspice failed on {deck} (exit {result.returncode}):\n{summary}")

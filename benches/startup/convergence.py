@@ -21,19 +21,27 @@ def numerics_line(deck):
     return match.group(1)
 
 
-def variant(deck, setting):
-    """The search deck with the option line of its NUMERICS section replaced. An empty setting
-    leaves the sign-off header's numerics in force."""
-    line = numerics_line(deck)
-    return deck.replace(line, f".option {setting}" if setting else "* header numerics", 1)
+TRAN = re.compile(r"^(tran \S+ \S+ 0 )(\S+)$", re.MULTILINE)
 
 
-def run_variant(folder, setting):
+def variant(deck, setting, step=None):
+    """The search deck with the option line of its NUMERICS section replaced, and its maximum time
+    step if step is given. An empty setting leaves the sign-off header's numerics in force."""
+    if setting is not None:
+        line = numerics_line(deck)
+        deck = deck.replace(line, f".option {setting}" if setting else "* header numerics", 1)
+    if step is not None:
+        if len(TRAN.findall(deck)) != 1:
+            raise rfmeas.MeasurementError("the search deck has no single tran line with a maximum step")
+        deck = TRAN.sub(lambda match: match.group(1) + step, deck)
+    return deck
+
+
+def run_variant(folder, setting, step):
     folder.mkdir(parents=True, exist_ok=True)
     startup.prepare(folder)
     deck = (folder / "search.sp").read_text()
-    if setting is not None:
-        (folder / "search.sp").write_text(variant(deck, setting))
+    (folder / "search.sp").write_text(variant(deck, setting, step))
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     code, end = startup.search(folder)
     stop = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -62,6 +70,7 @@ def main():
     run = sub.add_parser("run", help="run the search deck with other numerics, in SIGNOFF_DIR")
     run.add_argument("--options", default=None,
                      help="the .option settings; empty for the sign-off header's own, none for the deck's")
+    run.add_argument("--step", default=None, help="the maximum time step, none for the deck's")
     check = sub.add_parser("compare", help="compare the traces of two finished runs")
     check.add_argument("reference", type=Path)
     check.add_argument("candidate", type=Path)
@@ -69,7 +78,7 @@ def main():
     arguments = parser.parse_args()
 
     if arguments.action == "run":
-        run_variant(Path(startup.setting("SIGNOFF_DIR")), arguments.options)
+        run_variant(Path(startup.setting("SIGNOFF_DIR")), arguments.options, arguments.step)
         return
     worst, same, count_ref, count, kept_ref, kept = compare(arguments.reference, arguments.candidate, arguments.vdd)
     print(f"compares_reference = {count_ref}")
