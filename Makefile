@@ -8,18 +8,21 @@ MODEL = build/model/osarel.osdi
 GMID = build/gmid/sg13_lv_nmos_tt.csv
 LAYOUT = build/gds/lna_core.gds build/gds/bias_mirror.gds
 
-.PHONY: all deps coils logic model gmid layout test typical signoff corners crossings flow clean
+.PHONY: help all deps coils logic model gmid layout test typical signoff corners crossings convergence flow clean
 
-all: coils logic model gmid layout
+help:  ## this list
+	@grep -E '^[a-z_]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z_]+):.*## /\1\t/' | expand -t 18
 
-deps:
+all: coils logic model gmid layout  ## the coil models, the logic, the compiled model, gm/ID tables and both layouts
+
+deps:  ## the Python packages of requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --no-cache-dir -r requirements.txt
 
-coils: $(COILS)
-logic: $(COSIM)
-model: $(MODEL)
-gmid: $(GMID)
-layout: $(LAYOUT)
+coils: $(COILS)  ## coil models from coils/coils.toml
+logic: $(COSIM)  ## the search logic compiled for d_cosim
+model: $(MODEL)  ## the Verilog-A model compiled by OpenVAF
+gmid: $(GMID)  ## gm/ID tables of sg13_lv devices
+layout: $(LAYOUT)  ## lna_core and bias_mirror drawn by tools/draw_core.py
 
 $(COILS): tools/coilgen.py coils/coils.toml
 	$(PYTHON) tools/coilgen.py coils/coils.toml -o $@
@@ -40,19 +43,19 @@ $(GMID): tools/gmid.py
 build/gds/%.gds: tools/draw_core.py
 	$(PYTHON) tools/draw_core.py $*
 
-test: deps all
+test: deps all  ## the project's tests, as CI runs them
 	$(PYTHON) -m pytest -q tests
 
 # The amplifier at typical: the start-up search with its figures
-typical: deps all
+typical: deps all  ## the start-up bench at tt, the main job
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
-signoff: all
+signoff: all  ## signoff run on both configurations, as CI does
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
 
 # Every bench at every corner, outside CI
-corners: all
+corners: all  ## every bench at every corner, outside CI
 	for bench in stage bank bias detector comparator tuning power startup; do \
 	  for corner in tt ss_hot ss_cold ff_cold; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
@@ -64,7 +67,7 @@ corners: all
 CROSSING_BENCHES = stage bias bank hold hold_search offset comparator tuning power
 CROSSING_CORNERS = ss_cold ff_hot_low ss_passive_bcs ff_passive_wcs
 
-crossings: all
+crossings: all  ## each block's shortest bench at the range crossings, outside CI
 	mkdir -p build/crossings
 	rm -f build/crossings/failed.txt
 	for bench in $(CROSSING_BENCHES); do \
@@ -77,20 +80,40 @@ crossings: all
 	cat build/crossings/*.log
 	! test -s build/crossings/failed.txt || cat build/crossings/failed.txt
 
+# The start-up search deck at the sign-off header's numerics (Gear, reltol 1e-4) against the
+# setting that the bench runs, at tt and ff_cold, outside CI. The reference takes over an hour.
+CONVERGENCE_CORNERS = tt:1.2 ff_cold:1.32
+
+convergence: all  ## the search deck against the header's numerics, tt and ff_cold, outside CI
+	mkdir -p build/convergence
+	for entry in $(CONVERGENCE_CORNERS); do \
+	  corner=$${entry%%:*}; \
+	  for bench in search_reference search_bench; do \
+	    $(SIGNOFF) sim convergence/convergence.toml $$bench --corner $$corner \
+	      --out build/convergence/$$bench.$$corner > build/convergence/$$bench.$$corner.log 2>&1 || exit 1; \
+	  done; \
+	done
+	for entry in $(CONVERGENCE_CORNERS); do \
+	  corner=$${entry%%:*}; \
+	  $(PYTHON) benches/startup/convergence.py compare --vdd $${entry##*:} \
+	    build/convergence/search_reference.$$corner/spec/search_reference/$$corner/search_trace.txt \
+	    build/convergence/search_bench.$$corner/spec/search_bench/$$corner/search_trace.txt || exit 1; \
+	done
+
 # The search logic through the stock OpenROAD flow, by hand
-flow:
+flow:  ## the search logic through the OpenROAD flow into build/flow
 	$(PYTHON) flow/run.py build/flow
 
-clean:
+clean:  ## remove build/
 	rm -rf build
 
 # LAYOUT RULES AND PICTURE
 .PHONY: rules png
 
-rules:
+rules:  ## own layout rule scripts on both layouts
 	$(PYTHON) tools/layout_rules.py $(LAYOUT)
 
-png:
+png:  ## layout pictures for the docs
 	$(PYTHON) tools/plot_layout.py build/gds/lna_core.gds -o doc/lna_core_layout.png
 	$(PYTHON) tools/plot_layout.py build/gds/bias_mirror.gds -o doc/bias_mirror_layout.png --top bias_mirror
 
@@ -100,11 +123,11 @@ png:
 DATASHEET_RUN ?= build/signoff/osarel
 .PHONY: touchstone datasheet datasheet_model
 
-touchstone: deps coils layout
+touchstone: deps coils layout  ## an .s2p file of each corner at its calibrated code
 	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) touchstone
 
-datasheet: deps coils layout png
+datasheet: deps coils layout png  ## datasheet plots and tables from a finished sign-off run
 	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) datasheet
 
-datasheet_model: deps
+datasheet_model: deps  ## datasheet's model plots from a finished sign-off run
 	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) model
