@@ -1,4 +1,6 @@
 import math
+import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 OSDI = ROOT / "build" / "model" / "osarel.osdi"
+COILS = ROOT / "build" / "coils" / "coils.sp"
 
 sys.path.insert(0, str(ROOT))
 from benches.model import run  # noqa: E402
@@ -231,3 +234,50 @@ def test_comparator_cut_needs_a_whole_comparator():
 
 def test_tone_of_minus_20_dbm():
     assert run.tone_volts(-20) == pytest.approx(2 * math.sqrt(2 * 50 * 1e-5))
+
+
+# ONE DIE
+
+# a mismatch draw moves vq of the small die by millivolts
+VQ_AGREEMENT = 20e-6
+
+def mismatch_header(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (kit / ".spiceinit").is_file():
+        pytest.fail(f"{kit} holds no .spiceinit (check PDK_ROOT)")
+    if not COILS.is_file():
+        pytest.fail(f"{COILS} is missing (make coils)")
+    shutil.copyfile(kit / ".spiceinit", folder / ".spiceinit")
+    libraries = [("cornerMOSlv.lib", "mos_tt_mismatch"), ("cornerRES.lib", "res_typ_mismatch"),
+                 ("cornerCAP.lib", "cap_typ_mismatch")]
+    header = folder / "header.spice"
+    header.write_text("".join(f".lib {kit / 'models' / name} {section}\n" for name, section in libraries)
+                      + ".option seed=7 method=gear reltol=1e-4 rshunt=1e12\n.temp 27\n.param vdd=1.2 coil_rs=1\n"
+                      + f'.include "{COILS}"\n')
+    return header
+
+
+def die_vq(folder, monkeypatch, patch=None):
+    """vq of one sample of the small die as blocks.sp and envelope.sp measure it."""
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "model_die.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(mismatch_header(folder)))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    monkeypatch.setattr(run, "COMPARATOR_DEVICES", 0)
+    header, netlist = run.prepare(folder)
+    if patch:
+        subprocess.run(["patch", "-s", str(folder / "blocks.sp"), str(CASES / patch)], check=True)
+    rfmeas.run_ngspice(folder / "blocks.sp", folder, ["detector.txt"])
+    blocks = rfmeas.read_printed(folder / "detector.txt", ["env_on"])["env_on"]
+    tone = run.envelope(folder, header, netlist, 31, 0, 1.2)["env_quiet"]
+    return blocks, tone
+
+
+def test_decks_of_a_sample_see_one_vq(tmp_path, monkeypatch):
+    blocks, tone = die_vq(tmp_path, monkeypatch)
+    assert tone - blocks == pytest.approx(0, abs=VQ_AGREEMENT)
+    assert "X7 " not in (tmp_path / "die.spice").read_text()
+
+
+def test_decks_in_two_orders_see_two_dies(tmp_path, monkeypatch):
+    blocks, tone = die_vq(tmp_path, monkeypatch, "model_blocks_mirror_first.patch")
+    assert abs(tone - blocks) > 10 * VQ_AGREEMENT

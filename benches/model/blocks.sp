@@ -1,8 +1,8 @@
 Osarel model fit: block simulations of the extracted core and bias mirror
 
-* Runs in the bench's run folder, which holds blocks.inc (corner, the extracted bias mirror and
-* lna_core_probe, the extracted core with env, hold, fs and gf brought out as ports). Every result
-* is written to a file that benches/model/run.py reads.
+* Runs in the bench's run folder, which holds blocks.inc (corner, the extracted netlist less its
+* shorted dummies, and lna_core_probe, the extracted core with env, hold, fs and gf brought out
+* as ports). Every result is written to a file that benches/model/run.py reads.
 .include "blocks.inc"
 
 * SUPPLIES
@@ -11,7 +11,6 @@ Vvdd vdd 0 dc {vdd} ac 0
 Vmirror vdd_m 0 {vdd}
 Iref 0 iref 100u
 Rref iref 0 100k
-Xbias iref vb vbd_m vdd_m 0 bias_mirror
 Vshift vbd_m vbd 0
 
 * PORTS
@@ -39,7 +38,10 @@ Ifs 0 xdet_fs dc 0
 Cfs xdet_fs 0 1a
 Cgf xdet_gf 0 1a
 
+* The kit draws mismatch per device in netlist order, so the core comes before the mirror here
+* as in envelope.sp and the chip, and both decks simulate one die.
 Xcore rf s d out vb vbd b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 env hold xdet_fs xdet_gf lna_core_probe
+Xbias iref vb vbd_m vdd_m 0 bias_mirror
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 Osarel model fit: detector levels with the tone, in the whole extracted circuit
 
-* Runs in the bench's run folder, which holds envelope.inc (corner, the extracted core and bias
-* mirror, and the two codes of this run) from benches/model/run.py. The stage drives the tank from
+* Runs in the bench's run folder, which holds envelope.inc (corner, the extracted netlist of
+* blocks.sp, and the two codes of this run) from benches/model/run.py. The stage drives the tank from
 * the -20 dBm tone, so the tank's swing is the real one, compression included, and env follows it.
 * The detector tracks throughout, and the code rises from the low one to the top at 40 ns, so that
 * env climbs, which the follower does fast.
@@ -46,11 +46,12 @@ Xcoils rfin rf s 0 vdd d 0 coils
 .control
 set num_threads=1
 tran 0.1n 80n 0 25p
+meas tran env_quiet find v(xcore.env) at=0
 meas tran env_low avg v(xcore.env) from=30n to=40n
 meas tran env_top avg v(xcore.env) from=70n to=80n
 meas tran d_top_peak max v(d) from=70n to=80n
 meas tran d_top_mean avg v(d) from=70n to=80n
 let swing_top = d_top_peak - d_top_mean
-print env_top env_low swing_top > envelope_levels.txt
+print env_top env_low swing_top env_quiet > envelope_levels.txt
 .endc
 .end

@@ -127,15 +127,21 @@ def prepare(folder):
     startup.check_netlist(netlist)
     if not OSDI.is_file():
         raise ModelError(f"{OSDI} is missing (make model)")
-    lines = core_lines(netlist)
+
+    # Every deck of a sample reads this one netlist and places the core before the mirror, since
+    # the kit draws mismatch per device in netlist order and a sample must be one die.
+    die = folder / "die.spice"
+    trimmed, _ = startup.without_shorted(netlist.read_text())
+    die.write_text(trimmed)
+    lines = core_lines(die)
     note = "* Written by benches/model/run.py for this run\n"
     (folder / "blocks.inc").write_text(
-        note + f'.include "{header}"\n.include "{netlist}"\n' + "\n".join(probe_core(lines)) + "\n")
+        note + f'.include "{header}"\n.include "{die}"\n' + "\n".join(probe_core(lines)) + "\n")
     (folder / "comparator.inc").write_text(note + "\n".join(cut_comparator(lines)) + "\n")
     startup.stage_logic(folder)
     for name in ("blocks.sp", "envelope.sp", "model_ac.sp", "model_search.sp"):
         (folder / name).write_text((DECKS / name).read_text())
-    return header, netlist
+    return header, die
 
 
 # BLOCK SIMULATIONS AND FIT
@@ -220,20 +226,28 @@ def model_codes(folder):
     return gains, swings, errors
 
 
-def tone_levels(folder, header, netlist, detector, swings, vdd):
-    """Runs the whole circuit with the tone at the codes of the smallest and largest linear swing,
-    and refits the swing table and the follower's gain k to env at both. Returns the detector and
-    the table."""
-    top, low = int(np.argmax(swings)), int(np.argmin(swings))
+def envelope(folder, header, netlist, top, low, vdd):
+    """env with the tone at the low code and then the top one, and env before the tone."""
     levels = " ".join(f"top{bit}={vdd * (top >> bit & 1):g} low{bit}={vdd * (low >> bit & 1):g}" for bit in range(5))
     (folder / "envelope.inc").write_text(
         "* Written by benches/model/run.py for this run\n"
         f'.include "{header}"\n.include "{netlist}"\n.param {levels}\n')
     rfmeas.run_ngspice(folder / "envelope.sp", folder, ["envelope_levels.txt"])
-    env = rfmeas.read_printed(folder / "envelope_levels.txt", ["env_top", "env_low", "swing_top"])
+    return rfmeas.read_printed(folder / "envelope_levels.txt", ["env_top", "env_low", "swing_top", "env_quiet"])
+
+
+def tone_levels(folder, header, netlist, detector, swings, vdd):
+    """Runs the whole circuit with the tone at the codes of the smallest and largest linear swing,
+    and refits the swing table and the follower's gain k to env at both. Returns the detector and
+    the table."""
+    top, low = int(np.argmax(swings)), int(np.argmin(swings))
+    env = envelope(folder, header, netlist, top, low, vdd)
+    # blocks.sp holds d at vdd and envelope.sp feeds it through the coils, which moves vq by a
+    # corner's own offset. Across the samples of one corner the offset must stay put.
+    vq_offset = env["env_quiet"] - detector["vq"]
     alpha, beta, k = fit.fit_swing(detector["vq"], detector["nut"], (swings[low], env["env_low"]),
                                    (swings[top], env["env_top"]), env["swing_top"])
-    return dict(detector, k=k, beta=beta), [alpha * swing ** beta for swing in swings]
+    return dict(detector, k=k, beta=beta, vq_offset=vq_offset), [alpha * swing ** beta for swing in swings]
 
 
 def model_search(folder):
@@ -278,6 +292,7 @@ def print_model(result):
     print(f"bank_sum_error = {result['checks']['bank_sum_error']:.4f}")
     for name in ("k", "nut", "vq", "itail", "eps", "eps_slope", "beta"):
         print(f"detector_{name} = {result['detector'][name]:.5g}")
+    print(f"detector_vq_offset_mv = {result['detector']['vq_offset'] * 1e3:.4f}")
     print(f"model_fit_cpu_s = {result['fit_cpu_s']:.1f}")
     print(f"model_search_cpu_s = {result['search_cpu_s']:.1f}")
     return best, best_code
