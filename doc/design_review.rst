@@ -8,7 +8,7 @@ that the design carries, and the test or run that covers it. A second reading of
 specification added cases C1 and C2, which were not simulated when they were raised. A reading
 of the first landing as built added F1 to F5. The cure of F3 changed the detector, so it was
 reviewed again by working cases through the change (D1 to D4), the drawn core added L1 to L3,
-and the model added M1 and M2.
+and the model added M1 and M2. A review of the specification as built added G4.
 
 Findings
 --------
@@ -228,3 +228,29 @@ Findings
      - The model search keeps the sign-off header's Gear rule at reltol 1e-4. Every sample
        finishes, and the trapezoidal rule at 1e-4 gives the same nominal codes.
      - mc bench (mc_cal, 200 samples at ss_hot), model bench, design note on the model search
+
+Review of the built specification
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G4
+     - A Monte Carlo sample mixed dies. The kit draws mismatch per device in netlist order, and
+       blocks.sp placed the bias mirror before the core where envelope.sp placed the core first,
+       so vq and env with the tone came from different draws and the swing fit took up the
+       difference (k spread 0.420 to 0.450 over three samples at ss_hot).
+     - medium
+     - Every deck of a sample reads one netlist less its shorted dummies, with the core before
+       the mirror. envelope.sp reports vq before the tone, and the bench prints its offset from
+       blocks.sp, which stays at the corner's level (sigma 0.07 mV, k 0.4285 to 0.4297). The
+       comparator of the model search still takes the first draws of the seed.
+     - test_decks_of_a_sample_see_one_vq and test_decks_in_two_orders_see_two_dies
+       (tests/test_model.py), mc bench at ss_hot with 3 samples (design note on the model
+       search's speed)

@@ -58,9 +58,12 @@ Xcmp env hold swap cmp_en q vdd 0 comparator
 
 .control
 set num_threads=1
+* The XSPICE devices force trtol to 1. At the default of 7 the search keeps and chooses the same
+* codes with about a third fewer time points (doc/model_search_speed.md).
+set xtrtol=7
 set wr_vecnames
 set wr_singlescale
-save v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(done_late) v(env) v(hold) v(q)
+save v(cmp_en) v(smp) v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(done_late) v(env) v(hold) v(q)
 * 45 ns of reset, at most 304 cycles of 20 ns (two of them in the reset synchroniser), and the
 * run stops when done_late rises
 stop when v(done_late) > 0.9
@@ -75,6 +78,6 @@ let c3_end = v(c3)[last]
 let c4_end = v(c4)[last]
 print time_end done_end c0_end c1_end c2_end c3_end c4_end > search_end.txt
 linearize
-wrdata model_trace.txt v(env) v(hold) v(q) v(c0) v(c1) v(c2) v(c3) v(c4)
+wrdata model_trace.txt v(cmp_en) v(smp) v(env) v(hold) v(q) v(c0) v(c1) v(c2) v(c3) v(c4)
 .endc
 .end

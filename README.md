@@ -140,6 +140,12 @@ tone in the whole circuit at two codes. The model then runs the start-up search 
 comparator cut from the extracted core and the logic through d_cosim, with a time step that follows
 the logic, not the carrier. doc/verilog_a_model.md gives its equations and each fit.
 
+Every deck of a sample reads the sign-off netlist less its shorted dummies, with the core placed
+before the bias mirror, because the kit draws mismatch per device in netlist order and a sample
+must be one die. The mc bench prints vq of the envelope deck less that of the block simulations
+(detector_vq_offset_mv), a level of each corner that stays put from sample to sample
+(doc/model_search_speed.md).
+
 | Bench | What it runs | Figures |
 |---|---|---|
 | model | the model's search, and the transistor start-up search at the same corner | s21_err_db: the model's S21 at its own code less the transistors' at theirs |
@@ -301,6 +307,12 @@ sample are above theirs, and the CI run is above the 30 minutes aimed at. The mo
 Gear at reltol 1e-4 so that every sample finishes (doc/model_search_agreement.md). With the
 damped trapezoidal rule at reltol 1e-3 a sample had taken 37 s on average (clean-clone CI run of
 a568085).
+
+Leaving the shorted dummies out of the model's decks and setting `xtrtol=7` in the model search
+brought a sample at ss_hot from 40.0 s to 29.6 s and at ff_cold from 39.1 s to 32.0 s (mc bench,
+nominal devices, runs of 2c24ea5 and of the change, on a shared machine). The search then costs
+about 3.1 s a simulated microsecond against 4.7 s (tt), so a search that runs its whole 6.0 us
+would still take about 19 s, and envelope.sp takes 11.7 s. A sample stays far above 7 s.
 
 ## Datasheet
 
