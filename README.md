@@ -310,7 +310,7 @@ a568085).
 
 Leaving the shorted dummies out of the model's decks and setting `xtrtol=7` in the model search
 brought a sample at ss_hot from 40.0 s to 29.6 s and at ff_cold from 39.1 s to 32.0 s (mc bench,
-nominal devices, runs of 2c24ea5 and of the change, on a shared machine). The search then costs
+nominal devices, runs of 2c24ea5 and 0050e4f on a shared machine). The search then costs
 about 3.1 s a simulated microsecond against 4.7 s (tt), so a search that runs its whole 6.0 us
 would still take about 19 s, and envelope.sp takes 11.7 s. A sample stays far above 7 s.
 

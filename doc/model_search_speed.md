@@ -67,14 +67,14 @@ Each search was rerun with trtol left at 1 in a copy of its run folder, with the
 | Case | Kept codes | Chosen code | Largest change of env minus hold at a compare (62 compares) | Smallest env minus hold |
 |---|---|---|---|---|
 | tt, nominal (run of 2c24ea5) | 12, both | 12, both | 0.051 mV | 0.038 mV |
-| ff_cold, nominal (run of 1adf34f with xtrtol) | 8, 18, both | 18, both | 0.080 mV | 0.002 mV |
-| ss_hot, nominal (run of 1adf34f with xtrtol) | none, both | 0, both | 0.011 mV | 0.089 mV |
-| ss_hot, sample 1 of 3 (run of 1adf34f with xtrtol) | 1, 3, 5, 7, both | 7, both | 0.011 mV | 0.004 mV |
+| ff_cold, nominal (run of 0050e4f) | 8, 18, both | 18, both | 0.080 mV | 0.002 mV |
+| ss_hot, nominal (run of 0050e4f) | none, both | 0, both | 0.011 mV | 0.089 mV |
+| ss_hot, sample 1 of 3 (run of 0050e4f) | 1, 3, 5, 7, both | 7, both | 0.011 mV | 0.004 mV |
 
 ## The envelope deck's numerics
 
 envelope.sp sets `.option reltol=1e-3 method=trap` after the configuration's Gear rule at
-reltol 1e-4. Its copy at tt from the run of 1adf34f, with the option line and without it:
+reltol 1e-4. Its copy from the tt run of 1adf34f, with the option line and without it:
 
 | Setting | env_low | env_top | Time points | CPU time |
 |---|---|---|---|---|
@@ -92,6 +92,7 @@ settled at the low code by 25 ns, so the deck keeps its 80 ns.
 ## The model's figures before and after
 
 The mc bench with nominal devices gave the same model_code, model_best_code and model_s21_db at
-tt (12, 19, 15.344 dB), ff_cold (18, 29, 16.841 dB) and ss_hot (0, 11, 13.417 dB) before the
-change (run of 2c24ea5) and with both changes. The three samples at ss_hot gave the same codes
+tt (12, 19, 15.344 dB), ff_cold (18, 29, 16.841 dB), ss_hot (0, 11, 13.417 dB) and ss_cold
+(8, 13, 14.954 dB) before the
+change (run of 2c24ea5) and with both changes (run of 0050e4f). The three samples at ss_hot gave the same codes
 and S21 with and without xtrtol.
