@@ -93,6 +93,5 @@ settled at the low code by 25 ns, so the deck keeps its 80 ns.
 
 The mc bench with nominal devices gave the same model_code, model_best_code and model_s21_db at
 tt (12, 19, 15.344 dB), ff_cold (18, 29, 16.841 dB), ss_hot (0, 11, 13.417 dB) and ss_cold
-(8, 13, 14.954 dB) before the
-change (run of 2c24ea5) and with both changes (run of 0050e4f). The three samples at ss_hot gave the same codes
-and S21 with and without xtrtol.
+(8, 13, 14.954 dB) before the change (run of 2c24ea5) and with both changes (run of 0050e4f).
+The three samples at ss_hot gave the same codes and S21 with and without xtrtol.
