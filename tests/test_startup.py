@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,3 +110,120 @@ def test_decks_take_the_core_from_the_netlist_alone():
         includes = re.findall(r'^\.include\s+"?([^"\s]+)', text, re.MULTILINE)
         assert "startup.inc" in includes, name
         assert not any("blocks/" in path or "lna_core" in path for path in includes), name
+
+
+# NETLIST TRIM
+
+def subckt_lines(text):
+    return [line for line in text.splitlines() if line.startswith(("X", "C"))]
+
+
+def test_shorted_dummies_are_dropped():
+    text, dropped = startup.without_shorted((CASES / "startup_fingers.spice").read_text())
+    names = [line.split()[0] for line in subckt_lines(text)]
+    assert dropped == 2
+    assert "X6" not in names and "X7" not in names
+    assert {"X1", "X3", "X5", "X8", "X9", "X10", "C1"} <= set(names)
+
+
+def test_instance_on_two_lines_fails():
+    with pytest.raises(rfmeas.MeasurementError):
+        startup.without_shorted("X1 d g s vss sg13_lv_nmos w=1u\n+ l=0.13u\n")
+
+
+def test_identical_fingers_are_merged():
+    trimmed, _ = startup.without_shorted((CASES / "startup_fingers.spice").read_text())
+    text, removed = startup.merged_parallel(trimmed)
+    lines = {line.split()[0]: line for line in subckt_lines(text)}
+    assert removed == 3
+    assert lines["X1"].endswith(" m=4")
+    assert not any(name in lines for name in ("X2", "X4", "X10"))
+    # the other orientation and the other junction stay apart, and capacitors are not merged
+    assert "m=" not in lines["X3"] and "m=" not in lines["X5"]
+    assert "X8" in lines and "X9" in lines and "m=" not in lines["X8"]
+
+
+def test_instance_with_m_fails():
+    with pytest.raises(rfmeas.MeasurementError):
+        startup.merged_parallel("X1 d g s vss sg13_lv_nmos w=1u l=0.13u m=2\n")
+
+
+def test_sampled_header(tmp_path):
+    nominal, sample = tmp_path / "nominal.spice", tmp_path / "sample.spice"
+    nominal.write_text(".lib cornerMOSlv.lib mos_tt\n")
+    sample.write_text(".lib cornerMOSlv.lib mos_tt_mismatch\n")
+    assert not startup.sampled(nominal) and startup.sampled(sample)
+
+
+def kit_header():
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (models / "models" / "cornerMOSlv.lib").is_file():
+        pytest.fail(f"the kit's models are not under {models}")
+    return models, (f".lib {models}/models/cornerMOSlv.lib mos_tt\n"
+                    f".lib {models}/models/cornerCAP.lib cap_typ\n")
+
+
+def solve_fingers(folder, netlist):
+    models, header = kit_header()
+    folder.mkdir()
+    shutil.copyfile(models / ".spiceinit", folder / ".spiceinit")
+    (folder / "fingers.inc").write_text(header + netlist)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", str(CASES / "startup_fingers.sp")], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:]
+    values = rfmeas.read_printed(folder / "op.txt", ["i(vd)"])
+    values.update(rfmeas.read_printed(folder / "ac.txt", ["gate_b", "drain_g"]))
+    return values
+
+
+def test_merged_fingers_solve_the_same(tmp_path):
+    text = (CASES / "startup_fingers.spice").read_text()
+    trimmed, _ = startup.without_shorted(text)
+    merged, _ = startup.merged_parallel(trimmed)
+    apart = solve_fingers(tmp_path / "apart", text)
+    together = solve_fingers(tmp_path / "together", merged)
+    for name, value in apart.items():
+        assert together[name] == pytest.approx(value, rel=1e-6), name
+    # six live fingers draw about 0.38 mA, and three without their m would draw half
+    assert abs(apart["i(vd)"]) > 3e-4
+
+
+# SEARCH TRACE
+
+def write_trace(path, compares, samples, vdd=1.2):
+    """A search trace with compares (time, env, hold, code) and samples (time, code)."""
+    step = 5e-12
+    time = np.arange(0, 1.2e-6, step)
+    cmp_en, smp = np.zeros_like(time), np.zeros_like(time)
+    env, hold = np.full_like(time, 0.70), np.full_like(time, 0.70)
+    code = np.zeros_like(time, dtype=int)
+    for start, env_level, hold_level, value in compares:
+        window = (time >= start - 10e-9) & (time < start + 20e-9)
+        env[window], hold[window], code[window] = env_level, hold_level, value
+        cmp_en[(time >= start) & (time < start + 4e-9)] = vdd
+    for start, value in samples:
+        smp[(time >= start) & (time < start + 40e-9)] = vdd
+        code[(time >= start - 30e-9) & (time < start + 40e-9)] = value
+    columns = [time, cmp_en, smp, env, hold] + [vdd * ((code >> bit) & 1) for bit in range(5)]
+    header = "time " + " ".join(startup.TRACE)
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+def test_compare_levels_and_kept_codes(tmp_path):
+    path = tmp_path / "trace.txt"
+    write_trace(path, [(300e-9, 0.7031, 0.7002, 1), (500e-9, 0.6990, 0.7015, 2), (700e-9, 0.7100, 0.7040, 3)],
+                [(50e-9, 0), (350e-9, 1), (900e-9, 3)])
+    trace = startup.read_trace(path)
+    starts, levels, codes = startup.compare_levels(trace, 1.2)
+    assert np.allclose(starts, [300e-9, 500e-9, 700e-9], atol=6e-12)
+    assert np.allclose(levels * 1000, [2.9, -2.5, 6.0], atol=1e-6)
+    assert codes == [1, 2, 3]
+    assert startup.kept_codes(trace, 1.2) == [1, 3]
+
+
+def test_trace_without_compares_fails(tmp_path):
+    path = tmp_path / "trace.txt"
+    write_trace(path, [], [(50e-9, 0)])
+    with pytest.raises(rfmeas.MeasurementError):
+        startup.compare_levels(startup.read_trace(path), 1.2)

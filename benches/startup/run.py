@@ -71,16 +71,63 @@ def without_shorted(text):
     return "\n".join(kept) + "\n", dropped
 
 
+MULTIPLIED = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def merged_parallel(text):
+    """The netlist with the identical fingers of each kit transistor as one instance with m.
+
+    The extraction gives every finger of a device its own instance, with the same nets, size and
+    junctions. The kit's transistor scales its currents and charges by m exactly, so at nominal
+    devices the merged netlist solves the same equations at about a third of the device
+    evaluations. Mismatch is drawn per instance, so a sampled run keeps the fingers apart.
+    Returns the text and the count of instances removed.
+    """
+    first, count = {}, {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Xx":
+            continue
+        nets = instance_nets(fields)
+        model = fields[len(nets) + 1] if len(fields) > len(nets) + 1 else ""
+        if model not in MULTIPLIED:
+            continue
+        if any(field.lower().startswith("m=") for field in fields):
+            raise rfmeas.MeasurementError(f"instance {fields[0]} already carries m")
+        key = tuple(fields[1:])
+        first.setdefault(key, index)
+        count[key] = count.get(key, 0) + 1
+    keep = {index: count[key] for key, index in first.items()}
+    merged = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and tuple(fields[1:]) in first:
+            if index not in keep:
+                continue
+            if keep[index] > 1:
+                line = f"{line} m={keep[index]}"
+        merged.append(line)
+    return "\n".join(merged) + "\n", len(lines) - len(merged)
+
+
+def sampled(header):
+    """True when the header draws mismatch (the kit's *_mismatch corner sections)."""
+    return "_mismatch" in header.read_text()
+
+
 def prepare(folder):
     netlist = Path(setting("SIGNOFF_NETLIST"))
     header = Path(setting("SIGNOFF_HEADER"))
     check_netlist(netlist)
     stage_logic(folder)
     trimmed, _ = without_shorted(netlist.read_text())
+    if not sampled(header):
+        trimmed, _ = merged_parallel(trimmed)
     (folder / "trimmed.spice").write_text(trimmed)
     (folder / "startup.inc").write_text(
         "* Written by benches/startup/run.py for this run: the sign-off netlist less its shorted\n"
-        "* dummies\n"
+        "* dummies, with parallel fingers merged at nominal devices\n"
         f'.include "{header}"\n'
         f'.include "{folder / "trimmed.spice"}"\n'
         f'.include "{ROOT / "blocks" / "osarel.sp"}"\n')
