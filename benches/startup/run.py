@@ -179,7 +179,16 @@ def kept_codes(trace, high):
 
 
 def read_trace(path):
-    return rfmeas.read_wrdata(path, TRACE)
+    """The search trace, with the repeated time points that the event-driven devices add (several
+    solutions at one instant) cut to the last solution at each instant."""
+    trace = rfmeas.read_wrdata(path, TRACE)
+    time = trace.scale
+    if np.any(np.diff(time) < 0):
+        raise rfmeas.MeasurementError(f"{path}: time runs backwards")
+    keep = np.append(np.diff(time) > 0, True)
+    trace.scale = time[keep]
+    trace.vectors = {name: values[keep] for name, values in trace.vectors.items()}
+    return trace
 
 
 # EVERY CODE
