@@ -228,3 +228,27 @@ Findings
      - The model search keeps the sign-off header's Gear rule at reltol 1e-4. Every sample
        finishes, and the trapezoidal rule at 1e-4 gives the same nominal codes.
      - mc bench (mc_cal, 200 samples at ss_hot), model bench, design note on the model search
+
+Review of the built specification
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G9
+     - The flow's tests could not catch a swapped corner or a wrong pick. Their one timing log
+       has setup worst at slow and hold worst at fast, and its violation counts only fall, so a
+       reader that takes setup at slow only, hold at fast only and the least count passed all 13
+       tests.
+     - medium
+     - A timing log with setup worst at fast and hold worst at slow, listed fast first, and a
+       routing log whose count falls from 8 to 3 and rises to 5 at the end. Readers with either
+       corner fixed or with the least count were run against the tests and failed.
+     - tests/test_flow.py (test_slack_setup_worst_at_fast_hold_worst_at_slow,
+       test_violations_rising_at_the_end)

@@ -32,6 +32,10 @@ def test_slack_is_the_worst_over_both_corners():
     assert flow.parse_slack(case("flow_timing.log")) == (14.9891, 0.1223)
 
 
+def test_slack_setup_worst_at_fast_hold_worst_at_slow():
+    assert flow.parse_slack(case("flow_timing_fast_setup.log")) == (14.8032, 0.0874)
+
+
 @pytest.mark.parametrize("name", ["flow_timing_no_fast.log", "flow_timing_garbled.log",
                                   "flow_timing_no_path.log"])
 def test_bad_timing_report_fails(name):
@@ -49,6 +53,10 @@ def test_empty_timing_report_fails():
 def test_violations_are_the_last_count():
     assert flow.parse_violations(case("flow_route.log")) == 0
     assert flow.parse_violations(case("flow_route_left.log")) == 8
+
+
+def test_violations_rising_at_the_end():
+    assert flow.parse_violations(case("flow_route_rising.log")) == 5
 
 
 @pytest.mark.parametrize("name", ["flow_route_unfinished.log", "flow_route_garbled.log"])
