@@ -77,7 +77,7 @@ crossings: all
 	cat build/crossings/*.log
 	! test -s build/crossings/failed.txt || cat build/crossings/failed.txt
 
-# The search logic through the stock OpenROAD flow, by hand
+# The search logic through the stock OpenROAD flow, outside sign-off
 flow:
 	$(PYTHON) flow/run.py build/flow
 

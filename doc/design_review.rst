@@ -1,14 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by working concrete cases through it by hand
-(headroom, tuning range, stability and start-up at the worst corner, the search sequence and the
-CPU time of the longest run). Each finding below gives the failing case, its severity, the fix
-that the design carries, and the test or run that covers it. A second reading of the plan and the
-specification added cases C1 and C2, which were not simulated when they were raised. A reading
-of the first landing as built added F1 to F5. The cure of F3 changed the detector, so it was
-reviewed again by working cases through the change (D1 to D4), the drawn core added L1 to L3,
-and the model added M1 and M2.
+The plan was reviewed before any design work. Concrete cases were worked through it as hand
+calculations (headroom, tuning range, stability and start-up at the worst corner, the search
+sequence and the CPU time of the longest run). Each finding below gives the failing case, its
+severity, the fix that the design carries, and the test or run that covers it. A second reading of
+the plan and the specification added cases C1 and C2, which were not simulated when they were
+raised. A reading of the first landing as built added F1 to F5. The cure of F3 changed the detector,
+so it was reviewed again by working cases through the change (D1 to D4), the drawn core added L1 to
+L3, the model added M1 and M2, and a review of the built specification added the G rows at the end.
 
 Findings
 --------
@@ -252,3 +252,14 @@ Review of the built specification
        corner fixed or with the least count were run against the tests and failed.
      - tests/test_flow.py (test_slack_setup_worst_at_fast_hold_worst_at_slow,
        test_violations_rising_at_the_end)
+   * - G10
+     - The datasheet named peak_search as the IP's logic and had det_en rise on the first clock
+       edge. The hardened block is osarel_logic, whose two-flop reset synchroniser releases
+       peak_search on the second edge after rst_n rises, so the search takes its first step on
+       the third.
+     - low
+     - The datasheet's parts list, port table and start-up sequence follow rtl/osarel_logic.sv.
+       det_en and smp rise on the third edge, and done rises after the last code, on edge 210
+       with no code kept and edge 303 with every code kept (4.18 to 6.06 us after rst_n rises).
+     - logic bench (reset bench of osarel_logic: outputs held through both synchroniser edges,
+       first step on the next), tests/test_logic.py (test_early_release_is_caught)

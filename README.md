@@ -99,8 +99,8 @@ $FLOW_HOME, platform ihp-sg13g2) with flow/config.mk and flow/constraint.sdc, an
 routed design with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners,
 with the flow's extracted parasitics and a derate of 0.95 early and 1.05 late. It prints the worst
 setup and hold slack over both corners and the detailed router's count of violations left. Under
-`signoff run` it is the bench flow and works in $SIGNOFF_DIR. By hand, `make flow` runs it into
-build/flow, or `python3 flow/run.py FOLDER` into any folder outside the source tree.
+`signoff run` it is the bench flow and works in $SIGNOFF_DIR. Outside sign-off, `make flow` runs it
+into build/flow, or `python3 flow/run.py FOLDER` into any folder outside the source tree.
 
 The clock is 20 ns. Every clocked port leaves a fifth of the period (4 ns) outside the logic, for
 the comparator behind q and for the 1 kohm lines that the outputs drive into the core. rst_n is
@@ -332,7 +332,7 @@ block's shortest bench at the crossings of the supply and temperature ranges, bo
 
 | Path | Contents |
 |---|---|
-| blocks/ | the hand-written subcircuits |
+| blocks/ | the schematic subcircuits of every block |
 | benches/ | ngspice benches and the scripts that measure them |
 | rtl/ | the search logic (top, reset synchroniser, peak search) and its d_cosim wrapper |
 | flow/ | OpenROAD flow settings, constraints and script of the search logic |

@@ -11,7 +11,8 @@ The IP contains these parts:
 - lna_core, the drawn core (stage, bank, envelope detector with its hold capacitor, StrongARM comparator)
 - bias_mirror, drawn, which biases the stage and the detector tail from the 100 uA reference
 - the gate, source and load coils Lg, Ls and Ld, which are placed outside the core and modelled by tools/coilgen.py from their geometry
-- peak_search, the search logic in SystemVerilog, clocked at 50 MHz
+- osarel_logic, the search logic in SystemVerilog as hardened by the OpenROAD flow (a reset
+  synchroniser of two flops in front of peak_search), clocked at 50 MHz
 
 Every figure in this note comes from simulation. We take lna_core and bias_mirror from their
 extracted layouts (transistors, kit passives and wiring capacitance) unless a table says otherwise.
@@ -19,8 +20,8 @@ extracted layouts (transistors, kit passives and wiring capacitance) unless a ta
 ## Ports
 
 The analog ports are those of the osarel subcircuit (blocks/osarel.sp). clk, rst_n and done
-belong to peak_search, whose outputs drive b0 to b4, smp, det_en, swap and cmp_en and whose
-input is q. Every digital input of the core enters through the core's own inverters.
+belong to osarel_logic (rtl/osarel_logic.sv), whose outputs drive b0 to b4, smp, det_en, swap and
+cmp_en and whose input is q. Every digital input of the core enters through the core's own inverters.
 
 | Port | Direction | Level | Timing | Function |
 |---|---|---|---|---|
@@ -30,14 +31,14 @@ input is q. Every digital input of the core enters through the core's own invert
 | vdd | supply | 1.08 to 1.32 V | | supply of the core, the mirror and the load coil |
 | vss | ground | 0 V | | ground and substrate |
 | b0 to b4 | input | CMOS, 0 and vdd | change on a rising clk edge | bank code, b0 the least significant bit, a high bit adds its capacitors |
-| smp | input | CMOS | high for 20 cycles after reset and 2 cycles for each kept code | high: hold tracks env |
-| det_en | input | CMOS | high from the first cycle after reset until done | high: detector follower and tail on |
+| smp | input | CMOS | high for 20 cycles from the third clk edge after rst_n rises, and 2 cycles for each kept code | high: hold tracks env |
+| det_en | input | CMOS | rises on the third clk edge after rst_n rises, falls with done | high: detector follower and tail on |
 | swap | input | CMOS | changes once a code, one cycle after the first compare | high: comparator inputs crossed |
 | cmp_en | input | CMOS | high for one cycle, twice a code | high: comparator evaluates |
 | q | output | CMOS, 0 and vdd | valid at the rising clk edge that ends cmp_en | high when env is above hold with swap low, or below hold with swap high |
 | clk | input | CMOS | 50 MHz | search clock |
-| rst_n | input | CMOS, active low | asynchronous | reset, code 16 and every other output low |
-| done | output | CMOS | rises 4.14 to 6.0 us after rst_n is released | high once the chosen code is applied and the detector is off |
+| rst_n | input | CMOS, active low | asserted asynchronously, released on the second clk edge after it rises | reset, code 16 and every other output low |
+| done | output | CMOS | rises after the last code, 4.18 to 6.06 us after rst_n rises | high once the chosen code is applied and the detector is off |
 
 In the testbenches every digital input is driven through 1 kohm with 100 ps edges, q is loaded
 with 2 fF, and iref comes from a current source with 100 kohm beside it.
@@ -68,9 +69,11 @@ spread of the kit).
 
 ## Start-up sequence
 
-The search starts when rst_n is released with vdd, iref, clk and the tone present. On the first
-clock edge det_en and smp rise together and the code goes from 16 to 0, so that the hold tracks
-the level of code 0 for 20 cycles before the first compare. Each further code then runs through
+The search starts when rst_n is released with vdd, iref, clk and the tone present. rst_n comes
+from outside the IP, so it passes through two flops with asynchronous clear, and the reset of
+peak_search is released on the second clock edge after rst_n rises. The search takes its first
+step on the third edge: det_en and smp rise together and the code goes from 16 to 0, so that the
+hold tracks the level of code 0 for 20 cycles before the first compare. Each further code then runs through
 these 20 ns cycles:
 
 | Cycle | Action |
@@ -85,8 +88,10 @@ these 20 ns cycles:
 | RELEASE | kept code only, smp low one edge before the code moves |
 
 A lost code takes 6 cycles and a kept one 9. After code 31 the kept code is applied, det_en falls
-and done rises. The search takes 207 cycles (4.14 us) when no code is kept and 300 cycles (6.0 us)
-when every code is. Note that the search keeps a code only when it beats the held level by the
+and done rises. From its first step the search takes 207 cycles (4.14 us) when no code is kept and
+300 cycles (6.0 us) when every code is. Counted from the first clock edge after rst_n rises, done
+rises on edge 210 when no code is kept and on edge 303 when every code is, 4.18 to 6.06 us after
+rst_n rises. Note that the search keeps a code only when it beats the held level by the
 comparator's keep level, so it can stop short of the best code where the gain curve is flat. The
 gain lost that way is the function row below.
 

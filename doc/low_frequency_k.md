@@ -1,9 +1,9 @@
 # Rollett K below 1 at 100 MHz on the extracted core
 
 The tuning bench on the first extracted cores gave k_min between 0.13 and 0.53 at 0.1 GHz, where the
-schematic gives 4.5 at 2.7 GHz. We reran the bench's deck by hand in ngspice at code 0 (tt, detector
-off) with and without the extracted wiring capacitors. Without them K was 4.2, and S12 at 0.1 GHz
-was 1.8e-6 against 8.4e-5 with them.
+schematic gives 4.5 at 2.7 GHz. The tuning bench's deck was then run on its own in ngspice at
+code 0 (tt, detector off), once with the extracted wiring capacitors and once without.
+Without them K was 4.2, and S12 at 0.1 GHz was 1.8e-6 against 8.4e-5 with them.
 
 ## Cause
 
