@@ -54,6 +54,6 @@ alter Vin ac = 1
 alter Vout ac = 0
 noise v(rfout) Vin lin 401 1.5e9 3.5e9 1
 setplot previous
-wrdata sweep_noise.txt onoise_spectrum onoise_rsrc
+wrdata sweep_noise.txt onoise_spectrum onoise_rsrc onoise_rload
 .endc
 .end

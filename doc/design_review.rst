@@ -263,3 +263,16 @@ Review of the built specification
        with no code kept and edge 303 with every code kept (4.18 to 6.06 us after rst_n rises).
      - logic bench (reset bench of osarel_logic: outputs held through both synchroniser edges,
        first step on the next), tests/test_logic.py (test_early_release_is_caught)
+   * - G14
+     - The noise figure counted the 50 ohm load's own noise, because the benches divided the
+       total output noise, load included, by the source's part. A matched 3 dB pad read 6.12 dB
+       instead of 3.08 dB at 27 C, and 6.71 dB instead of 3.48 dB at 85 C.
+     - medium
+     - The load's noise belongs to the next stage, so noise_figure subtracts the load
+       resistor's spectrum (onoise_rload), which the startup bench and the datasheet's sweep
+       now write and pass. A missing or garbled load spectrum, or one above the total, fails
+       (see the note on the noise figure that counted the load's noise).
+     - tests/test_rfmeas.py (test_pad_noise_figure_leaves_the_load_out, 3 dB and 10 dB pads at
+       -20, 27 and 85 C within 0.05 dB of F = 1 + (L - 1) T / 290, and
+       test_noise_figure_rejects), tests/test_startup.py and tests/test_datasheet.py (the load's
+       part read and required)

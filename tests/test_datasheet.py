@@ -1,3 +1,4 @@
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -156,3 +157,29 @@ def test_document_without_marks_fails(tmp_path):
     document.write_text("# Osarel\n")
     with pytest.raises(datasheet.DatasheetError, match="marks of the generated part"):
         datasheet.write_tables(["| a |"], document)
+
+
+# NOISE FIGURE
+
+def sweep_folder(folder, noise):
+    for name, case in (("sweep_fwd.txt", "small_signal_fwd.txt"), ("sweep_rev.txt", "small_signal_rev.txt"),
+                       ("sweep_noise.txt", noise)):
+        shutil.copyfile(CASES / case, folder / name)
+    return folder
+
+
+def test_sweep_noise_figure_leaves_the_load_out(tmp_path):
+    sweep = datasheet.read_sweep(sweep_folder(tmp_path, "small_signal_noise.txt"), 290.0)
+    assert sweep.nf_db == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_sweep_noise_without_the_load_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="onoise_rload"):
+        datasheet.read_sweep(sweep_folder(tmp_path, "small_signal_noise_no_load.txt"), 290.0)
+
+
+def test_sweep_deck_writes_the_load_noise():
+    text = (ROOT / "datasheet" / "sweep.sp").read_text().lower()
+    assert re.search(r"^rload\s+load\s+rfout\s+50\s*$", text, re.MULTILINE)
+    assert re.search(r"^wrdata sweep_noise\.txt .*\bonoise_rload\b", text, re.MULTILINE)
+

@@ -77,10 +77,43 @@ def test_attenuator_is_stable(attenuator):
 
 def test_attenuator_noise_figure(attenuator):
     noise = rfmeas.read_wrdata(attenuator / "noise.txt", ["onoise_spectrum", "onoise_rs1", "inoise_spectrum"])
-    figure = rfmeas.noise_figure(noise["onoise_spectrum"], noise["onoise_rs1"], 290.0)
+    noiseless_load = np.zeros_like(noise["onoise_spectrum"])
+    figure = rfmeas.noise_figure(noise["onoise_spectrum"], noise["onoise_rs1"], noiseless_load, 290.0)
     assert figure == pytest.approx(6.0, abs=1e-4)
     from_input = rfmeas.noise_figure_from_input(noise["inoise_spectrum"], 50.0, 290.0)
     assert from_input == pytest.approx(6.0, abs=1e-4)
+
+
+def test_noiseless_load_has_no_spectrum(attenuator):
+    with pytest.raises(MeasurementError, match="onoise_rs2"):
+        rfmeas.read_wrdata(attenuator / "noise.txt", ["onoise_spectrum", "onoise_rs1", "onoise_rs2"])
+
+
+# MATCHED PADS WITH NOISY LOADS
+
+PAD_TEMPERATURES = (-20, 27, 85)
+
+
+@pytest.fixture(scope="module")
+def pads(tmp_path_factory):
+    outputs = [f"pad{loss}_{celsius}.txt" for loss in (3, 10) for celsius in PAD_TEMPERATURES]
+    return simulate("rfmeas_pads.sp", tmp_path_factory.mktemp("pads"), outputs)
+
+
+# A pad of loss L at T kelvin has F = 1 + (L - 1) T / 290. Counting the load adds about
+# 3 dB, and leaving the source at the deck's temperature moves the answer by 0.07 dB or more.
+@pytest.mark.parametrize("loss_db, source, load", [(3, "rsa", "rla"), (10, "rsb", "rlb")])
+@pytest.mark.parametrize("celsius", PAD_TEMPERATURES)
+def test_pad_noise_figure_leaves_the_load_out(pads, loss_db, source, load, celsius):
+    noise = rfmeas.read_wrdata(pads / f"pad{loss_db}_{celsius}.txt",
+                               ["onoise_spectrum", f"onoise_{source}", f"onoise_{load}"])
+    kelvin = celsius + 273.15
+    loss = 10 ** (loss_db / 10)
+    expected = 10 * math.log10(1 + (loss - 1) * kelvin / 290)
+    figure = rfmeas.noise_figure(noise["onoise_spectrum"], noise[f"onoise_{source}"], noise[f"onoise_{load}"],
+                                 kelvin)
+    assert len(figure) == 5
+    assert figure == pytest.approx(expected, abs=0.05)
 
 
 # LOSSLESS LINES
@@ -331,35 +364,60 @@ def test_gain_peak_rejects():
 
 # NOISE FIGURE
 
+# A matched load at the pad's temperature adds k T to the pad's own k T at the output.
 def test_noise_figure_of_a_warm_attenuator():
     loss = 10 ** 0.6
     kelvin = 300.15
-    total = np.sqrt(BOLTZMANN * kelvin) * np.ones(3)
-    source = total / math.sqrt(loss)
+    total = np.sqrt(2 * BOLTZMANN * kelvin) * np.ones(3)
+    load = np.sqrt(BOLTZMANN * kelvin) * np.ones(3)
+    source = load / math.sqrt(loss)
     expected = 10 * math.log10(1 + (loss - 1) * kelvin / 290)
-    assert rfmeas.noise_figure(total, source, kelvin) == pytest.approx(expected, abs=1e-9)
-    assert rfmeas.noise_figure(total, source, 290.0) == pytest.approx(6.0, abs=1e-9)
+    assert rfmeas.noise_figure(total, source, load, kelvin) == pytest.approx(expected, abs=1e-9)
+    assert rfmeas.noise_figure(total, source, load, 290.0) == pytest.approx(6.0, abs=1e-9)
 
 
 def test_noise_figure_of_a_noiseless_network():
-    assert rfmeas.noise_figure([3e-10], [3e-10]) == pytest.approx(0, abs=1e-12)
+    assert rfmeas.noise_figure([3e-10], [3e-10], [0.0]) == pytest.approx(0, abs=1e-12)
+    assert rfmeas.noise_figure([5e-10], [3e-10], [4e-10]) == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("total, source, kelvin", [
-    ([4e-10], [0.0], 290.0),
-    ([2e-10], [3e-10], 290.0),
-    ([math.nan], [3e-10], 290.0),
-    ([4e-10], [math.nan], 290.0),
-    ([math.inf], [3e-10], 290.0),
-    ([-4e-10], [3e-10], 290.0),
-    ([4e-10, 4e-10], [3e-10, 3e-10, 3e-10], 290.0),
-    ([4e-10], [3e-10], 0.0),
-    ([4e-10], [3e-10], -290.0),
-    ([], [], 290.0),
+@pytest.mark.parametrize("total, source, load, kelvin", [
+    ([4e-10], [0.0], [0.0], 290.0),
+    ([2e-10], [3e-10], [0.0], 290.0),
+    ([math.nan], [3e-10], [0.0], 290.0),
+    ([4e-10], [math.nan], [0.0], 290.0),
+    ([math.inf], [3e-10], [0.0], 290.0),
+    ([-4e-10], [3e-10], [0.0], 290.0),
+    ([4e-10, 4e-10], [3e-10, 3e-10, 3e-10], [0.0, 0.0], 290.0),
+    ([4e-10], [3e-10], [0.0], 0.0),
+    ([4e-10], [3e-10], [0.0], -290.0),
+    ([], [], [], 290.0),
+    ([5e-10, 5e-10], [3e-10, 3e-10], None, 290.0),
+    ([5e-10, 5e-10], [3e-10, 3e-10], [], 290.0),
+    ([5e-10, 5e-10], [3e-10, 3e-10], [4e-10], 290.0),
+    ([5e-10, 5e-10], [3e-10, 3e-10], [4e-10, 4e-10, 4e-10], 290.0),
+    ([5e-10, 5e-10], [3e-10, 3e-10], [4e-10, -4e-10], 290.0),
+    ([5e-10, 5e-10], [3e-10, 3e-10], [4e-10, math.nan], 290.0),
+    ([5e-10, 5e-10], [3e-10, 3e-10], [4e-10, math.inf], 290.0),
+    ([5e-10, 5e-10], [3e-10, 3e-10], [[4e-10, 4e-10]], 290.0),
+    ([5e-10, 5e-10], [3e-10, 3e-10], [4e-10, 6e-10], 290.0),
+    ([5e-10, 5e-10], [3e-10, 3e-10], [4e-10, 4.1e-10], 290.0),
 ])
-def test_noise_figure_rejects(total, source, kelvin):
+def test_noise_figure_rejects(total, source, load, kelvin):
     with pytest.raises(MeasurementError):
-        rfmeas.noise_figure(total, source, kelvin)
+        rfmeas.noise_figure(total, source, load, kelvin)
+
+
+def test_noise_figure_rejects_a_load_above_the_total():
+    with pytest.raises(MeasurementError, match="load"):
+        rfmeas.noise_figure([5e-10], [3e-10], [6e-10])
+
+
+def test_noise_figure_needs_the_load():
+    with pytest.raises(MeasurementError, match="load"):
+        rfmeas.noise_figure([5e-10], [3e-10], None)
+    with pytest.raises(TypeError):
+        rfmeas.noise_figure([5e-10], [3e-10])
 
 
 @pytest.mark.parametrize("inoise, ohms, kelvin", [

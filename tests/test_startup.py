@@ -109,3 +109,38 @@ def test_decks_take_the_core_from_the_netlist_alone():
         includes = re.findall(r'^\.include\s+"?([^"\s]+)', text, re.MULTILINE)
         assert "startup.inc" in includes, name
         assert not any("blocks/" in path or "lna_core" in path for path in includes), name
+
+
+# NOISE FIGURE
+
+def small_signal_folder(folder, noise):
+    for name, case in (("band_fwd.txt", "small_signal_fwd.txt"), ("band_rev.txt", "small_signal_rev.txt"),
+                       ("noise.txt", noise)):
+        shutil.copyfile(CASES / case, folder / name)
+    return folder
+
+
+# total^2 = 34, source^2 = 9 and load^2 = 16 at 290 K give F = 2, and 3.78 with the load counted
+def test_noise_figure_leaves_the_load_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(startup, "simulate", lambda *arguments: None)
+    monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
+    folder = small_signal_folder(tmp_path, "small_signal_noise.txt")
+    s21_db, s11_db, _, nf_db = startup.small_signal(folder, 5)
+    assert s21_db == pytest.approx(12.0412, abs=1e-4)
+    assert s11_db == pytest.approx(-6.0206, abs=1e-4)
+    assert nf_db == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_noise_without_the_load_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(startup, "simulate", lambda *arguments: None)
+    monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
+    folder = small_signal_folder(tmp_path, "small_signal_noise_no_load.txt")
+    with pytest.raises(rfmeas.MeasurementError, match="onoise_rload"):
+        startup.small_signal(folder, 5)
+
+
+def test_small_signal_deck_writes_the_load_noise():
+    text = (ROOT / "benches" / "startup" / "small_signal.sp").read_text().lower()
+    assert re.search(r"^rload\s+load\s+rfout\s+50\s*$", text, re.MULTILINE)
+    assert re.search(r"^wrdata noise\.txt .*\bonoise_rload\b", text, re.MULTILINE)
+

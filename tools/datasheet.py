@@ -364,8 +364,8 @@ class Sweep:
 def read_sweep(folder, kelvin):
     try:
         freq, s = rfmeas.s_from_runs(folder / "sweep_fwd.txt", folder / "sweep_rev.txt", "v(rfin)", "v(rfout)")
-        noise = rfmeas.read_wrdata(folder / "sweep_noise.txt", ["onoise_spectrum", "onoise_rsrc"])
-        nf = rfmeas.noise_figure(noise["onoise_spectrum"], noise["onoise_rsrc"], kelvin)
+        noise = rfmeas.read_wrdata(folder / "sweep_noise.txt", ["onoise_spectrum", "onoise_rsrc", "onoise_rload"])
+        nf = rfmeas.noise_figure(noise["onoise_spectrum"], noise["onoise_rsrc"], noise["onoise_rload"], kelvin)
     except rfmeas.MeasurementError as error:
         raise DatasheetError(str(error)) from None
     return Sweep(freq, s, noise.scale, nf)
@@ -612,7 +612,8 @@ def search_lines(run_path, codes):
 
 PLOTS = [
     ("s21.png", "S21 at each corner's calibrated code (sweep bench)."),
-    ("nf.png", "Noise figure at each corner's calibrated code, from .noise with the source at 290 K (sweep bench)."),
+    ("nf.png", "Noise figure at each corner's calibrated code, from .noise with the source at 290 K and the "
+               "50 ohm load's own noise left out (sweep bench)."),
     ("s11.png", "S11 at each corner's calibrated code (sweep bench)."),
     ("gain_codes.png", "S21 at 2.44 GHz for every bank code, with the chosen code filled and the best code open "
                        "(codes bench)."),

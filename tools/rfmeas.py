@@ -336,12 +336,13 @@ def gain_peak(freq, s21, target=None):
 
 # NOISE FIGURE
 
-def noise_figure(onoise_total, onoise_source, source_kelvin=T0):
+def noise_figure(onoise_total, onoise_source, onoise_load, source_kelvin=T0):
     """NF in dB from .noise output spectra (V/sqrt(Hz)).
 
-    This is the form the benches use: total output noise over the part due to the source
-    resistor (onoise_<name> of that resistor), both as densities, not squares. It needs no
-    gain and holds for any input network.
+    This is the form the benches use: total output noise, less the load resistor's part, over
+    the part due to the source resistor (onoise_<name> of each resistor), all as densities, not
+    squares. It needs no gain and holds for any input network. The load's own noise belongs to
+    the next stage, so it is left out; a noiseless load (noisy=0) is given as zeros.
 
     Leave the source resistor at the deck's temperature and give it here as source_kelvin.
     Its part is rescaled to 290 K. An instance temp= is avoided because ngspice 45 then gives
@@ -349,16 +350,23 @@ def noise_figure(onoise_total, onoise_source, source_kelvin=T0):
     """
     total = _spectrum(onoise_total, "total output noise")
     source = _spectrum(onoise_source, "source output noise")
-    if total.shape != source.shape:
-        raise MeasurementError("total and source noise spectra differ in length")
+    if onoise_load is None:
+        raise MeasurementError("no output noise spectrum of the load resistor")
+    load = _spectrum(onoise_load, "load output noise")
+    if total.shape != source.shape or total.shape != load.shape:
+        raise MeasurementError("total, source and load noise spectra differ in length")
     _check_kelvin(source_kelvin)
-    total, source = total ** 2, source ** 2
+    total, source, load = total ** 2, source ** 2, load ** 2
     if np.any(source <= 0):
         raise MeasurementError("source resistor makes no output noise (is it noisy=0?)")
-    if np.any(total < source):
-        raise MeasurementError("total output noise is below the source's part")
+    if np.any(load > total):
+        raise MeasurementError("the load's output noise is above the total")
+
+    # wrdata keeps nine digits, so a noiseless network may fall short by rounding
+    if np.any(total - load < source - 1e-6 * total):
+        raise MeasurementError("total output noise is below the source's and the load's parts")
     source_at_t0 = source * T0 / source_kelvin
-    return 10 * np.log10((total - source + source_at_t0) / source_at_t0)
+    return 10 * np.log10((total - load - source + source_at_t0) / source_at_t0)
 
 
 def noise_figure_from_input(inoise, source_ohms, source_kelvin=T0):

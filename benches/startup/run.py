@@ -94,9 +94,9 @@ def small_signal(folder, code):
     s21_db = float(rfmeas.db(rfmeas.value_at(freq, s[:, 1, 0], CENTRE)))
     s11_db, _, s11_freq = rfmeas.worst(rfmeas.db(s[:, 0, 0]), "max", freq)
 
-    noise = rfmeas.read_wrdata(folder / "noise.txt", ["onoise_spectrum", "onoise_rsrc"])
+    noise = rfmeas.read_wrdata(folder / "noise.txt", ["onoise_spectrum", "onoise_rsrc", "onoise_rload"])
     kelvin = float(setting("SIGNOFF_TEMP")) + 273.15
-    nf = rfmeas.noise_figure(noise["onoise_spectrum"], noise["onoise_rsrc"], kelvin)
+    nf = rfmeas.noise_figure(noise["onoise_spectrum"], noise["onoise_rsrc"], noise["onoise_rload"], kelvin)
     nf_db = float(rfmeas.value_at(noise.scale, nf, CENTRE))
     return s21_db, s11_db, s11_freq, nf_db
 

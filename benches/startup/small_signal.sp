@@ -56,6 +56,6 @@ alter Vin ac = 1
 alter Vout ac = 0
 noise v(rfout) Vin lin 3 2.43e9 2.45e9 1
 setplot previous
-wrdata noise.txt onoise_spectrum onoise_rsrc
+wrdata noise.txt onoise_spectrum onoise_rsrc onoise_rload
 .endc
 .end
