@@ -189,9 +189,10 @@ held only the datasheet, which `make datasheet` then wrote from the run, so the 
 | ff_cold | 13 (31) | 16.41 dB | 1.35 dB | -8.07 dB | 0.80 dB | 0.08 % | 2.45 |
 
 The NF figures of that run count the 50 ohm load's own noise. The startup bench now leaves it out,
-since it belongs to the next stage (doc/noise_figure_load.md). A run of the startup bench at tt on
-the extracted core after that change (`signoff sim signoff/osarel.toml startup --corner tt`) chose
-code 8 again and gave NF 1.80 dB, where the same run's spectra give 1.84 dB with the load counted.
+since it belongs to the next stage (design note on the noise figure that counted the load's noise).
+A run of the startup bench at tt on the extracted core after that change (`signoff sim
+signoff/osarel.toml startup --corner tt`) chose code 8 again and gave NF 1.80 dB, where the same
+run's spectra give 1.84 dB with the load counted.
 
 The search stops short of the best code at every corner, because the gain curve is flat near its
 peak while the comparator needs env to lead hold by its keep level (offset bench, extracted,
