@@ -100,7 +100,7 @@ convergence: all  ## the search deck against the header's numerics, tt and ff_co
 	    build/convergence/search_bench.$$corner/spec/search_bench/$$corner/search_trace.txt || exit 1; \
 	done
 
-# The search logic through the stock OpenROAD flow, by hand
+# The search logic through the stock OpenROAD flow, outside sign-off
 flow:  ## the search logic through the OpenROAD flow into build/flow
 	$(PYTHON) flow/run.py build/flow
 

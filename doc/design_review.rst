@@ -1,14 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by working concrete cases through it by hand
-(headroom, tuning range, stability and start-up at the worst corner, the search sequence and the
-CPU time of the longest run). Each finding below gives the failing case, its severity, the fix
-that the design carries, and the test or run that covers it. A second reading of the plan and the
-specification added cases C1 and C2, which were not simulated when they were raised. A reading
-of the first landing as built added F1 to F5. The cure of F3 changed the detector, so it was
-reviewed again by working cases through the change (D1 to D4), the drawn core added L1 to L3,
-and the model added M1 and M2. A review of the specification as built added G4.
+The plan was reviewed before any design work. Concrete cases were worked through it as hand
+calculations (headroom, tuning range, stability and start-up at the worst corner, the search
+sequence and the CPU time of the longest run). Each finding below gives the failing case, its
+severity, the fix that the design carries, and the test or run that covers it. A second reading of
+the plan and the specification added cases C1 and C2, which were not simulated when they were
+raised. A reading of the first landing as built added F1 to F5. The cure of F3 changed the detector,
+so it was reviewed again by working cases through the change (D1 to D4), the drawn core added L1 to
+L3, the model added M1 and M2, and a review of the built specification added the G rows at the end.
 
 Findings
 --------
@@ -230,7 +230,7 @@ Findings
      - mc bench (mc_cal, 200 samples at ss_hot), model bench, design note on the model search
 
 Review of the built specification
-----------------------------------
+---------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +254,38 @@ Review of the built specification
      - test_decks_of_a_sample_see_one_vq and test_decks_in_two_orders_see_two_dies
        (tests/test_model.py), mc bench at ss_hot with 3 samples (design note on the model
        search's speed)
+   * - G9
+     - The flow's tests could not catch a swapped corner or a wrong pick. Their one timing log
+       has setup worst at slow and hold worst at fast, and its violation counts only fall, so a
+       reader that takes setup at slow only, hold at fast only and the least count passed all 13
+       tests.
+     - medium
+     - A timing log with setup worst at fast and hold worst at slow, listed fast first, and a
+       routing log whose count falls from 8 to 3 and rises to 5 at the end. Readers with either
+       corner fixed or with the least count were run against the tests and failed.
+     - tests/test_flow.py (test_slack_setup_worst_at_fast_hold_worst_at_slow,
+       test_violations_rising_at_the_end)
+   * - G10
+     - The datasheet named peak_search as the IP's logic and had det_en rise on the first clock
+       edge. The hardened block is osarel_logic, whose two-flop reset synchroniser releases
+       peak_search on the second edge after rst_n rises, so the search takes its first step on
+       the third.
+     - low
+     - The datasheet's parts list, port table and start-up sequence follow rtl/osarel_logic.sv.
+       det_en and smp rise on the third edge, and done rises after the last code, on edge 210
+       with no code kept and edge 303 with every code kept (4.18 to 6.06 us after rst_n rises).
+     - logic bench (reset bench of osarel_logic: outputs held through both synchroniser edges,
+       first step on the next), tests/test_logic.py (test_early_release_is_caught)
+   * - G14
+     - The noise figure counted the 50 ohm load's own noise, because the benches divided the
+       total output noise, load included, by the source's part. A matched 3 dB pad read 6.12 dB
+       instead of 3.08 dB at 27 C, and 6.71 dB instead of 3.48 dB at 85 C.
+     - medium
+     - The load's noise belongs to the next stage, so noise_figure subtracts the load
+       resistor's spectrum (onoise_rload), which the startup bench and the datasheet's sweep
+       now write and pass. A missing or garbled load spectrum, or one above the total, fails
+       (see the note on the noise figure that counted the load's noise).
+     - tests/test_rfmeas.py (test_pad_noise_figure_leaves_the_load_out, 3 dB and 10 dB pads at
+       -20, 27 and 85 C within 0.05 dB of F = 1 + (L - 1) T / 290, and
+       test_noise_figure_rejects), tests/test_startup.py and tests/test_datasheet.py (the load's
+       part read and required)

@@ -99,8 +99,8 @@ $FLOW_HOME, platform ihp-sg13g2) with flow/config.mk and flow/constraint.sdc, an
 routed design with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners,
 with the flow's extracted parasitics and a derate of 0.95 early and 1.05 late. It prints the worst
 setup and hold slack over both corners and the detailed router's count of violations left. Under
-`signoff run` it is the bench flow and works in $SIGNOFF_DIR. By hand, `make flow` runs it into
-build/flow, or `python3 flow/run.py FOLDER` into any folder outside the source tree.
+`signoff run` it is the bench flow and works in $SIGNOFF_DIR. Outside sign-off, `make flow` runs it
+into build/flow, or `python3 flow/run.py FOLDER` into any folder outside the source tree.
 
 The clock is 20 ns. Every clocked port leaves a fifth of the period (4 ns) outside the logic, for
 the comparator behind q and for the 1 kohm lines that the outputs drive into the core. rst_n is
@@ -193,6 +193,12 @@ held only the datasheet, which `make datasheet` then wrote from the run, so the 
 | ss_hot | 0 (11) | 13.33 dB | 2.43 dB | -8.73 dB | 0.35 dB | 0.03 % | 3.89 |
 | ss_cold | 6 (13) | 14.80 dB | 1.63 dB | -8.27 dB | 0.18 dB | 0.15 % | 3.63 |
 | ff_cold | 13 (31) | 16.41 dB | 1.35 dB | -8.07 dB | 0.80 dB | 0.08 % | 2.45 |
+
+The NF figures of that run count the 50 ohm load's own noise. The startup bench now leaves it out,
+since it belongs to the next stage (design note on the noise figure that counted the load's noise).
+A run of the startup bench at tt on the extracted core after that change (`signoff sim
+signoff/osarel.toml startup --corner tt`) chose code 8 again and gave NF 1.80 dB, where the same
+run's spectra give 1.84 dB with the load counted.
 
 The search stops short of the best code at every corner, because the gain curve is flat near its
 peak while the comparator needs env to lead hold by its keep level (offset bench, extracted,
@@ -344,7 +350,7 @@ block's shortest bench at the crossings of the supply and temperature ranges, bo
 
 | Path | Contents |
 |---|---|
-| blocks/ | the hand-written subcircuits |
+| blocks/ | the schematic subcircuits of every block |
 | benches/ | ngspice benches and the scripts that measure them |
 | rtl/ | the search logic (top, reset synchroniser, peak search) and its d_cosim wrapper |
 | flow/ | OpenROAD flow settings, constraints and script of the search logic |
