@@ -289,3 +289,16 @@ Review of the built specification
        -20, 27 and 85 C within 0.05 dB of F = 1 + (L - 1) T / 290, and
        test_noise_figure_rejects), tests/test_startup.py and tests/test_datasheet.py (the load's
        part read and required)
+   * - G13
+     - Every search log, transistor and model, printed "doAnalyses: Too many iterations without
+       convergence" right after the stop on done_late, where a plain RC deck stopped the same way
+       printed nothing of the kind, and no bench told whether the last step had failed.
+     - medium
+     - The line is the stop's own pause report. ngspice prints the message left behind by an
+       earlier Newton failure that the step control had cured (the operating point's gmin
+       stepping) in place of "pause requested". A run stopped early and one that went on had the
+       same time points and bit-identical values up to the stop. tools/rfmeas.py now fails a run
+       on any analysis report that does not follow a met stop condition (see the note on the
+       report at the end of a stopped search).
+     - tests/test_rfmeas.py (test_stop_condition_ends_a_cosim_run on a minimal d_cosim deck,
+       test_report_after_a_met_stop_is_the_pause, test_report_without_a_met_stop_fails)
