@@ -193,7 +193,7 @@ def test_merged_fingers_solve_the_same(tmp_path):
 
 def write_trace(path, compares, samples, vdd=1.2):
     """A search trace with compares (time, env, hold, code) and samples (time, code)."""
-    step = 5e-12
+    step = 20e-12
     time = np.arange(0, 1.2e-6, step)
     cmp_en, smp = np.zeros_like(time), np.zeros_like(time)
     env, hold = np.full_like(time, 0.70), np.full_like(time, 0.70)
@@ -216,7 +216,7 @@ def test_compare_levels_and_kept_codes(tmp_path):
                 [(50e-9, 0), (350e-9, 1), (900e-9, 3)])
     trace = startup.read_trace(path)
     starts, levels, codes = startup.compare_levels(trace, 1.2)
-    assert np.allclose(starts, [300e-9, 500e-9, 700e-9], atol=6e-12)
+    assert np.allclose(starts, [300e-9, 500e-9, 700e-9], atol=21e-12)
     assert np.allclose(levels * 1000, [2.9, -2.5, 6.0], atol=1e-6)
     assert codes == [1, 2, 3]
     assert startup.kept_codes(trace, 1.2) == [1, 3]
