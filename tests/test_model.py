@@ -230,6 +230,25 @@ def test_comparator_cut_needs_a_whole_comparator():
         run.cut_comparator(run.core_lines(CASES / "model_core.spice"))
 
 
+# SEARCH CLOCK
+
+def test_search_clock_rises_where_the_bridged_source_did(tmp_path):
+    deck = (run.DECKS / "model_search.sp").read_text().splitlines()
+    clock = [line for line in deck if line.split()[:1] in (["Vclk_rate"], ["Aclock"]) or line.startswith(".model clock ")]
+    assert len(clock) == 3
+    (tmp_path / "clock.sp").write_text("search clock\n" + "\n".join(clock) + "\nRclk_rate clk_rate 0 1k\n"
+                                       ".control\ntran 1n 100n\neprint clk_d > clock.txt\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(tmp_path)}, timeout=60)
+    events = [line.split() for line in (tmp_path / "clock.txt").read_text().splitlines()
+              if line.split()[1:2] in (["0s"], ["1s"])] if (tmp_path / "clock.txt").is_file() else []
+    assert events, result.stdout + result.stderr
+    rises = [float(time) for time, state in events if state == "1s"]
+    falls = [float(time) for time, state in events if state == "0s" and float(time) > 0]
+    assert rises[:5] == pytest.approx([10.15e-9 + 20e-9 * cycle for cycle in range(5)], abs=1e-12)
+    assert falls[:4] == pytest.approx([20.15e-9 + 20e-9 * cycle for cycle in range(4)], abs=1e-12)
+
+
 # TONE
 
 def test_tone_of_minus_20_dbm():

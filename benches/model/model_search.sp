@@ -11,8 +11,12 @@ Osarel model: start-up search from reset at envelope level
 Vsup vdd 0 {vdd}
 
 * CLOCK AND RESET
-Vclk clk_s 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-Rclk clk_s clk 1k
+* The clock is made in the logic's own domain, where its edges force no analog time points. A
+* phase of 357.3 degrees puts its rising edges at 10.15 ns and every 20 ns after, where the logic
+* saw those of the bridged pulse source it replaces.
+Vclk_rate clk_rate 0 1
+Aclock clk_rate clk_d clock
+.model clock d_osc(cntl_array=[0 2] freq_array=[50meg 50meg] duty_cycle=0.5 init_phase=357.3)
 Vrst rst_s 0 pwl(0 0 45n 0 45.1n {vdd})
 Rrst rst_s rst_n 1k
 Cq q 0 2f
@@ -21,7 +25,7 @@ Rdone_late done done_late 10k
 Cdone_late done_late 0 1p
 
 * SEARCH LOGIC
-Abridge_in [q rst_n clk] [q_d rst_d clk_d] bridge_in
+Abridge_in [q rst_n] [q_d rst_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p)
 Asearch [q_d rst_d clk_d] [done_d cmp_en_d swap_d smp_d det_en_d c4_d c3_d c2_d c1_d c0_d] search
 * ngspice lowercases sim_args, so the logic is named by a lowercase path relative to the run
@@ -65,9 +69,11 @@ set wr_vecnames
 set wr_singlescale
 save v(cmp_en) v(smp) v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(done_late) v(env) v(hold) v(q)
 * 45 ns of reset, at most 304 cycles of 20 ns (two of them in the reset synchroniser), and the
-* run stops when done_late rises
+* run stops when done_late rises. Between the logic's edges the step may grow to 2 ns, which
+* moves env minus hold at a compare by less than 0.05 mV (One die per Monte Carlo sample, and
+* its CPU time, section The search's clock and step).
 stop when v(done_late) > 0.9
-tran 1n 6.125u
+tran 1n 6.125u 0 2n
 let last = length(time) - 1
 let time_end = time[last]
 let done_end = v(done)[last]
