@@ -5,6 +5,11 @@ Osarel model fit: block simulations of the extracted core and bias mirror
 * as ports). Every result is written to a file that benches/model/run.py reads.
 .include "blocks.inc"
 
+* Newton from the initial guess does not converge here (400 iterations were tried), so every
+* operating point ended in gmin stepping after 100 wasted iterations. The deck goes to gmin
+* stepping at once.
+.option noopiter
+
 * SUPPLIES
 * The tank node is held by a source of its own at vdd.
 Vvdd vdd 0 dc {vdd} ac 0
