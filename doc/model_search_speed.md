@@ -95,3 +95,125 @@ The mc bench with nominal devices gave the same model_code, model_best_code and 
 tt (12, 19, 15.344 dB), ff_cold (18, 29, 16.841 dB), ss_hot (0, 11, 13.417 dB) and ss_cold
 (8, 13, 14.954 dB) before the change (run of 2c24ea5) and with both changes (run of 0050e4f).
 The three samples at ss_hot gave the same codes and S21 with and without xtrtol.
+
+## The search's clock and step limit
+
+The clock came from a pulse source through an adc_bridge. Each of its edges placed two
+breakpoints, after which ngspice cut the step to 10 ps and let it grow again, so an idle cycle took
+60 time points. The clock is now a d_osc in the logic's own domain. Its events reach the logic
+without forcing analog time points, and they fall at 10.15 ns and every 20 ns after, where the
+bridged source crossed vdd/2 plus the bridge's 100 ps. The bridge itself saw 10.17 ns, since the
+analog step landed there. With the edges gone, the 1 ns step limit from `tran 1n` set most of the
+remaining points between edges, so the limit is now 2 ns. A 5 ns limit saved little more, and in
+the longest search below it moved env minus hold at a compare by 0.18 mV.
+
+The search's cost depends on how many codes are kept, so we also ran it at its longest. In a copy
+of the run folder the swing table was replaced by one that rises by 50 mV a code
+(a0 = 0.1 V, a31 = 1.65 V). Every code is then kept, and the search runs to 6.045 us at tt and
+6.109 us at ss_hot. Each search was rerun with `rusage all` in a copy of the run folders of
+`signoff sim signoff/osarel.toml mc --corner C --samples 0 -j 1` at 9c6a8b2:
+
+| Case | Setting | Time points (rejected) | Newton iterations | CPU time |
+|---|---|---|---|---|
+| tt, to 4.31 us | pulse source, 1 ns (9c6a8b2) | 21 012 (3 740) | 63 504 | 17.8 s |
+| tt, to 4.31 us | d_osc, 1 ns | 16 958 (3 807) | 52 914 | 17.1 s |
+| tt, to 4.31 us | d_osc, 5 ns | 14 788 (3 811) | 50 177 | 13.6 s |
+| tt, to 4.31 us | d_osc, 2 ns (b88c915) | 15 435 (3 768) | 50 252 | 12.4 s |
+| tt, every code kept | pulse source, 1 ns (9c6a8b2) | 26 304 (4 053) | 77 805 | 19.2 s |
+| tt, every code kept | d_osc, 2 ns (b88c915) | 18 626 (4 273) | 59 438 | 14.7 s |
+| ss_hot, every code kept | pulse source, 1 ns (9c6a8b2) | 25 973 (4 010) | 76 980 | 19.0 s |
+| ss_hot, every code kept | d_osc, 2 ns (b88c915) | 17 779 (4 058) | 56 895 | 13.9 s |
+
+Other work shared the machine (a load average of 5 to 7 on 8 cores), and one deck's CPU time
+varied by up to a third between repeats (17.8 to 24.0 s for the old deck at tt). Each CPU time
+here is the fastest of one to four runs. The iteration counts do not vary and are the firmer
+measure. At the longest search the new deck kept the same
+32 codes, and env minus hold at the latch's clock edge moved by at most 0.035 mV at tt and
+0.038 mV at ss_hot over the 62 compares.
+
+In a search at its longest, the compares take most of the remaining points: 74 to 94 in a cycle
+where cmp_en rises and 62 where it falls, against 25 in an idle cycle and 31 where only the code
+or smp moves.
+
+## Operating points of the block simulations
+
+Every operating point in blocks.sp, the 15 of the AC runs included, failed to converge from the
+initial guess in 100 Newton iterations and then converged by gmin stepping. With 400 iterations
+allowed the direct attempt still failed. The deck now sets `.option noopiter`, which goes to gmin
+stepping at once. Copies of the run folders of 9c6a8b2 with the old and the new deck:
+
+| Case | Newton iterations | CPU time | Largest relative change of an output |
+|---|---|---|---|
+| tt, nominal | 4 665, now 2 580 | 6.2 s, now 3.7 s | 1.2e-4 (hold_low) |
+| ff_cold, nominal | 4 662, now 2 583 | 6.0 s, now 3.7 s | 4.3e-5 (hold_low) |
+| ss_hot, nominal | 3 963, now 2 409 | 5.0 s, now 3.7 s | 3.1e-5 (hold_low) |
+| ss_hot, sample 1 of 3 | 4 448, now 2 327 | 5.4 s, now 3.3 s | 5.7e-6 (hold_low) |
+
+hold_low is the impedance of the floating hold node at 1 MHz. Every other output moved by less
+than 5e-6 of its value.
+
+## Checks of both changes on the sign-off bench
+
+The mc bench was run at 9c6a8b2 and again at b63022b, with nominal devices
+(`signoff sim signoff/osarel.toml mc --corner C --samples 0 -j 1`) and with three samples at
+ss_hot (`--corner ss_hot --samples 3 -j 1`). env minus hold is read from model_trace.txt at its
+last point before cmp_en rises, which is at most 1 ns before the compare.
+
+| Case | Kept codes | Chosen code | Largest change of env minus hold (62 compares) | Smallest env minus hold, before and after |
+|---|---|---|---|---|
+| tt, nominal | 12, both | 12, both | 0.005 mV | 0.064, 0.062 mV |
+| ff_cold, nominal | 8, 18, both | 18, both | 0.014 mV | 0.149, 0.149 mV |
+| ss_hot, nominal | none, both | 0, both | 0.006 mV | 0.110, 0.111 mV |
+| ss_hot, sample 1 | 1, 3, 5, 7, both | 7, both | 0.013 mV | 0.030, 0.028 mV |
+| ss_hot, sample 2 | none, both | 0, both | 0.015 mV | 0.041, 0.028 mV |
+| ss_hot, sample 3 | none, both | 0, both | 0.021 mV | 0.114, 0.093 mV |
+
+model_best_code, model_s21_db, detector_k and detector_beta are the same in all six cases. Three
+fitted figures moved in their fifth digit, all through the block simulations: detector_eps_slope
+at tt (0.0082881, now 0.0082869), detector_eps and detector_eps_slope at ss_hot (0.0004108 and
+0.0093309, now 0.0004107 and 0.009332) and stage_fit_error at ss_hot (0.1396, now 0.1397).
+
+## Settled levels from a shorter envelope run (not adopted)
+
+env settles with a time constant of about 5 ns at tt and 7 ns at ss_hot after the tone starts and
+again after the code step. The 10 ns windows at the end of each 40 ns code are therefore not quite
+settled. At ss_hot env_low still rose by 0.07 mV in the last 2.5 ns, and its settled level lies
+about 0.4 mV above the window's average.
+
+We tried a 40 ns run with the code step at 20 ns. Three windows of six carrier periods closed each
+code, and the level they approach was taken as env (x3 + d2^2 / (d1 - d2), with d1 and d2 the
+steps between the windows). The swing at d was read between 30 and 40 ns. Copies of the nominal
+run folders of 9c6a8b2:
+
+| Corner | env_low, 80 ns and 40 ns | env_top, 80 ns and 40 ns | swing_top, 80 ns and 40 ns | CPU time |
+|---|---|---|---|---|
+| tt | 764.671, 764.790 mV | 774.714, 774.674 mV | 398.1, 404.6 mV | 14.1 s, 7.5 s |
+| ff_cold | 910.278, 910.205 mV | 939.531, 939.438 mV | 525.7, 535.3 mV | 13.4 s, 8.1 s |
+| ss_hot | 609.808, 610.387 mV | 624.963, 625.073 mV | 303.2, 308.2 mV | 13.0 s, 7.0 s |
+
+The run would halve the deck's cost, but env_low moves by 0.58 mV at ss_hot and 0.12 mV at tt,
+outside 0.1 mV of the present setting. Most of that is the present window's own shortfall, and
+the extrapolation from windows that start at 12.6 ns still reads about 0.15 mV above the settled
+level at ss_hot, where a faster component has not died out. swing_top moves by 1.6 to 1.8 %,
+because the mean of d drifts by several millivolts within 10 ns, so the figure depends on where
+the window falls. Only the
+product of k and the table enters the detector, so that would change detector_k and not the
+search. The deck keeps its 80 ns and its windows. The numerics item above is still open, and no
+setting within 0.1 mV of the configuration's was found.
+
+## Cost of a sample at the longest search
+
+CPU time of each deck on one thread, with the search at its longest (every code kept). The
+envelope deck and model_ac.sp did not change.
+
+| Deck | tt, 9c6a8b2 | tt, b63022b | ss_hot, 9c6a8b2 | ss_hot, b63022b |
+|---|---|---|---|---|
+| blocks.sp | 6.2 s | 3.7 s | 5.0 s | 3.7 s |
+| envelope.sp | 14.1 s | 14.1 s | 13.0 s | 13.0 s |
+| model_ac.sp | 0.2 s | 0.2 s | 0.2 s | 0.2 s |
+| model_search.sp | 19.2 s | 14.7 s | 19.0 s | 13.9 s |
+| Sample | 39.7 s | 32.7 s | 37.2 s | 30.8 s |
+
+A sample at ss_hot thus costs about 31 s at worst, and the 200 samples of mc_cal about
+6 200 CPU-seconds. That is well above the 7 s a sample that the sign-off budget of 10 000
+CPU-seconds calls for. The envelope deck and the compares of the search now take nearly all of it.
