@@ -135,6 +135,11 @@ In a search at its longest, the compares take most of the remaining points: 74 t
 where cmp_en rises and 62 where it falls, against 25 in an idle cycle and 31 where only the code
 or smp moves.
 
+With `xtrtol=14`, twice the default, the longest search at tt took 49 033 iterations in place of
+59 438 (13.1 s) and kept the same codes, with env minus hold within 0.047 mV. The deck stays at
+the default, because the looser truncation bound was not checked on the sign-off bench, and the
+samples at ss_hot decide on margins of 0.03 mV.
+
 ## Operating points of the block simulations
 
 Every operating point in blocks.sp, the 15 of the AC runs included, failed to converge from the
@@ -151,6 +156,10 @@ stepping at once. Copies of the run folders of 9c6a8b2 with the old and the new 
 
 hold_low is the impedance of the floating hold node at 1 MHz. Every other output moved by less
 than 5e-6 of its value.
+
+A larger gmin stepping factor was tried on top at tt. At 100 it took 3 685 iterations, and at
+1000 it took 1 937 (3.1 s). The count does not fall steadily with the factor, so the deck keeps the
+default.
 
 ## Checks of both changes on the sign-off bench
 
