@@ -205,10 +205,20 @@ outside 0.1 mV of the present setting. Most of that is the present window's own 
 the extrapolation from windows that start at 12.6 ns still reads about 0.15 mV above the settled
 level at ss_hot, where a faster component has not died out. swing_top moves by 1.6 to 1.8 %,
 because the mean of d drifts by several millivolts within 10 ns, so the figure depends on where
-the window falls. Only the
-product of k and the table enters the detector, so that would change detector_k and not the
-search. The deck keeps its 80 ns and its windows. The numerics item above is still open, and no
-setting within 0.1 mV of the configuration's was found.
+the window falls. Only the product of k and the table enters the detector, so that would change
+detector_k and not the search.
+
+The shorter run was also tried on the sign-off bench on top of b63022b, with the same cases as
+above. Kept and chosen codes, model_best_code and model_s21_db stayed the same in all six. beta
+fell by 0.01 at tt and by 0.04 at ss_hot (1.1652, then 1.1228), and env minus hold at a compare
+moved by up to 0.11 mV at tt, 0.009 mV at ff_cold, 0.30 mV at ss_hot and 0.34 mV on the samples.
+envelope.sp, model_ac.sp and the search together took 4.5 to 5.9 s less. Since the levels move
+by more than 0.1 mV, the deck keeps its 80 ns and its windows. The one-die tests would also need
+changes, since env of their small die does not move between the windows and the extrapolation
+refuses windows that do not settle.
+
+The numerics item above is still open, and no setting within 0.1 mV of the configuration's was
+found.
 
 ## Cost of a sample at the longest search
 
@@ -224,5 +234,6 @@ envelope deck and model_ac.sp did not change.
 | Sample | 39.7 s | 32.7 s | 37.2 s | 30.8 s |
 
 A sample at ss_hot thus costs about 31 s at worst, and the 200 samples of mc_cal about
-6 200 CPU-seconds. That is well above the 7 s a sample that the sign-off budget of 10 000
-CPU-seconds calls for. The envelope deck and the compares of the search now take nearly all of it.
+6 200 CPU-seconds. The row's share of the sign-off budget of 10 000 CPU-seconds allows about 7 s
+a sample, so the row is still over by a factor of four. The envelope deck and the compares of the
+search now take nearly all of a sample's time.
