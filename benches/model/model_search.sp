@@ -12,8 +12,8 @@ Vsup vdd 0 {vdd}
 
 * CLOCK AND RESET
 * The clock is made in the logic's own domain, where its edges force no analog time points. A
-* phase of 357.3 degrees puts its rising edges at 10.15 ns and every 20 ns after, where the logic
-* saw those of the bridged pulse source it replaces.
+* phase of 357.3 degrees puts its rising edges at 10.15 ns and every 20 ns after, where the pulse
+* source it replaces crossed vdd/2, plus the 100 ps of that source's bridge.
 Vclk_rate clk_rate 0 1
 Aclock clk_rate clk_d clock
 .model clock d_osc(cntl_array=[0 2] freq_array=[50meg 50meg] duty_cycle=0.5 init_phase=357.3)
@@ -71,7 +71,7 @@ save v(cmp_en) v(smp) v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(done_late) v(env) 
 * 45 ns of reset, at most 304 cycles of 20 ns (two of them in the reset synchroniser), and the
 * run stops when done_late rises. Between the logic's edges the step may grow to 2 ns, which
 * moves env minus hold at a compare by less than 0.05 mV (One die per Monte Carlo sample, and
-* its CPU time, section The search's clock and step).
+* its CPU time, section The search's clock and step limit).
 stop when v(done_late) > 0.9
 tran 1n 6.125u 0 2n
 let last = length(time) - 1
