@@ -81,7 +81,7 @@ crossings: all  ## each block's shortest bench at the range crossings, outside C
 	! test -s build/crossings/failed.txt || cat build/crossings/failed.txt
 
 # The start-up search deck at the sign-off header's numerics (Gear, reltol 1e-4) against the
-# setting that the bench runs, at tt and ff_cold, outside CI. The reference takes over an hour.
+# setting that the bench runs, at tt and ff_cold, outside CI. The reference takes about 35 minutes.
 CONVERGENCE_CORNERS = tt:1.2 ff_cold:1.32
 
 convergence: all  ## the search deck against the header's numerics, tt and ff_cold, outside CI

@@ -54,10 +54,11 @@ Rswap swap_o swap 1k
 Rcmp_en cmp_en_o cmp_en 1k
 
 * NUMERICS
-* The carrier sets the time step. `make convergence` compares this setting with the sign-off
-* header's Gear rule at reltol 1e-4 on env minus hold at every compare and on the kept codes
-* (doc/search_convergence.md).
-.option reltol=1e-3 method=trap
+* The trapezoidal rule at a 25 ps step warps the carrier by about 1 %, which moved the kept codes
+* at ff_cold. At 12.5 ps env minus hold stays within 0.44 mV of the sign-off header's Gear rule
+* at reltol 1e-4, with the same kept codes at tt and ff_cold (Search numerics, convergence run).
+* xtrtol lifts the XSPICE devices' trtol of 1 back to 7.
+.option reltol=1e-3 method=trap xtrtol=7
 
 .control
 set wr_vecnames
@@ -67,7 +68,7 @@ save v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(done_late) v(cmp_en) v(smp) v(xdut.
 * 21 of tracking and release, 9 for each of 31 kept codes, and two to spare. A lost code takes
 * 6 cycles, so the run stops when done_late rises.
 stop when v(done_late) > 0.9
-tran 10n 6.125u 0 25p
+tran 10n 6.125u 0 12.5p
 let last = length(time) - 1
 let time_end = time[last]
 let done_end = v(done)[last]

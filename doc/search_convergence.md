@@ -1,0 +1,51 @@
+# Search numerics
+
+The startup bench runs the whole circuit from reset with the carrier in every time step, so the
+integration rule and the step limit set both the search's CPU time and how well env follows the
+tank. A keep turns on env minus hold at a compare, which moves by 0.6 mV a code near the kept
+code, so the bench's setting must give the same compares as the sign-off header's numerics (Gear,
+reltol 1e-4).
+
+## Setting
+
+The search deck sets the trapezoidal rule at reltol 1e-3 with a 12.5 ps step limit and `xtrtol=7`,
+since the XSPICE devices of the logic force trtol to 1 otherwise. This setting keeps the same codes
+as the header's numerics at tt and ff_cold, and stays 0.35 to 0.44 mV from them on env minus hold.
+It does not reach the 0.1 mV we aimed at, and that item stays open in signoff/pending.
+
+## Convergence run
+
+Each setting ran the search deck of the startup bench, with the extracted core less its shorted
+dummies and identical fingers merged (nominal devices), from commit 9c6a8b2 with the bench
+`search_trap_xtrtol7_12p5` added (`signoff sim convergence/convergence.toml BENCH --corner C`, six
+runs at once on eight cores). `make convergence` repeats the reference and the bench's own setting
+and compares them with `benches/startup/convergence.py compare`.
+
+| Bench | Setting | tt kept | tt largest change | tt CPU | ff_cold kept | ff_cold largest change | ff_cold CPU |
+|---|---|---|---|---|---|---|---|
+| search_reference | gear, reltol 1e-4 | 8 | | 2 104 s | 6, 12 | | 2 167 s |
+| search_trap_xtrtol7 | trap, reltol 1e-3, 25 ps | 8 | 2.52 mV | 369 s | 6, 14 | 8.18 mV | 409 s |
+| search_trap_1e4_xtrtol7 | trap, reltol 1e-4, 25 ps | 8 | 0.72 mV | 744 s | 6, 12 | 0.97 mV | 781 s |
+| search_trap_xtrtol7_12p5 | trap, reltol 1e-3, 12.5 ps | 8 | 0.35 mV | 617 s | 6, 12 | 0.44 mV | 630 s |
+
+The largest change is that of env minus hold over the carrier period before each of the 62
+compares, against the reference. Every search ended at 4.305 us (tt) and 4.363 us (ff_cold). The
+first setting was the bench's before, less trtol. At ff_cold it chose code 14 where the reference
+chose 12, and the clean-clone CI run of c45ebdb, at trtol 1 and with every finger simulated, chose
+13. Alone on the machine, the first and the last setting took 356 s and 595 s at tt.
+
+## Where the error comes from
+
+The trapezoidal rule keeps the tank's amplitude but warps its frequency. At a step h the tank
+responds as if the tone lay at (2/h) tan(wh/2), 1.2 % above 2.44 GHz at 25 ps and 0.3 % at
+12.5 ps. The error therefore grows with the distance of the code from the tank's peak. At tt it
+reaches 2.5 mV at code 31 with 25 ps steps and 0.33 mV with 12.5 ps, and only 0.03 to 0.08 mV at
+codes 1 to 7. Halving the step cut the largest change by a factor of 7, so 0.1 mV would need a
+step near 7 ps, which costs about as much as the reference itself. Eight searches at that cost
+would take 4.5 hours of CPU, well outside the CI's budget.
+
+## Open
+
+- env minus hold within 0.1 mV of the header's numerics at every compare is not reached. The best
+  setting found is the one in use (0.35 mV at tt, 0.44 mV at ff_cold).
+- ss_hot and ss_cold were not run.
