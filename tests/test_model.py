@@ -300,3 +300,25 @@ def test_decks_of_a_sample_see_one_vq(tmp_path, monkeypatch):
 def test_decks_in_two_orders_see_two_dies(tmp_path, monkeypatch):
     blocks, tone = die_vq(tmp_path, monkeypatch, "model_blocks_mirror_first.patch")
     assert abs(tone - blocks) > 10 * VQ_AGREEMENT
+
+
+# SETTLED ENVELOPE LEVEL
+
+@pytest.mark.parametrize("tau_ns", [3.0, 6.0, 12.0])
+def test_settled_level_of_an_exponential(tau_ns):
+    # window averages of level + step * exp(-t / tau) over three equal windows
+    level, step, width = 0.7647, -0.0123, 2.459
+    starts = [12.623, 15.082, 17.541]
+    windows = [level + step * tau_ns / width * (math.exp(-start / tau_ns) - math.exp(-(start + width) / tau_ns))
+               for start in starts]
+    assert run.settled(windows) == pytest.approx(level, abs=1e-9)
+
+
+def test_settled_windows_give_the_last():
+    assert run.settled([0.5, 0.5, 0.5]) == 0.5
+
+
+@pytest.mark.parametrize("windows", [[0.50, 0.51, 0.50], [0.50, 0.51, 0.53], [0.50, 0.50, 0.51]])
+def test_level_that_does_not_settle_is_refused(windows):
+    with pytest.raises(run.ModelError):
+        run.settled(windows)

@@ -3,7 +3,7 @@ Osarel model fit: detector levels with the tone, in the whole extracted circuit
 * Runs in the bench's run folder, which holds envelope.inc (corner, the extracted netlist of
 * blocks.sp, and the two codes of this run) from benches/model/run.py. The stage drives the tank from
 * the -20 dBm tone, so the tank's swing is the real one, compression included, and env follows it.
-* The detector tracks throughout, and the code rises from the low one to the top at 40 ns, so that
+* The detector tracks throughout, and the code rises from the low one to the top at 20 ns, so that
 * env climbs, which the follower does fast.
 .include "envelope.inc"
 
@@ -24,7 +24,7 @@ Rload rfout 0 50
 Cpad_out rfout 0 0.2p
 
 * CONTROLS
-.param t_top = 40n
+.param t_top = 20n
 Vb0 b0 0 pwl(0 {low0} {t_top} {low0} {t_top + 0.1n} {top0})
 Vb1 b1 0 pwl(0 {low1} {t_top} {low1} {t_top + 0.1n} {top1})
 Vb2 b2 0 pwl(0 {low2} {t_top} {low2} {t_top + 0.1n} {top2})
@@ -45,13 +45,21 @@ Xcoils rfin rf s 0 vdd d 0 coils
 
 .control
 set num_threads=1
-tran 0.1n 80n 0 25p
+tran 0.1n 40n 0 25p
 meas tran env_quiet find v(xcore.env) at=0
-meas tran env_low avg v(xcore.env) from=30n to=40n
-meas tran env_top avg v(xcore.env) from=70n to=80n
-meas tran d_top_peak max v(d) from=70n to=80n
-meas tran d_top_mean avg v(d) from=70n to=80n
+
+* SETTLING WINDOWS
+* env is still settling at the end of each code (a time constant of 5 to 7 ns). Three windows of
+* six carrier periods close each code, and benches/model/run.py takes the level they approach.
+meas tran low_1 avg v(xcore.env) from=12.623n to=15.082n
+meas tran low_2 avg v(xcore.env) from=15.082n to=17.541n
+meas tran low_3 avg v(xcore.env) from=17.541n to=20n
+meas tran top_1 avg v(xcore.env) from=32.623n to=35.082n
+meas tran top_2 avg v(xcore.env) from=35.082n to=37.541n
+meas tran top_3 avg v(xcore.env) from=37.541n to=40n
+meas tran d_top_peak max v(d) from=30n to=40n
+meas tran d_top_mean avg v(d) from=30n to=40n
 let swing_top = d_top_peak - d_top_mean
-print env_top env_low swing_top env_quiet > envelope_levels.txt
+print low_1 low_2 low_3 top_1 top_2 top_3 swing_top env_quiet > envelope_levels.txt
 .endc
 .end

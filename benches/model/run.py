@@ -28,6 +28,10 @@ COMPARATOR_PORTS = ("env", "hold", "swap", "cmp_en", "q", "vdd", "vss")
 COMPARATOR_DEVICES = 40  # fewer means that the prefix no longer finds the comparator
 
 
+# env windows closer than this have settled, and the last one is the level
+SETTLED = 1e-6
+
+
 class ModelError(Exception):
     pass
 
@@ -233,7 +237,23 @@ def envelope(folder, header, netlist, top, low, vdd):
         "* Written by benches/model/run.py for this run\n"
         f'.include "{header}"\n.include "{netlist}"\n.param {levels}\n')
     rfmeas.run_ngspice(folder / "envelope.sp", folder, ["envelope_levels.txt"])
-    return rfmeas.read_printed(folder / "envelope_levels.txt", ["env_top", "env_low", "swing_top", "env_quiet"])
+    windows = [f"{level}_{window}" for level in ("low", "top") for window in (1, 2, 3)]
+    printed = rfmeas.read_printed(folder / "envelope_levels.txt", windows + ["swing_top", "env_quiet"])
+    return {"env_low": settled([printed[f"low_{window}"] for window in (1, 2, 3)]),
+            "env_top": settled([printed[f"top_{window}"] for window in (1, 2, 3)]),
+            "swing_top": printed["swing_top"], "env_quiet": printed["env_quiet"]}
+
+
+def settled(windows):
+    """The level that three equal, consecutive windows of one settling exponential approach."""
+    first, second, third = windows
+    step, last = second - first, third - second
+    if abs(step) < SETTLED and abs(last) < SETTLED:
+        return third
+    if step == 0 or not 0 < last / step < 1:
+        raise ModelError(f"env does not settle toward one level (steps of {step * 1e3:.4f} and "
+                         f"{last * 1e3:.4f} mV between the windows)")
+    return third + last ** 2 / (step - last)
 
 
 def tone_levels(folder, header, netlist, detector, swings, vdd):

@@ -182,7 +182,7 @@ fitted figures moved in their fifth digit, all through the block simulations: de
 at tt (0.0082881, now 0.0082869), detector_eps and detector_eps_slope at ss_hot (0.0004108 and
 0.0093309, now 0.0004107 and 0.009332) and stage_fit_error at ss_hot (0.1396, now 0.1397).
 
-## Settled levels from a shorter envelope run (not adopted)
+## Settled levels from a shorter envelope run
 
 env settles with a time constant of about 5 ns at tt and 7 ns at ss_hot after the tone starts and
 again after the code step. The 10 ns windows at the end of each 40 ns code are therefore not quite
@@ -212,10 +212,18 @@ The shorter run was also tried on the sign-off bench on top of b63022b, with the
 above. Kept and chosen codes, model_best_code and model_s21_db stayed the same in all six. beta
 fell by 0.01 at tt and by 0.04 at ss_hot (1.1652, then 1.1228), and env minus hold at a compare
 moved by up to 0.11 mV at tt, 0.009 mV at ff_cold, 0.30 mV at ss_hot and 0.34 mV on the samples.
-envelope.sp, model_ac.sp and the search together took 4.5 to 5.9 s less. Since the levels move
-by more than 0.1 mV, the deck keeps its 80 ns and its windows. The one-die tests would also need
-changes, since env of their small die does not move between the windows and the extrapolation
-refuses windows that do not settle.
+envelope.sp, model_ac.sp and the search together took 4.5 to 5.9 s less.
+
+The deck now runs the 40 ns form. Against the settled level, the extrapolation errs by about
+0.15 mV at ss_hot and the 80 ns window by about 0.4 mV, so the shorter run is also the closer one.
+A level whose three windows agree within 1 uV is taken as settled, which the one-die tests' small
+die needs, and windows that do not approach one level fail the sample. The mc bench on top of
+f653312 (`signoff sim signoff/osarel.toml mc --corner C --samples 0 -j 1`, and `--corner ss_hot
+--samples 3 -j 1`) kept model_code, model_best_code and model_s21_db at all four corners (12, 19,
+15.344 dB at tt; 18, 29, 16.841 dB at ff_cold; 0, 11, 13.417 dB at ss_hot; 8, 13, 14.954 dB at
+ss_cold), and the three samples chose codes 0 to 7 with within_1db 1, as before. detector_k fell
+by 1.6 to 1.8 % and detector_beta by 0.01 (tt) to 0.04 (ss_hot). With seven runs on the machine,
+a sample took 27.8 to 34.9 s, of which envelope.sp 7.2 to 8.7 s.
 
 The numerics item above is still open, and no setting within 0.1 mV of the configuration's was
 found.

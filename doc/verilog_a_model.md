@@ -62,10 +62,11 @@ gsw while smp is high. The error is eps at vq and grows by eps_slope for each vo
 above vq, because the switches' charge grows with the level that they sample.
 
 A linear table overstates how far the swing rises between the codes, because the stage compresses
-at the top codes. The bench therefore runs the whole extracted circuit with the tone for 80 ns,
+at the top codes. The bench therefore runs the whole extracted circuit with the tone for 40 ns,
 at the code of the smallest linear swing and then at the code of the largest, and refits the
 table as alpha (linear swing) ^ beta and the follower's gain k so that the law gives env at both
-codes. The table is scaled to the transistors' swing at d at the top code.
+codes. env is still settling at the end of each 20 ns code, so each level is the one that three
+consecutive windows of six carrier periods approach. The table is scaled to the transistors' swing at d at the top code.
 
 | Parameter | Block simulation of the extracted core |
 |---|---|
