@@ -262,3 +262,79 @@ def test_small_signal_deck_writes_the_load_noise():
     assert re.search(r"^rload\s+load\s+rfout\s+50\s*$", text, re.MULTILINE)
     assert re.search(r"^wrdata noise\.txt .*\bonoise_rload\b", text, re.MULTILINE)
 
+
+
+# SHARED SEARCH RESULTS
+
+def search_folder(top, bench, header_text="* tt\n.param vdd=1.2\n", netlist="* The cells of bench {bench}\nR1 a 0 1k\n"):
+    folder = top / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    (folder / "search.sp").write_text(SEARCH_DECK.read_text())
+    (folder / "trimmed.spice").write_text(netlist.format(bench=bench))
+    (folder / startup.LOGIC_COPY).write_text("logic\n")
+    header = folder / "header.spice"
+    header.write_text(header_text)
+    return folder, header
+
+
+def fake_simulate(calls):
+    def simulate(folder, name, outputs):
+        calls.append(Path(folder))
+        for output in startup.SEARCH_OUTPUTS:
+            (Path(folder) / output).write_text(f"{output} of {folder}\n")
+    return simulate
+
+
+def test_store_lies_in_the_configurations_run_folder(tmp_path):
+    top = tmp_path / "build" / "signoff" / "osarel"
+    assert startup.search_store(top / "spec" / "model" / "tt" / "transistors") == top / "search_store"
+    fault = top / "faults" / "bank_cfix_size"
+    assert startup.search_store(fault / "spec" / "startup" / "tt") == fault / "search_store"
+    assert startup.search_store(tmp_path / "elsewhere") is None
+
+
+def test_key_ignores_comments_and_follows_every_input(tmp_path, monkeypatch):
+    first, header = search_folder(tmp_path, "startup")
+    second, _ = search_folder(tmp_path, "model")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    key = startup.search_key(first)
+    assert startup.search_key(second) == key
+    for name, text in (("search.sp", SEARCH_DECK.read_text().replace("12.5p", "25p")),
+                       ("trimmed.spice", "R1 a 0 1.1k\n"), (startup.LOGIC_COPY, "other logic\n")):
+        changed, _ = search_folder(tmp_path / name, "model")
+        (changed / name).write_text(text)
+        assert startup.search_key(changed) != key, name
+    header.write_text("* tt\n.param vdd=1.08\n")
+    assert startup.search_key(first) != key
+
+
+def test_second_run_of_the_same_inputs_takes_the_first_ones_results(tmp_path, monkeypatch):
+    first, header = search_folder(tmp_path, "startup")
+    second, _ = search_folder(tmp_path, "model")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    calls = []
+    monkeypatch.setattr(startup, "simulate", fake_simulate(calls))
+    assert startup.run_search(first) == first
+    assert startup.run_search(second) == first
+    assert calls == [first]
+    assert (second / "search_trace.txt").read_text() == f"search_trace.txt of {first}\n"
+
+    (second / "trimmed.spice").write_text("R1 a 0 2k\n")
+    assert startup.run_search(second) == second
+    assert calls == [first, second]
+
+
+def test_failed_search_leaves_nothing_to_take(tmp_path, monkeypatch):
+    first, header = search_folder(tmp_path, "startup")
+    second, _ = search_folder(tmp_path, "model")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+
+    def failing(folder, name, outputs):
+        raise rfmeas.MeasurementError("no convergence")
+    monkeypatch.setattr(startup, "simulate", failing)
+    with pytest.raises(rfmeas.MeasurementError):
+        startup.run_search(first)
+    calls = []
+    monkeypatch.setattr(startup, "simulate", fake_simulate(calls))
+    assert startup.run_search(second) == second
+    assert calls == [second]

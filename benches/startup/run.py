@@ -1,3 +1,5 @@
+import fcntl
+import hashlib
 import os
 import re
 import resource
@@ -141,8 +143,74 @@ def simulate(folder, name, outputs):
 
 # SEARCH
 
+# The startup and model benches run this very search at each corner. The first run of a sign-off
+# keeps its results in the configuration's run folder, keyed by every file that the deck reads,
+# and a later run with the same inputs takes them from there.
+SEARCH_OUTPUTS = ("search_end.txt", "search_trace.txt", "search.log")
+INCLUDE = re.compile(r'^\s*\.(?:include|lib)\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+
+
+def search_inputs(folder):
+    """Every file that the search deck reads, in a fixed order: the deck, the sign-off header and
+    the files that it includes, the netlist, the wrapper and the logic."""
+    header = Path(setting("SIGNOFF_HEADER"))
+    included = [Path(name) for name in INCLUDE.findall(header.read_text())]
+    return ([folder / "search.sp", header] + included
+            + [folder / "trimmed.spice", ROOT / "blocks" / "osarel.sp", folder / LOGIC_COPY])
+
+
+def search_key(folder):
+    """Digest of the search's inputs. Comment lines are left out, since the sign-off names the
+    bench in the netlist's first line."""
+    digest = hashlib.sha256()
+    for path in search_inputs(folder):
+        lines = path.read_bytes().splitlines(keepends=True)
+        digest.update(b"".join(line for line in lines if not line.startswith(b"*")))
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
+def search_store(folder):
+    """The store of finished searches in the configuration's run folder, which the sign-off empties
+    at every run, or None outside a sign-off run folder."""
+    parts = Path(folder).resolve().parts
+    if "spec" not in parts:
+        return None
+    top = len(parts) - 1 - parts[::-1].index("spec")
+    return Path(*parts[:top]) / "search_store"
+
+
+def run_search(folder):
+    """Simulate the search deck, or take the results of an earlier run of the same inputs. Returns
+    the folder whose run the results come from."""
+    store = search_store(folder)
+    if store is None:
+        simulate(folder, "search", SEARCH_OUTPUTS[:2])
+        return folder
+    store.mkdir(parents=True, exist_ok=True)
+    key = search_key(folder)
+    kept = store / key
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "source").is_file():
+            for name in SEARCH_OUTPUTS:
+                shutil.copyfile(kept / name, folder / name)
+            return Path((kept / "source").read_text())
+        simulate(folder, "search", SEARCH_OUTPUTS[:2])
+        partial = store / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for name in SEARCH_OUTPUTS:
+            shutil.copyfile(folder / name, partial / name)
+        (partial / "source").write_text(str(folder))
+        partial.rename(kept)
+    return folder
+
+
 def search(folder):
-    simulate(folder, "search", ["search_end.txt", "search_trace.txt"])
+    source = run_search(folder)
+    if Path(source) != Path(folder):
+        print(f"# search results of {source}, which ran the same deck, netlist, header and logic")
     bits = [f"c{bit}_end" for bit in range(5)]
     end = rfmeas.read_printed(folder / "search_end.txt", ["time_end", "done_end"] + bits)
     high = float(setting("SIGNOFF_VDD")) / 2

@@ -218,7 +218,7 @@ The deck now runs the 40 ns form. Against the settled level, the extrapolation e
 0.15 mV at ss_hot and the 80 ns window by about 0.4 mV, so the shorter run is also the closer one.
 A level whose three windows agree within 1 uV is taken as settled, which the one-die tests' small
 die needs, and windows that do not approach one level fail the sample. The mc bench on top of
-f653312 (`signoff sim signoff/osarel.toml mc --corner C --samples 0 -j 1`, and `--corner ss_hot
+3a8250d (`signoff sim signoff/osarel.toml mc --corner C --samples 0 -j 1`, and `--corner ss_hot
 --samples 3 -j 1`) kept model_code, model_best_code and model_s21_db at all four corners (12, 19,
 15.344 dB at tt; 18, 29, 16.841 dB at ff_cold; 0, 11, 13.417 dB at ss_hot; 8, 13, 14.954 dB at
 ss_cold), and the three samples chose codes 0 to 7 with within_1db 1, as before. detector_k fell
