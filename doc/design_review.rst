@@ -241,6 +241,18 @@ Review of the built specification
      - Severity
      - Fix
      - Test or run
+   * - G3
+     - The search deck set the trapezoidal rule at reltol 1e-3 after the configuration's Gear rule
+       at reltol 1e-4, and the later option won. At a 25 ps step the trapezoidal rule warps the
+       carrier by about 1.2 %, and at ff_cold the search kept codes 6 and 14 where the header's
+       numerics keep 6 and 12.
+     - high
+     - The deck runs the trapezoidal rule at a 12.5 ps step with xtrtol 7, which keeps the
+       reference's codes at tt and ff_cold. env minus hold stays 0.35 mV (tt) and 0.44 mV
+       (ff_cold) from the reference, outside the 0.1 mV aimed at, so that item stays in
+       signoff/pending with three settings tried. ss_hot and ss_cold were not run.
+     - convergence run at tt and ff_cold (`make convergence`, note on the search numerics),
+       tests/test_convergence.py
    * - G4
      - A Monte Carlo sample mixed dies. The kit draws mismatch per device in netlist order, and
        blocks.sp placed the bias mirror before the core where envelope.sp placed the core first,

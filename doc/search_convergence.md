@@ -32,7 +32,8 @@ The largest change is that of env minus hold over the carrier period before each
 compares, against the reference. Every search ended at 4.305 us (tt) and 4.363 us (ff_cold). The
 first setting was the bench's before, less trtol. At ff_cold it chose code 14 where the reference
 chose 12, and the clean-clone CI run of c45ebdb, at trtol 1 and with every finger simulated, chose
-13. Alone on the machine, the first and the last setting took 356 s and 595 s at tt.
+13. Rerun at tt with two to eight runs on the machine, the first and the last setting took 356 s and
+672 s.
 
 ## Where the error comes from
 
