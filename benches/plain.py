@@ -1,0 +1,79 @@
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches.startup import run as startup  # noqa: E402
+from tools import rfmeas  # noqa: E402
+
+CELL_INCLUDE = re.compile(r'^\s*\.include\s+"?\$ROOT/blocks/(?:lna_core|bias_mirror)\.sp"?\s*$', re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+def die(header, netlist):
+    """The sign-off netlist less its shorted dummies, with the fingers of each transistor merged
+    at nominal devices. A sampled run keeps every finger, since each draws its own mismatch."""
+    text, _ = startup.without_shorted(netlist.read_text())
+    if not startup.sampled(header):
+        text, _ = startup.merged_parallel(text)
+    return text
+
+
+def run_deck(deck_text, header, netlist_path):
+    """The deck as the sign-off would run it, with the header and the trimmed netlist included
+    after its title line."""
+    # the netlist brings the cells, so the deck's own copies of them go, as under the sign-off
+    lines = [line for line in deck_text.splitlines() if not CELL_INCLUDE.match(line)]
+    lines = [line.replace("$ROOT", str(ROOT)) for line in lines]
+    if not lines:
+        raise rfmeas.MeasurementError("the deck is empty")
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist_path}"'] + lines[1:]) + "\n"
+
+
+def figures(log):
+    """Every line of the log that is a name and a number alone, as print writes it."""
+    found = []
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.append((match.group(1), match.group(2)))
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="A plain bench deck on the trimmed sign-off netlist")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--post", type=Path, help="the bench's post script")
+    arguments = parser.parse_args()
+
+    folder = Path(startup.setting("SIGNOFF_DIR"))
+    header = Path(startup.setting("SIGNOFF_HEADER"))
+    netlist = Path(startup.setting("SIGNOFF_NETLIST"))
+    startup.check_netlist(netlist)
+
+    (folder / "die.spice").write_text(die(header, netlist))
+    (folder / "run.sp").write_text(run_deck((ROOT / arguments.deck).read_text(), header, folder / "die.spice"))
+    log = rfmeas.run_ngspice(folder / "run.sp", folder)
+    printed = figures(log)
+    for name, value in printed:
+        print(f"{name} = {value}")
+
+    if arguments.post:
+        result = subprocess.run([sys.executable, str(ROOT / arguments.post)], cwd=ROOT,
+                                capture_output=True, text=True)
+        sys.stdout.write(result.stdout)
+        if result.returncode != 0:
+            raise rfmeas.MeasurementError(f"{arguments.post} failed: {result.stderr.strip()}")
+        printed += figures(result.stdout)
+    if not printed:
+        raise rfmeas.MeasurementError(f"{arguments.deck} printed no figure")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rfmeas.MeasurementError, OSError) as error:
+        sys.exit(f"plain: {error}")
