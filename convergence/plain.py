@@ -1,0 +1,71 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tools import rfmeas  # noqa: E402
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+def setting(name):
+    if not os.environ.get(name):
+        raise rfmeas.MeasurementError(f"{name} is not set (the bench runs under signoff)")
+    return os.environ[name]
+
+
+def variant(deck, options):
+    """The deck with its one .option line replaced. An empty setting leaves the sign-off
+    header's numerics in force."""
+    lines = deck.splitlines()
+    found = [index for index, line in enumerate(lines) if line.lower().startswith(".option")]
+    if len(found) != 1:
+        raise rfmeas.MeasurementError(f"the deck has {len(found)} .option lines, not one")
+    if options is not None:
+        lines[found[0]] = f".option {options}" if options else "* header numerics"
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="A plain bench deck run with other numerics")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--options", default=None,
+                        help="the .option settings; empty for the sign-off header's own, none for the deck's")
+    parser.add_argument("--post", type=Path, help="the bench's post script")
+    arguments = parser.parse_args()
+
+    folder = Path(setting("SIGNOFF_DIR"))
+    lines = variant((ROOT / arguments.deck).read_text(), arguments.options)
+
+    # the header and netlist take the place of what signoff adds to a plain deck
+    run = [lines[0], f'.include "{setting("SIGNOFF_HEADER")}"',
+           f'.include "{setting("SIGNOFF_NETLIST")}"'] + lines[1:]
+    (folder / "run.sp").write_text("\n".join(run) + "\n")
+
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = rfmeas.run_ngspice(folder / "run.sp", folder)
+    stop = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            print(f"{match.group(1)} = {match.group(2)}")
+    if arguments.post:
+        result = subprocess.run([sys.executable, str(ROOT / arguments.post)], cwd=ROOT,
+                                capture_output=True, text=True)
+        sys.stdout.write(result.stdout)
+        if result.returncode != 0:
+            raise rfmeas.MeasurementError(f"{arguments.post} failed: {result.stderr.strip()}")
+    cpu = (stop.ru_utime + stop.ru_stime) - (start.ru_utime + start.ru_stime)
+    print(f"deck_cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rfmeas.MeasurementError, OSError) as error:
+        sys.exit(f"plain: {error}")
