@@ -36,6 +36,35 @@ def ramp_record(straight, crossed, rate=0.1e6, start=-10e-3, compares=60):
     return time, hold + difference, hold, q, clock, swap
 
 
+def approximation_record(straight, crossed, first_step=12e-3, compares=10, tail=CLOCK):
+    """A comparator record whose levels move by successive approximation, as in the offset bench.
+
+    Each compare has its own level of env - hold, set as the compare before it ends, and
+    q holds its ideal decision from 1 ns after the edge. Straight and swapped compares
+    alternate, each kind with its own level, whose step halves every second compare.
+    """
+    step = 10e-12
+    edges = CLOCK * np.arange(1, compares + 1)
+    time = np.arange(0, edges[-1] + tail, step)
+    levels, decisions, own = [], [], [0.0, 0.0]
+    for index in range(compares):
+        kind, size = index % 2, first_step / 2 ** (index // 2)
+        level = own[kind]
+        decision = level > straight if kind == 0 else level < crossed
+        levels.append(level)
+        decisions.append(decision)
+        own[kind] += (-size if decision else size) if kind == 0 else (size if decision else -size)
+    current = np.clip(np.floor((time + CLOCK / 2) / CLOCK).astype(int) - 1, 0, compares - 1)
+    setting = np.clip(np.searchsorted(edges + CLOCK / 2, time, side="right"), 0, compares - 1)
+    latched = np.searchsorted(edges + 1e-9, time, side="right") - 1
+    difference = np.array(levels)[setting]
+    q = np.where(latched >= 0, np.array(decisions)[np.clip(latched, 0, None)], False)
+    clock = np.where((time >= CLOCK) & ((time % CLOCK) < CLOCK / 2), HIGH, 0.0)
+    swap = np.where(current % 2 == 1, HIGH, 0.0)
+    hold = np.full_like(time, 0.8)
+    return time, hold + difference, hold, np.where(q, HIGH, 0.0), clock, swap
+
+
 def measure(record):
     return offset.offsets(*offset.compares(*record, HIGH))
 
@@ -76,6 +105,60 @@ def test_record_without_clock_fails():
     time, env, hold, q, clock, swap = ramp_record(0.0, 0.0)
     with pytest.raises(MeasurementError, match="no rising edge"):
         measure((time, env, hold, q, np.zeros_like(clock), swap))
+
+
+# SUCCESSIVE APPROXIMATION
+
+@pytest.mark.parametrize("straight, crossed", [(3.2e-3, -1.3e-3), (-4.1e-3, 5.3e-3), (-13.6e-3, 12.2e-3)])
+def test_approximated_thresholds(straight, crossed):
+    found_straight, found_crossed, signed, _ = measure(approximation_record(straight, crossed))
+    resolution = 0.5 * 12e-3 / 2 ** 3
+    assert found_straight == pytest.approx(straight, abs=resolution)
+    assert found_crossed == pytest.approx(crossed, abs=resolution)
+    assert signed == pytest.approx(0.5 * (straight - crossed), abs=resolution)
+
+
+def test_threshold_beyond_the_approximation_fails():
+    with pytest.raises(MeasurementError, match="does not cross"):
+        measure(approximation_record(30e-3, 0.0))
+
+
+def test_threshold_takes_levels_in_any_order():
+    difference = np.array([4e-3, -8e-3, 2e-3, -1e-3, 1e-3])
+    decision = np.array([True, False, True, False, True])
+    assert offset.threshold(difference, decision, rising=True) == pytest.approx(0.0)
+    assert offset.threshold(difference, ~decision, rising=False) == pytest.approx(0.0)
+
+
+def test_hit_below_a_miss_fails():
+    difference = np.array([4e-3, -8e-3, 2e-3, -1e-3, 1e-3])
+    decision = np.array([True, True, True, False, True])
+    with pytest.raises(MeasurementError, match="more than once"):
+        offset.threshold(difference, decision, rising=True)
+
+
+def test_last_compare_read_at_the_end_of_the_record():
+    difference, _, _ = offset.compares(*approximation_record(2e-3, -2e-3, tail=CLOCK), HIGH)
+    assert len(difference) == 10
+
+
+def test_last_compare_left_out_before_the_latch_settles():
+    difference, _, _ = offset.compares(*approximation_record(2e-3, -2e-3, tail=1e-9), HIGH)
+    assert len(difference) == 9
+
+
+# DETECTOR SLOPE
+
+def test_detector_slope_from_the_levels_at_the_compares():
+    time, env, hold, _, clock, _ = approximation_record(2e-3, -2e-3)
+    amplitude = 10 ** ((env - hold) / 0.016 / 20)
+    assert offset.detector_slope(time, env, amplitude, clock, HIGH) == pytest.approx(0.016)
+
+
+def test_detector_slope_without_a_level_change_fails():
+    time, env, _, _, clock, _ = approximation_record(2e-3, -2e-3)
+    with pytest.raises(MeasurementError, match="same at every compare"):
+        offset.detector_slope(time, env, np.ones_like(time), clock, HIGH)
 
 
 # POST SCRIPT
