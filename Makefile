@@ -8,7 +8,7 @@ MODEL = build/model/osarel.osdi
 GMID = build/gmid/sg13_lv_nmos_tt.csv
 LAYOUT = build/gds/lna_core.gds build/gds/bias_mirror.gds
 
-.PHONY: help all deps coils logic model gmid layout test typical signoff corners crossings convergence flow clean
+.PHONY: help all deps coils logic model gmid layout test typical signoff corners crossings convergence convergence_decks flow clean
 
 help:  ## this list
 	@grep -E '^[a-z_]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z_]+):.*## /\1\t/' | expand -t 18
@@ -98,6 +98,24 @@ convergence: all  ## the search deck against the header's numerics, tt and ff_co
 	  $(PYTHON) benches/startup/convergence.py compare --vdd $${entry##*:} \
 	    build/convergence/search_reference.$$corner/spec/search_reference/$$corner/search_trace.txt \
 	    build/convergence/search_bench.$$corner/spec/search_bench/$$corner/search_trace.txt || exit 1; \
+	done
+
+# The hold, hold search and offset decks at the header's numerics against their own setting, at
+# tt and ff_cold, outside CI. Every voltage figure must stay within 0.1 mV of the reference.
+CONVERGENCE_DECKS = hold hold_search offset
+
+convergence_decks: all  ## the hold, hold search and offset decks against the header's numerics, outside CI
+	mkdir -p build/convergence
+	for corner in tt ff_cold; do \
+	  for deck in $(CONVERGENCE_DECKS); do \
+	    for run in reference bench; do \
+	      $(SIGNOFF) sim convergence/convergence.toml $${deck}_$$run --corner $$corner \
+	        --out build/convergence/$${deck}_$$run.$$corner > build/convergence/$${deck}_$$run.$$corner.log 2>&1 || exit 1; \
+	    done; \
+	    $(PYTHON) convergence/figures.py \
+	      build/convergence/$${deck}_reference.$$corner/spec/$${deck}_reference/$$corner/command.log \
+	      build/convergence/$${deck}_bench.$$corner/spec/$${deck}_bench/$$corner/command.log || exit 1; \
+	  done; \
 	done
 
 # The search logic through the stock OpenROAD flow, outside sign-off

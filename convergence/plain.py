@@ -11,6 +11,9 @@ sys.path.insert(0, str(ROOT))
 from tools import rfmeas  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+STATISTICS = {"Transient timepoints": "time_points", "Accepted timepoints": "accepted_points",
+              "Rejected timepoints": "rejected_points", "Transient iterations": "iterations"}
+STATISTIC = re.compile(r"^\s*(" + "|".join(STATISTICS) + r")\s*=\s*(\d+)\s*$")
 
 
 def setting(name):
@@ -28,6 +31,12 @@ def variant(deck, options):
         raise rfmeas.MeasurementError(f"the deck has {len(found)} .option lines, not one")
     if options is not None:
         lines[found[0]] = f".option {options}" if options else "* header numerics"
+
+    # time step counts, printed after the deck's own figures
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(ends) != 1:
+        raise rfmeas.MeasurementError(f"the deck has {len(ends)} .endc lines, not one")
+    lines.insert(ends[0], "rusage tranpoints accept rejected traniter")
     return lines
 
 
@@ -50,10 +59,17 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = rfmeas.run_ngspice(folder / "run.sp", folder)
     stop = resource.getrusage(resource.RUSAGE_CHILDREN)
+    counts = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
             print(f"{match.group(1)} = {match.group(2)}")
+        match = STATISTIC.match(line)
+        if match:
+            counts[STATISTICS[match.group(1)]] = int(match.group(2))
+    missing = set(STATISTICS.values()) - set(counts)
+    if missing:
+        raise rfmeas.MeasurementError(f"the log has no {', '.join(sorted(missing))}")
     if arguments.post:
         result = subprocess.run([sys.executable, str(ROOT / arguments.post)], cwd=ROOT,
                                 capture_output=True, text=True)
@@ -61,6 +77,8 @@ def main():
         if result.returncode != 0:
             raise rfmeas.MeasurementError(f"{arguments.post} failed: {result.stderr.strip()}")
     cpu = (stop.ru_utime + stop.ru_stime) - (start.ru_utime + start.ru_stime)
+    for name, count in counts.items():
+        print(f"{name} = {count}")
     print(f"deck_cpu_s = {cpu:.1f}")
 
 
