@@ -48,7 +48,8 @@ Cq q 0 5f
 * by a step that halves every second compare, down when q says env was above the threshold.
 * The tone takes the other level as soon as a compare ends, 11.5 ns before the next one.
 * The first step of 0.086 is about 12 mV of env at tt, so five compares of each kind reach
-* +-22 mV and end within 1.5 mV of the threshold.
+* +-22 mV. The highest miss and the lowest hit then lie 0.7 to 2.1 mV apart, as hold also drifts
+* between compares, much as the 16 ns steps of the earlier ramp deck did.
 Vsel sel 0 dc 0 pulse(0 1 34.5n 200p 200p 15.8n 32n)
 Vwin_s win_s 0 dc 0 pulse(0 1 35n 100p 100p 3.9n 32n)
 Vwin_c win_c 0 dc 0 pulse(0 1 51n 100p 100p 3.9n 32n)
@@ -60,7 +61,9 @@ Blc 0 lc i = 1e-3 * v(step) * v(win_c) * (2 * v(q) / {vdd} - 1)
 Clc lc 0 1p
 Bam am 0 v = 1 + v(ls) * (1 - v(sel)) + v(lc) * v(sel)
 
-* The carrier sets the time step, so the search deck's setting serves here too.
+* The carrier sets the time step. The trapezoidal rule at reltol 1e-3 moved no threshold by more
+* than 0.094 mV from the header's Gear rule at tt and ff_cold (Numerics of the plain decks, Offset
+* deck).
 .option reltol=1e-3 method=trap
 
 .control
