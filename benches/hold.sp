@@ -41,15 +41,18 @@ Rvb low_s vb_off 1k
 Xcore rf s d out vb_off vbd b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 lna_core
 Rs s 0 1
 
-* The carrier sets the time step, so the search deck's setting serves here too.
-.option reltol=1e-3 method=trap
+* The header's Gear rule at reltol 1e-4, stated again here. The trapezoidal rule at reltol 1e-3
+* moved env_v by 1.1 mV and tank_pk_v by 5 mV, and no cheaper setting that was run came within
+* 0.1 mV (Numerics of the plain decks, Hold deck).
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-* the sample's width, equal to tsample; the step's hold is read from 20 ns after it
+* the sample's width, equal to tsample; the step's hold is read from 20 ns after it, over ten
+* carrier periods
 let width = 40e-9
 let start = 232e-9 + width + 20e-9
-let stop = start + 20.082e-9
+let stop = start + 4.098e-9
 tran 10p $&stop 0 25p
 meas tran env_track avg v(xcore.env) from=110n to=130.082n
 meas tran hold_track avg v(xcore.hold) from=110n to=130.082n

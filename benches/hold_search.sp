@@ -42,8 +42,9 @@ Xcore rf s d out vb_off vbd b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 lna_co
 Rs s 0 1
 Cq q 0 5f
 
-* The carrier sets the time step, so the search deck's setting serves here too.
-.option reltol=1e-3 method=trap
+* The header's Gear rule at reltol 1e-4, stated again here. The trapezoidal rule at reltol 1e-3
+* moved hold_err_end_mv by 0.17 mV at ff_cold (Numerics of the plain decks, Hold search deck).
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
