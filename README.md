@@ -230,6 +230,11 @@ The detector and mismatch rows, on the extracted core:
 | comparator offset, sigma | 2.97 mV (tt), 2.65 mV (ss_hot) | at most 4 mV | offset, 30 samples each |
 | hold error after eight codes, nominal | +0.62 to +1.53 mV | 0 to 3 mV | hold_search, four corners |
 
+These figures come from the hold deck at its earlier setting, the trapezoidal rule at reltol
+1e-3, and from the ramp form of the offset bench. The hold deck now runs at the header's Gear rule
+(Numerics of the plain decks), and the offset bench approximates each threshold in 180 ns
+(Comparator offset above its budget, Successive approximation bench).
+
 The coil tool gives these figures at 2.44 GHz:
 
 | Coil | L (tt) | Q (tt) | Q (ss_hot) |
