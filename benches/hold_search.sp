@@ -42,9 +42,10 @@ Xcore rf s d out vb_off vbd b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 lna_co
 Rs s 0 1
 Cq q 0 5f
 
-* The header's Gear rule at reltol 1e-4, stated again here. The trapezoidal rule at reltol 1e-3
-* moved hold_err_end_mv by 0.17 mV at ff_cold (Numerics of the plain decks, Hold search deck).
-.option method=gear reltol=1e-4
+* At reltol 1e-3 the trapezoidal rule moved hold_err_end_mv by 0.17 mV from the header's Gear
+* rule at ff_cold. At 1e-4 it stayed within 0.1 mV at tt and ff_cold, for two thirds of Gear's CPU
+* time (Numerics of the plain decks, Hold search deck).
+.option method=trap reltol=1e-4
 
 .control
 set num_threads=1
