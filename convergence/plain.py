@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches import plain as bench  # noqa: E402
 from tools import rfmeas  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -51,10 +52,10 @@ def main():
     folder = Path(setting("SIGNOFF_DIR"))
     lines = variant((ROOT / arguments.deck).read_text(), arguments.options)
 
-    # the header and netlist take the place of what signoff adds to a plain deck
-    run = [lines[0], f'.include "{setting("SIGNOFF_HEADER")}"',
-           f'.include "{setting("SIGNOFF_NETLIST")}"'] + lines[1:]
-    (folder / "run.sp").write_text("\n".join(run) + "\n")
+    # the deck on the same trimmed netlist as the sign-off's runs of it
+    header, netlist = Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST"))
+    (folder / "die.spice").write_text(bench.die(header, netlist))
+    (folder / "run.sp").write_text(bench.run_deck("\n".join(lines) + "\n", header, folder / "die.spice"))
 
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = rfmeas.run_ngspice(folder / "run.sp", folder)

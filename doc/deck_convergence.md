@@ -86,6 +86,8 @@ is hold_reference, hold_bench, hold_trap_1e4, hold_gear_3e4, hold_search_referen
 hold_search_bench, hold_search_trap_1e4, offset_reference or offset_bench. The ten-period read
 window was run as hold_bench in a copy of that tree with only the window changed. The hold deck's
 runs at the Gear rule with that window are hold_bench runs of the deck as committed in ad36578.
+These runs included the whole extracted netlist. convergence/plain.py now includes the trimmed
+netlist that the sign-off's runs use, and those runs were not repeated with it.
 
 ## CPU time of the mismatch and corner runs
 
