@@ -45,6 +45,18 @@ codes 1 to 7. Halving the step cut the largest change by a factor of 7, so 0.1 m
 step near 7 ps, which costs about as much as the reference itself. Eight searches at that cost
 would take 4.5 hours of CPU, well outside the CI's budget.
 
+## Effect on the rows
+
+At ff_cold the converged search keeps codes 6 and 12, where the 25 ps setting kept 13 in the
+clean-clone CI run of c45ebdb. The transistors' S21 at the chosen code then falls from 16.41 dB to
+16.33 dB (small-signal deck of the startup bench in the run folder of search_trap_xtrtol7_12p5 at
+ff_cold, codes 12, 13 and 14: 16.331, 16.413 and 16.482 dB). The model's own search keeps codes 8
+and 18 at 16.84 dB (mc bench, nominal devices, `signoff sim signoff/osarel.toml mc --corner
+ff_cold --samples 0`), so model_agree reads +0.51 dB against its limit of 0.5 dB. The row had
+passed at +0.43 dB only because the search's numerics moved the transistors' code. It stays in
+signoff/pending until the model's search keeps the transistors' codes. The gain lost at ff_cold
+grows from 0.80 dB to about 0.88 dB, still within 1 dB.
+
 ## Open
 
 - env minus hold within 0.1 mV of the header's numerics at every compare is not reached. The best
