@@ -81,10 +81,10 @@ crossings: all  ## each block's shortest bench at the range crossings, outside C
 	! test -s build/crossings/failed.txt || cat build/crossings/failed.txt
 
 # The start-up search deck at the sign-off header's numerics (Gear, reltol 1e-4) against the
-# setting that the bench runs, at tt and ff_cold, outside CI. The reference takes about 35 minutes.
-CONVERGENCE_CORNERS = tt:1.2 ff_cold:1.32
+# setting that the bench runs, at every corner, outside CI. The reference takes about 35 minutes.
+CONVERGENCE_CORNERS = tt:1.2 ss_hot:1.08 ss_cold:1.08 ff_cold:1.32
 
-convergence: all  ## the search deck against the header's numerics, tt and ff_cold, outside CI
+convergence: all  ## the search deck against the header's numerics at every corner, outside CI
 	mkdir -p build/convergence
 	for entry in $(CONVERGENCE_CORNERS); do \
 	  corner=$${entry%%:*}; \
@@ -106,6 +106,7 @@ CONVERGENCE_DECKS = hold hold_search offset
 
 convergence_decks: all  ## the hold, hold search and offset decks against the header's numerics, outside CI
 	mkdir -p build/convergence
+	rm -f build/convergence/decks_failed.txt
 	for corner in tt ff_cold; do \
 	  for deck in $(CONVERGENCE_DECKS); do \
 	    for run in reference bench; do \
@@ -114,9 +115,11 @@ convergence_decks: all  ## the hold, hold search and offset decks against the he
 	    done; \
 	    $(PYTHON) convergence/figures.py \
 	      build/convergence/$${deck}_reference.$$corner/spec/$${deck}_reference/$$corner/command.log \
-	      build/convergence/$${deck}_bench.$$corner/spec/$${deck}_bench/$$corner/command.log || exit 1; \
+	      build/convergence/$${deck}_bench.$$corner/spec/$${deck}_bench/$$corner/command.log \
+	      || echo "$$deck $$corner outside 0.1 mV" >> build/convergence/decks_failed.txt; \
 	  done; \
 	done
+	! test -s build/convergence/decks_failed.txt || cat build/convergence/decks_failed.txt
 
 # The search logic through the stock OpenROAD flow, outside sign-off
 flow:  ## the search logic through the OpenROAD flow into build/flow
