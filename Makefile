@@ -78,7 +78,7 @@ crossings: all  ## each block's shortest bench at the range crossings, outside C
 	  done; \
 	done
 	cat build/crossings/*.log
-	! test -s build/crossings/failed.txt || cat build/crossings/failed.txt
+	if test -s build/crossings/failed.txt; then cat build/crossings/failed.txt; exit 1; fi
 
 # The start-up search deck at the sign-off header's numerics (Gear, reltol 1e-4) against the
 # setting that the bench runs, at every corner, outside CI. The reference takes about 35 minutes.
@@ -119,7 +119,7 @@ convergence_decks: all  ## the hold, hold search and offset decks against the he
 	      || echo "$$deck $$corner outside 0.1 mV" >> build/convergence/decks_failed.txt; \
 	  done; \
 	done
-	! test -s build/convergence/decks_failed.txt || cat build/convergence/decks_failed.txt
+	if test -s build/convergence/decks_failed.txt; then cat build/convergence/decks_failed.txt; exit 1; fi
 
 # The search logic through the stock OpenROAD flow, outside sign-off
 flow:  ## the search logic through the OpenROAD flow into build/flow
