@@ -38,7 +38,7 @@ iterations a point, so the CPU time follows the stop time. The step's hold and e
 over ten carrier periods (4.098 ns) in place of 49, which ends the run at 296.1 ns in place of
 312.1 ns. At the earlier setting this moved hold_err_step_mv by 0.019 mV (tt) and 0.002 mV
 (ff_cold), env_step_mv by the same, and no other figure, with 11 873 time points in place of
-12 512. With the Gear rule the deck as it stands now moved hold_err_step_mv by -0.019 mV (tt) and
+12 512. With the Gear rule and the ten-period window, the deck moved hold_err_step_mv by -0.019 mV (tt) and
 +0.004 mV (ff_cold) from the reference, and took 143.0 s and 143.8 s in place of 153.0 s and
 155.0 s.
 
