@@ -299,7 +299,7 @@ def test_key_ignores_comments_and_follows_every_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     key = startup.search_key(first)
     assert startup.search_key(second) == key
-    for name, text in (("search.sp", SEARCH_DECK.read_text().replace("12.5p", "25p")),
+    for name, text in (("search.sp", SEARCH_DECK.read_text().replace("tran 10n 6.125u", "tran 10n 6.124u")),
                        ("trimmed.spice", "R1 a 0 1.1k\n"), (startup.LOGIC_COPY, "other logic\n")):
         changed, _ = search_folder(tmp_path / name, "model")
         (changed / name).write_text(text)

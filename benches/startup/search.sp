@@ -55,9 +55,9 @@ Rcmp_en cmp_en_o cmp_en 1k
 
 * NUMERICS
 * The trapezoidal rule at a 25 ps step warps the carrier by about 1 %, which moved the kept codes
-* at ff_cold. At 12.5 ps env minus hold stays within 0.44 mV of the sign-off header's Gear rule
-* at reltol 1e-4, with the same kept codes at tt and ff_cold (Search numerics, convergence run).
-* xtrtol lifts the XSPICE devices' trtol of 1 back to 7.
+* at ff_cold. At 18 ps the search keeps the same codes as the sign-off header's Gear rule at
+* reltol 1e-4 at every corner, with env minus hold within 1.6 mV of it (Search numerics,
+* convergence run). xtrtol lifts the XSPICE devices' trtol of 1 back to 7.
 .option reltol=1e-3 method=trap xtrtol=7
 
 .control
@@ -68,7 +68,7 @@ save v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(done_late) v(cmp_en) v(smp) v(xdut.
 * 21 of tracking and release, 9 for each of 31 kept codes, and two to spare. A lost code takes
 * 6 cycles, so the run stops when done_late rises.
 stop when v(done_late) > 0.9
-tran 10n 6.125u 0 12.5p
+tran 10n 6.125u 0 18p
 let last = length(time) - 1
 let time_end = time[last]
 let done_end = v(done)[last]

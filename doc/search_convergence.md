@@ -8,18 +8,22 @@ reltol 1e-4).
 
 ## Setting
 
-The search deck sets the trapezoidal rule at reltol 1e-3 with a 12.5 ps step limit and `xtrtol=7`,
+The search deck sets the trapezoidal rule at reltol 1e-3 with an 18 ps step limit and `xtrtol=7`,
 since the XSPICE devices of the logic force trtol to 1 otherwise. This setting keeps the same codes
-as the header's numerics at tt and ff_cold, and stays 0.35 to 0.44 mV from them on env minus hold.
-It does not reach the 0.1 mV we aimed at, and that item stays open in signoff/pending.
+as the header's numerics at tt and ff_cold, and the same codes as the 12.5 ps setting at ss_hot
+and ss_cold. env minus hold stays within 1.1 mV (tt) and 1.6 mV (ff_cold) of the reference. A
+12.5 ps step halves that error to 0.35 and 0.44 mV but costs 40 % more, and the sign-off's eight
+searches would then take about 700 s more than the two-core CI can spare. Neither reaches the
+0.1 mV we aimed at, and that item stays open in signoff/pending.
 
 ## Convergence run
 
 Each setting ran the search deck of the startup bench, with the extracted core less its shorted
 dummies and identical fingers merged (nominal devices), from commit 9c6a8b2 with the bench
 `search_trap_xtrtol7_12p5` added (`signoff sim convergence/convergence.toml BENCH --corner C`, six
-runs at once on eight cores). `make convergence` repeats the reference and the bench's own setting
-and compares them with `benches/startup/convergence.py compare`.
+runs at once on eight cores). The 18 ps runs and those at ss_hot and ss_cold came from the decks
+of f653312 with the benches of later commits, which changed no deck. `make convergence` repeats
+the reference and the bench's own setting and compares them with `benches/startup/convergence.py compare`.
 
 | Bench | Setting | tt kept | tt largest change | tt CPU | ff_cold kept | ff_cold largest change | ff_cold CPU |
 |---|---|---|---|---|---|---|---|
@@ -27,13 +31,14 @@ and compares them with `benches/startup/convergence.py compare`.
 | search_trap_xtrtol7 | trap, reltol 1e-3, 25 ps | 8 | 2.52 mV | 369 s | 6, 14 | 8.18 mV | 409 s |
 | search_trap_1e4_xtrtol7 | trap, reltol 1e-4, 25 ps | 8 | 0.72 mV | 744 s | 6, 12 | 0.97 mV | 781 s |
 | search_trap_xtrtol7_12p5 | trap, reltol 1e-3, 12.5 ps | 8 | 0.35 mV | 617 s | 6, 12 | 0.44 mV | 630 s |
+| search_trap_xtrtol7_18p | trap, reltol 1e-3, 18 ps | 8 | 1.12 mV | 446 s | 6, 12 | 1.63 mV | 459 s |
 
 The largest change is that of env minus hold over the carrier period before each of the 62
 compares, against the reference. Every search ended at 4.305 us (tt) and 4.363 us (ff_cold). The
 first setting was the bench's before, less trtol. At ff_cold it chose code 14 where the reference
 chose 12, and the clean-clone CI run of c45ebdb, at trtol 1 and with every finger simulated, chose
-13. Rerun at tt with two to eight runs on the machine, the first and the last setting took 356 s and
-672 s.
+13. Rerun at tt with two to eight runs on the machine, the 25 ps and the 12.5 ps settings took 356 s
+and 672 s.
 
 ## Where the error comes from
 
@@ -60,5 +65,6 @@ grows from 0.80 dB to about 0.88 dB, still within 1 dB.
 ## Open
 
 - env minus hold within 0.1 mV of the header's numerics at every compare is not reached. The best
-  setting found is the one in use (0.35 mV at tt, 0.44 mV at ff_cold).
+  setting found, at 12.5 ps, reads 0.35 mV at tt and 0.44 mV at ff_cold, and the one in use reads
+  1.1 and 1.6 mV.
 - ss_hot and ss_cold were not run.
