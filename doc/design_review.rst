@@ -248,11 +248,11 @@ Review of the built specification
        numerics keep 6 and 12.
      - high
      - The deck runs the trapezoidal rule at an 18 ps step with xtrtol 7, which keeps the
-       reference's codes at tt and ff_cold and the 12.5 ps setting's at ss_hot and ss_cold. env
-       minus hold stays within 1.1 mV (tt) and 1.6 mV (ff_cold) of the reference, and 0.44 mV
-       at 12.5 ps, outside the 0.1 mV aimed at, so that item stays in signoff/pending. With the
-       converged search the transistors keep code 12 at ff_cold, and model_agree reads +0.51 dB.
-     - convergence run at tt and ff_cold (`make convergence`, note on the search numerics),
+       reference's codes at every corner. env minus hold stays within 0.79 to 1.6 mV of the
+       reference, and 0.25 to 0.44 mV at 12.5 ps, outside the 0.1 mV aimed at, so that item
+       stays in signoff/pending. With the converged search the transistors keep code 12 at
+       ff_cold, and model_agree reads +0.51 dB.
+     - convergence run at every corner (`make convergence`, note on the search numerics),
        tests/test_convergence.py
    * - G4
      - A Monte Carlo sample mixed dies. The kit draws mismatch per device in netlist order, and

@@ -10,9 +10,8 @@ reltol 1e-4).
 
 The search deck sets the trapezoidal rule at reltol 1e-3 with an 18 ps step limit and `xtrtol=7`,
 since the XSPICE devices of the logic force trtol to 1 otherwise. This setting keeps the same codes
-as the header's numerics at tt and ff_cold, and the same codes as the 12.5 ps setting at ss_hot
-and ss_cold. env minus hold stays within 1.1 mV (tt) and 1.6 mV (ff_cold) of the reference. A
-12.5 ps step halves that error to 0.35 and 0.44 mV but costs 40 % more, and the sign-off's eight
+as the header's numerics at every corner. env minus hold stays within 0.8 to 1.6 mV of the
+reference. A 12.5 ps step cuts that error to 0.25 to 0.44 mV but costs 40 % more, and the sign-off's eight
 searches would then take about 700 s more than the two-core CI can spare. Neither reaches the
 0.1 mV we aimed at, and that item stays open in signoff/pending.
 
@@ -33,8 +32,17 @@ the reference and the bench's own setting and compares them with `benches/startu
 | search_trap_xtrtol7_12p5 | trap, reltol 1e-3, 12.5 ps | 8 | 0.35 mV | 617 s | 6, 12 | 0.44 mV | 630 s |
 | search_trap_xtrtol7_18p | trap, reltol 1e-3, 18 ps | 8 | 1.12 mV | 446 s | 6, 12 | 1.63 mV | 459 s |
 
+At ss_hot and ss_cold (supply 1.08 V):
+
+| Bench | Setting | ss_hot kept | ss_hot largest change | ss_hot CPU | ss_cold kept | ss_cold largest change | ss_cold CPU |
+|---|---|---|---|---|---|---|---|
+| search_reference | gear, reltol 1e-4 | none | | 1 954 s | 2, 5 | | 2 031 s |
+| search_trap_xtrtol7_12p5 | trap, reltol 1e-3, 12.5 ps | none | 0.28 mV | 627 s | 2, 5 | 0.25 mV | 653 s |
+| search_trap_xtrtol7_18p | trap, reltol 1e-3, 18 ps | none | 0.79 mV | 458 s | 2, 5 | 0.93 mV | 473 s |
+
 The largest change is that of env minus hold over the carrier period before each of the 62
-compares, against the reference. Every search ended at 4.305 us (tt) and 4.363 us (ff_cold). The
+compares, against the reference. Every search ended at 4.305 us (tt), 4.249 us (ss_hot), 4.369 us
+(ss_cold) and 4.363 us (ff_cold). The
 first setting was the bench's before, less trtol. At ff_cold it chose code 14 where the reference
 chose 12, and the clean-clone CI run of c45ebdb, at trtol 1 and with every finger simulated, chose
 13. Rerun at tt with two to eight runs on the machine, the 25 ps and the 12.5 ps settings took 356 s
@@ -65,6 +73,5 @@ grows from 0.80 dB to about 0.88 dB, still within 1 dB.
 ## Open
 
 - env minus hold within 0.1 mV of the header's numerics at every compare is not reached. The best
-  setting found, at 12.5 ps, reads 0.35 mV at tt and 0.44 mV at ff_cold, and the one in use reads
-  1.1 and 1.6 mV.
-- ss_hot and ss_cold were not run.
+  setting found, at 12.5 ps, reads 0.25 to 0.44 mV over the corners, and the one in use 0.79 to
+  1.6 mV.
