@@ -302,6 +302,19 @@ Review of the built specification
        -20, 27 and 85 C within 0.05 dB of F = 1 + (L - 1) T / 290, and
        test_noise_figure_rejects), tests/test_startup.py and tests/test_datasheet.py (the load's
        part read and required)
+   * - G12
+     - CI spent about 24 000 CPU seconds: 10 200 s in eight extracted transistor searches,
+       8 900 s in 200 model samples and about 3 000 s in the offset mismatch row. On two cores
+       it could not finish within CI's limit of 120 minutes.
+     - high
+     - The transistor search runs at xtrtol 7 on the netlist less its shorted dummies, with
+       fingers merged at nominal devices, and the model bench takes the startup bench's finished
+       search of the same inputs. A Monte Carlo sample costs 25 s in place of 45 s. The plain
+       decks run on the trimmed netlist, and the offset bench by successive approximation. The
+       clean-clone CI on two cores took 98.6 minutes and 11 646 CPU seconds, still above the
+       budget of 10 000 s, which stays in signoff/pending.
+     - clean-clone CI run of cf838e2 under `taskset -c 0,1` (README, Simulation time),
+       tests/test_cpu_table.py, tests/test_startup.py (shared search), tests/test_plain.py
    * - G13
      - Every search log, transistor and model, printed "doAnalyses: Too many iterations without
        convergence" right after the stop on done_late, where a plain RC deck stopped the same way

@@ -183,3 +183,15 @@ def test_sweep_deck_writes_the_load_noise():
     assert re.search(r"^rload\s+load\s+rfout\s+50\s*$", text, re.MULTILINE)
     assert re.search(r"^wrdata sweep_noise\.txt .*\bonoise_rload\b", text, re.MULTILINE)
 
+
+
+def test_bench_log_notes_are_passed_over(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("code = 8\n# kept codes: 8\nbest_code = 19\n")
+    assert datasheet.read_bench_log(log, ["code", "best_code"]) == {"code": 8.0, "best_code": 19.0}
+    log.write_text("code = 8\nkept codes: 8\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_bench_log(log, ["code"])
+    log.write_text("code = 8\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_bench_log(log, ["code", "best_code"])

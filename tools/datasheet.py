@@ -142,6 +142,30 @@ class Value:
     netlist: str
 
 
+def read_bench_log(path, names):
+    """Figures of a bench's log, one 'name = value' line each, passing over the bench's notes
+    (lines that begin with '#')."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file not found")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = rfmeas.PRINTED.match(line)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: not a 'name = value' line: {line.strip()}")
+        values[match.group(1).lower()] = value
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise DatasheetError(f"{path}: no value for {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}
+
+
 def read_values(path):
     """Rows of a sign-off run's spec/values.csv as {(row, where): Value}."""
     path = Path(path)
@@ -220,7 +244,7 @@ def calibrated_codes(run, corner_names):
         if not log.is_file():
             raise DatasheetError(f"{log}: no such file, so the run has no start-up search at {corner}")
         try:
-            figures = rfmeas.read_printed(log, ["code", "best_code"])
+            figures = read_bench_log(log, ["code", "best_code"])
         except rfmeas.MeasurementError as error:
             raise DatasheetError(str(error)) from None
         code = figures["code"]
@@ -577,7 +601,7 @@ def plot_mc_loss(run_path, run_label):
     losses = []
     for folder in folders:
         try:
-            losses.append(rfmeas.read_printed(folder / "command.log", ["loss_db"])["loss_db"])
+            losses.append(read_bench_log(folder / "command.log", ["loss_db"])["loss_db"])
         except rfmeas.MeasurementError as error:
             raise DatasheetError(str(error)) from None
     plt, canvas, axes = figure()
@@ -603,7 +627,7 @@ def search_lines(run_path, codes):
     for corner, (code, best) in codes.items():
         log = run_path / "spec" / "startup" / corner / "command.log"
         try:
-            end = rfmeas.read_printed(log, ["search_end_us"])["search_end_us"]
+            end = read_bench_log(log, ["search_end_us"])["search_end_us"]
         except rfmeas.MeasurementError as error:
             raise DatasheetError(str(error)) from None
         lines.append(f"| {corner} | {code} | {best} | {end:.3f} us |")

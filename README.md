@@ -159,27 +159,28 @@ benches take both cells from their extracted layouts.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of the commit "Layout script: each PCell
-build gets its own temporary folder" (`.ci/run`, whole, empty HOME), unless its line names
-another run. Both sign-off configurations take lna_core and bias_mirror from their extracted
-layouts (transistors, kit passives, the layouts' wiring capacitance) with the generated coil
-models. The sign-off report of signoff/osarel.toml labels its rows "configured", for the extracted
-netlists that its [[cell]] entries name, and signoff/core.toml, which holds the drawn core alone,
-labels its row "layout". Both ended SIGNOFF PASS. In that run signoff/pending, which CI prints,
-held only the datasheet, which `make datasheet` then wrote from the run, so the list is now empty.
+Every figure below comes from the clean-clone CI run of commit cf838e2, "Search deck at an 18 ps
+step" (`.ci/run`, whole, empty HOME, under `taskset -c 0,1`), unless its line names another run.
+Both sign-off configurations take lna_core and bias_mirror from their extracted layouts
+(transistors, kit passives, the layouts' wiring capacitance) with the generated coil models. The
+sign-off report of signoff/osarel.toml labels its rows "configured", for the extracted netlists
+that its [[cell]] entries name, and signoff/core.toml, which holds the drawn core alone, labels
+its row "layout". signoff/core.toml ended SIGNOFF PASS. signoff/osarel.toml ended SIGNOFF OPEN,
+because model_agree missed its limit at ff_cold by 0.01 dB and stands in signoff/pending with the
+numerics items that CI prints.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
 | S21 at 2.44 GHz, calibrated code | at least 10 dB | 13.33 dB | startup, ss_hot |
-| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB at tt) | 2.43 dB (1.84 dB at tt) | startup, ss_hot |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -8.07 dB | startup, ff_cold |
+| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB at tt) | 2.37 dB (1.80 dB at tt) | startup, ss_hot |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -8.05 dB | startup, ff_cold |
 | Peak distance from 2.44 GHz, best code | at most 1 % | 0.15 % | tuning, ss_cold |
 | Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.45 | tuning, ff_cold |
 | Best code, 3 codes inside the range | 3 to 28 | 5 to 26 | tuning, ss_hot and ff_cold |
 | Power, detector off | at most 11 mW | 4.37 mW | power, tt |
-| Gain lost by the chosen code | at most 1 dB | 0.80 dB | startup, ff_cold |
+| Gain lost by the chosen code | at most 1 dB | 0.88 dB | startup, ff_cold |
 | Input P1dB (stretch) | at least -20 dBm | -11.26 dBm | p1db, tt |
-| Model's calibrated S21 less the transistors', each at its own search's code | -0.5 to 0.5 dB | +0.43 dB | model, ff_cold |
+| Model's calibrated S21 less the transistors', each at its own search's code | -0.5 to 0.5 dB | +0.51 dB, missed | model, ff_cold |
 | Share of samples whose model search ends within 1 dB of the model's best code | at least 0.95 | 1.0: 200 of 200 (loss 0.23 dB on average, 0.36 dB at most) | mc, 200 samples at ss_hot |
 | Model's gain peak from 2.44 GHz, closest code | at most 1 % | 0.27 % | model_tuning, ss_cold |
 | Logic bench and reset test | no error | 0 errors | logic |
@@ -189,46 +190,56 @@ held only the datasheet, which `make datasheet` then wrote from the run, so the 
 
 | Corner | Code (best) | S21 | NF | Worst S11 | Gain lost | Peak distance | Least K |
 |---|---|---|---|---|---|---|---|
-| tt | 8 (19) | 15.07 dB | 1.84 dB | -8.67 dB | 0.34 dB | 0.07 % | 3.10 |
-| ss_hot | 0 (11) | 13.33 dB | 2.43 dB | -8.73 dB | 0.35 dB | 0.03 % | 3.89 |
-| ss_cold | 6 (13) | 14.80 dB | 1.63 dB | -8.27 dB | 0.18 dB | 0.15 % | 3.63 |
-| ff_cold | 13 (31) | 16.41 dB | 1.35 dB | -8.07 dB | 0.80 dB | 0.08 % | 2.45 |
+| tt | 8 (19) | 15.07 dB | 1.80 dB | -8.67 dB | 0.34 dB | 0.07 % | 3.10 |
+| ss_hot | 0 (11) | 13.33 dB | 2.37 dB | -8.73 dB | 0.35 dB | 0.03 % | 3.89 |
+| ss_cold | 5 (13) | 14.75 dB | 1.59 dB | -8.24 dB | 0.22 dB | 0.15 % | 3.63 |
+| ff_cold | 12 (31) | 16.33 dB | 1.32 dB | -8.05 dB | 0.88 dB | 0.08 % | 2.45 |
 
-The NF figures of that run count the 50 ohm load's own noise. The startup bench now leaves it out,
-since it belongs to the next stage (design note on the noise figure that counted the load's noise).
-A run of the startup bench at tt on the extracted core after that change (`signoff sim
-signoff/osarel.toml startup --corner tt`) chose code 8 again and gave NF 1.80 dB, where the same
-run's spectra give 1.84 dB with the load counted.
+Against the clean-clone CI run of c45ebdb, the search now keeps code 5 in place of 6 at ss_cold
+and 12 in place of 13 at ff_cold. Those are the codes of the sign-off header's own numerics (Search
+numerics), which the earlier 25 ps step had missed. At ff_cold the gain lost therefore grows from
+0.80 to 0.88 dB, S21 falls from 16.41 to 16.33 dB and the worst S11 moves from -8.07 to -8.05 dB.
+The NF figures now leave out the 50 ohm load's own noise (design note on the noise figure that
+counted the load's noise), which takes 0.03 to 0.06 dB off each corner. Every other figure of the
+first table is the same to the digits shown.
 
 The search stops short of the best code at every corner, because the gain curve is flat near its
 peak while the comparator needs env to lead hold by its keep level (offset bench, extracted,
 nominal devices, 2.4 to 6.8 mV over the crossings in doc/crossings.rst). At ff_cold the best code
-is the last one, and the search ends 0.8 dB below it.
+is the last one, and the search ends 0.88 dB below it.
 
 The model against the transistors, each corner with nominal devices (model bench; the model's
-code from its own search, the transistors' from the transistor start-up search that the bench runs
-itself):
+code from its own search, the transistors' from the transistor start-up search of the same run):
 
 | Corner | Model code, S21 | Transistor code, S21 | Difference | Model's peak distance |
 |---|---|---|---|---|
 | tt | 12, 15.344 dB | 8, 15.073 dB | +0.27 dB | 0.13 % |
 | ss_hot | 0, 13.417 dB | 0, 13.332 dB | +0.09 dB | 0.02 % |
-| ss_cold | 8, 14.954 dB | 6, 14.797 dB | +0.16 dB | 0.27 % |
-| ff_cold | 18, 16.841 dB | 13, 16.413 dB | +0.43 dB | 0.005 % |
+| ss_cold | 8, 14.954 dB | 5, 14.754 dB | +0.20 dB | 0.27 % |
+| ff_cold | 18, 16.841 dB | 12, 16.331 dB | +0.51 dB | 0.005 % |
 
-The agreement holds with 0.07 dB to spare at ff_cold, where the gain still rises by 0.07 dB a code
-and one more kept code would take it past the limit (doc/model_search_agreement.md).
+At ff_cold the model keeps codes 8 and 18 and the transistors 6 and 12, so the agreement misses
+its limit by 0.01 dB. It had passed at +0.43 dB in the run of c45ebdb only because the 25 ps step
+moved the transistors' code to 13. The row stays in signoff/pending until the model's search keeps
+the transistors' codes.
 
 The detector and mismatch rows, on the extracted core:
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
 | hold error after tracking, nominal | +0.18 to +1.85 mV | 0 to 3 mV | hold, four corners |
-| hold error after a 1 dB step, nominal | +0.59 to +2.11 mV | 0 to 3 mV | hold, four corners |
-| hold error after tracking | +1.34 to +1.73 mV | 0 to 3 mV | hold, 30 samples at tt |
-| hold error after a 1 dB step | +1.73 to +2.12 mV | 0 to 3 mV | hold, 30 samples at tt |
-| comparator offset, sigma | 2.97 mV (tt), 2.65 mV (ss_hot) | at most 4 mV | offset, 30 samples each |
-| hold error after eight codes, nominal | +0.62 to +1.53 mV | 0 to 3 mV | hold_search, four corners |
+| hold error after a 1 dB step, nominal | +0.54 to +2.10 mV | 0 to 3 mV | hold, four corners |
+| hold error after tracking | +1.40 to +1.75 mV | 0 to 3 mV | hold, 30 samples at tt |
+| hold error after a 1 dB step | +1.77 to +2.13 mV | 0 to 3 mV | hold, 30 samples at tt |
+| comparator offset, sigma | 2.53 mV (tt), 2.33 mV (ss_hot) | at most 4 mV | offset, 30 samples each |
+| hold error after eight codes, nominal | +0.57 to +1.48 mV | 0 to 3 mV | hold_search, four corners |
+
+The hold step is now read over ten carrier periods, which moved its figure at ss_cold from +0.59
+to +0.54 mV. The hold search deck now runs the trapezoidal rule at reltol 1e-4 (Numerics of the
+plain decks), which moved its figure at ff_cold from +1.53 to +1.38 mV. The mismatch samples now
+leave the shorted dummies out, so each seed draws a different die than before, and the offset
+bench reads each threshold by successive approximation. The offset's sigma came out at 2.53 and
+2.33 mV, against 2.97 and 2.65 mV from the ramp form on the earlier dies.
 
 The coil tool gives these figures at 2.44 GHz:
 
@@ -293,32 +304,140 @@ signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF
 
 ## Simulation time
 
-The startup bench runs the whole circuit from reset with the search logic in Icarus through
-d_cosim and the carrier in every time step, with the trapezoidal rule, reltol 1e-3 and a 25 ps
-maximum step, and stops once done has settled. The model bench runs the same transistor search
-again at its corner, as benches share no results. In the CI run above, with all eight cores busy:
+CI must finish within 120 minutes on a machine with two cores, so the whole run is held to a
+budget of 10 000 CPU seconds. The clean-clone CI run of cf838e2 ran under `taskset -c 0,1`
+(nproc 2) with an empty HOME. It took 98.6 minutes of wall time (5 912 s) and 11 646 CPU seconds
+by GNU time's record of its phases, 16 % above the budget. The tables below are what
+tools/cpu_table.py printed at the end of that run. A run's seconds are those from its command
+file, written as it starts, to its log's last write, which with one run on each core stands for
+its CPU time. A fault's "top" line spans the runs listed under it, so the runs' sum counts those
+twice, and the phases' total is the CI's own CPU time.
 
-| Run | CPU time | Aim |
+| Configuration | Part | Bench | Corner | Runs | Seconds |
+|---|---|---|---|---|---|
+| core | fault layout_missing_topvia1 | layout checks (extract) | bias_mirror | 1 | 0 |
+| core | fault layout_missing_topvia1 | layout checks (extract) | lna_core | 1 | 1 |
+| core | fault layout_missing_topvia1 | top |  | 1 | 2 |
+| core | fault layout_missing_topvia1 | top (build) |  | 0 | 2 |
+| core | fault layout_missing_topvia1 | top (patch) |  | 0 | 0 |
+| core | rows | drc (back) |  | 0 | 89 |
+| core | rows | drc (extra) |  | 0 | 8 |
+| core | rows | drc (front) |  | 0 | 4 |
+| core | rows | layout checks (extract) | bias_mirror | 1 | 0 |
+| core | rows | layout checks (extract) | lna_core | 1 | 1 |
+| core | rows | layout checks (netgen) | bias_mirror | 0 | 0 |
+| core | rows | layout checks (netgen) | lna_core | 0 | 0 |
+| core | rows | rules | tt | 1 | 2 |
+| core | rows | tuning | ff_cold | 1 | 74 |
+| core | rows | tuning | ss_hot | 1 | 89 |
+| core | rows | tuning | tt | 1 | 84 |
+| core | rows | tuning (post) | ff_cold | 0 | 0 |
+| core | rows | tuning (post) | ss_hot | 0 | 1 |
+| core | rows | tuning (post) | tt | 0 | 5 |
+| osarel | fault bank_cfix_size | layout checks (extract) | bias_mirror | 1 | 0 |
+| osarel | fault bank_cfix_size | layout checks (extract) | lna_core | 1 | 2 |
+| osarel | fault bank_cfix_size | layout checks (netgen) | bias_mirror | 0 | 0 |
+| osarel | fault bank_cfix_size | layout checks (netgen) | lna_core | 0 | 0 |
+| osarel | fault bank_cfix_size | model_tuning | ff_cold | 1 | 11 |
+| osarel | fault bank_cfix_size | model_tuning | ss_cold | 1 | 11 |
+| osarel | fault bank_cfix_size | model_tuning | ss_hot | 1 | 5 |
+| osarel | fault bank_cfix_size | model_tuning | tt | 1 | 11 |
+| osarel | fault bank_cfix_size | top |  | 1 | 25 |
+| osarel | fault bank_cfix_size | top (build) |  | 0 | 2 |
+| osarel | fault bank_cfix_size | top (patch) |  | 0 | 0 |
+| osarel | fault logic_single_compare | logic | tt | 1 | 0 |
+| osarel | fault logic_single_compare | top |  | 1 | 1 |
+| osarel | fault logic_single_compare | top (patch) |  | 0 | 0 |
+| osarel | fault mirror_diode_width | layout checks (extract) | bias_mirror | 1 | 0 |
+| osarel | fault mirror_diode_width | layout checks (extract) | lna_core | 1 | 1 |
+| osarel | fault mirror_diode_width | layout checks (netgen) | bias_mirror | 0 | 0 |
+| osarel | fault mirror_diode_width | layout checks (netgen) | lna_core | 0 | 0 |
+| osarel | fault mirror_diode_width | power | tt | 1 | 8 |
+| osarel | fault mirror_diode_width | top |  | 1 | 11 |
+| osarel | fault mirror_diode_width | top (build) |  | 0 | 2 |
+| osarel | fault mirror_diode_width | top (patch) |  | 0 | 0 |
+| osarel | rows | flow | tt | 1 | 117 |
+| osarel | rows | hold | ff_cold | 1 | 22 |
+| osarel | rows | hold | ss_cold | 1 | 24 |
+| osarel | rows | hold | ss_hot | 1 | 23 |
+| osarel | rows | hold | tt | 1 | 21 |
+| osarel | rows | hold | tt samples | 30 | 1422 |
+| osarel | rows | hold_search | ff_cold | 1 | 144 |
+| osarel | rows | hold_search | ss_cold | 1 | 147 |
+| osarel | rows | hold_search | ss_hot | 1 | 149 |
+| osarel | rows | hold_search | tt | 1 | 153 |
+| osarel | rows | layout checks (extract) | bias_mirror | 1 | 0 |
+| osarel | rows | layout checks (extract) | lna_core | 1 | 1 |
+| osarel | rows | layout checks (netgen) | bias_mirror | 0 | 0 |
+| osarel | rows | layout checks (netgen) | lna_core | 0 | 0 |
+| osarel | rows | logic | tt | 1 | 0 |
+| osarel | rows | mc | ss_hot samples | 200 | 5035 |
+| osarel | rows | model | ff_cold | 1 | 25 |
+| osarel | rows | model | ss_cold | 1 | 26 |
+| osarel | rows | model | ss_hot | 1 | 24 |
+| osarel | rows | model | tt | 1 | 25 |
+| osarel | rows | model_tuning | ff_cold | 1 | 6 |
+| osarel | rows | model_tuning | ss_cold | 1 | 6 |
+| osarel | rows | model_tuning | ss_hot | 1 | 6 |
+| osarel | rows | model_tuning | tt | 1 | 5 |
+| osarel | rows | offset | ss_hot samples | 30 | 893 |
+| osarel | rows | offset | tt samples | 30 | 938 |
+| osarel | rows | p1db | tt | 1 | 196 |
+| osarel | rows | power | tt | 1 | 7 |
+| osarel | rows | startup | ff_cold | 1 | 453 |
+| osarel | rows | startup | ss_cold | 1 | 447 |
+| osarel | rows | startup | ss_hot | 1 | 439 |
+| osarel | rows | startup | tt | 1 | 435 |
+| osarel | rows | tuning | ff_cold | 1 | 28 |
+| osarel | rows | tuning | ss_cold | 1 | 30 |
+| osarel | rows | tuning | ss_hot | 1 | 31 |
+| osarel | rows | tuning | tt | 1 | 29 |
+| total of the runs | | | | | 11763 |
+
+| Phase | CPU seconds | Wall seconds |
 |---|---|---|
-| transistor search, startup bench | 1 277 to 1 543 s (1 321 s at tt) | 15 minutes (900 s) |
-| transistor search, model bench | 1 271 to 1 455 s | 15 minutes (900 s) |
-| model fit, block simulations of the extracted core | 7.7 to 9.5 s | |
-| model AC over the codes, envelope refit and model search | 40.2 to 42.6 s | 10 s for the search |
-| one Monte Carlo sample, fit and search | 46.9 s on average, 56.8 s at most | 20 s |
-| flow bench | 74 s on two threads | |
-| whole CI run, wall time | 78.5 minutes (4 708 s) | 30 minutes |
+| build | 5 | 4 |
+| signoff_core | 266 | 172 |
+| signoff_osarel | 11355 | 5697 |
+| tests | 20 | 39 |
+| total | 11646 | 5912 |
 
-Each transistor search is above its aim of 15 minutes, the model's search and a Monte Carlo
-sample are above theirs, and the CI run is above the 30 minutes aimed at. The model search keeps
-Gear at reltol 1e-4 so that every sample finishes (doc/model_search_agreement.md). With the
-damped trapezoidal rule at reltol 1e-3 a sample had taken 37 s on average (clean-clone CI run of
-a568085).
+Most of the time goes into transient runs that carry the 2.44 GHz carrier in every step:
 
-Leaving the shorted dummies out of the model's decks and setting `xtrtol=7` in the model search
-brought a sample at ss_hot from 40.0 s to 29.6 s and at ff_cold from 39.1 s to 32.0 s (mc bench,
-nominal devices, runs of 2c24ea5 and 0050e4f on a shared machine). The search then costs
-about 3.1 s a simulated microsecond against 4.7 s (tt), so a search that runs its whole 6.0 us
-would still take about 19 s, and envelope.sp takes 11.7 s. A sample stays far above 7 s.
+- The startup bench runs the whole circuit from reset with the search logic in Icarus through
+  d_cosim. It uses the trapezoidal rule at reltol 1e-3 with an 18 ps step limit and `xtrtol=7`
+  (Search numerics), the netlist less its shorted dummies, and at nominal devices the identical
+  fingers of each transistor merged into one instance with m.
+- The model bench needs the same transistor search at each corner. Within one sign-off run it
+  takes the startup bench's finished search of the same inputs (deck, header, netlist, wrapper
+  and logic, compared by digest) from the configuration's run folder, or runs the search itself
+  when it comes first. In the run above every model bench took the startup bench's search.
+- The hold, offset, hold search, tuning and p1db decks run through benches/plain.py on the same
+  trimmed netlist, with fingers merged at nominal devices. A mismatch sample keeps every finger,
+  since each draws its own mismatch.
+- The offset bench approximates each threshold in 180 ns in place of an 800 ns ramp (Comparator
+  offset above its budget, Successive approximation bench).
+- A Monte Carlo sample fits the model from the die's block simulations, refits the swing law from
+  a 40 ns envelope run and runs the model search, whose clock lives in the logic's domain (One
+  die per Monte Carlo sample, and its CPU time).
+
+The attempts on the budget, each measured on its own part, and the whole CI once at the end:
+
+| Part | Before (clean-clone CI of c45ebdb, eight cores) | Change | Now (run of cf838e2) |
+|---|---|---|---|
+| transistor search | 1 170 to 1 410 s each, eight a run | xtrtol 7, no dummies, merged fingers, 18 ps step; the model bench takes the startup bench's search | 435 to 453 s each, four a run |
+| Monte Carlo sample | 45 s, 8 900 s for 200 | clock in the logic's domain, 2 ns step between edges, no Newton before gmin stepping in the fit, 40 ns envelope run | 25 s, 5 035 s for 200 |
+| offset mismatch row | about 3 000 s for 60 | successive approximation, trimmed netlist | 1 831 s for 60 |
+| hold, hold search, tuning, p1db | not counted apart | trimmed netlist, merged fingers at nominal devices | 2 419 s in all |
+| whole CI | about 24 000 s, 78.5 minutes on eight cores | | 11 646 s, 98.6 minutes on two cores |
+
+The total stays above 10 000 s. The Monte Carlo row alone takes 5 035 s, where the aim of 7 s a
+sample would make it 1 400 s; its model search (about 13 s) is set by the comparator's 60
+transistors at every Newton step, and its envelope run (about 6 s) by the carrier. The hold and
+offset mismatch rows take 3 253 s, because a sample must keep every finger. A transistor search
+takes 435 to 453 s against an aim of 280 s at the longest search, since an 18 ps step is the
+longest that keeps the reference's codes. The search would run about 6.0 us in place of 4.3 us
+once it keeps every code, which would add about a third to each.
 
 ## Datasheet
 
@@ -346,7 +465,10 @@ make test       # the project's tests, as CI runs them
 `make signoff` runs `signoff run` on signoff/osarel.toml and signoff/core.toml whole, as CI does
 after the tests, `make corners` runs every bench at every corner, and `make crossings` runs each
 block's shortest bench at the crossings of the supply and temperature ranges, both outside CI.
-`make flow` takes the search logic through the OpenROAD flow into build/flow.
+`make flow` takes the search logic through the OpenROAD flow into build/flow. `make convergence`
+runs the start-up search at every corner at the sign-off header's numerics and at the bench's own
+setting and compares their compares, and `make convergence_decks` does the same for the hold,
+hold search and offset decks at tt and ff_cold, both outside CI. `make help` lists every target.
 
 | Path | Contents |
 |---|---|
@@ -358,5 +480,6 @@ block's shortest bench at the crossings of the supply and temperature ranges, bo
 | datasheet/ | the sweeps of the datasheet, a configuration outside sign-off |
 | tools/ | coil generator, core layout script, gm/ID tables, RF measurements, own layout rules and the layout picture |
 | signoff/ | sign-off configuration, locked limits, pending rows |
+| convergence/ | the convergence runs of the search and plain decks, a configuration outside sign-off |
 | doc/ | datasheet, design review and design notes |
 | tests/ | tests, their cases and the planted faults |
