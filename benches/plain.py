@@ -43,6 +43,15 @@ def figures(log):
     return found
 
 
+def run_post(post):
+    """Run a bench's post script from the project's root, pass its output on and return it."""
+    result = subprocess.run([sys.executable, str(ROOT / post)], cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    if result.returncode != 0:
+        raise rfmeas.MeasurementError(f"{post} failed: {result.stderr.strip()}")
+    return result.stdout
+
+
 def main():
     parser = argparse.ArgumentParser(description="A plain bench deck on the trimmed sign-off netlist")
     parser.add_argument("deck", type=Path)
@@ -62,12 +71,7 @@ def main():
         print(f"{name} = {value}")
 
     if arguments.post:
-        result = subprocess.run([sys.executable, str(ROOT / arguments.post)], cwd=ROOT,
-                                capture_output=True, text=True)
-        sys.stdout.write(result.stdout)
-        if result.returncode != 0:
-            raise rfmeas.MeasurementError(f"{arguments.post} failed: {result.stderr.strip()}")
-        printed += figures(result.stdout)
+        printed += figures(run_post(arguments.post))
     if not printed:
         raise rfmeas.MeasurementError(f"{arguments.deck} printed no figure")
 

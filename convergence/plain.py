@@ -2,7 +2,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -72,11 +71,7 @@ def main():
     if missing:
         raise rfmeas.MeasurementError(f"the log has no {', '.join(sorted(missing))}")
     if arguments.post:
-        result = subprocess.run([sys.executable, str(ROOT / arguments.post)], cwd=ROOT,
-                                capture_output=True, text=True)
-        sys.stdout.write(result.stdout)
-        if result.returncode != 0:
-            raise rfmeas.MeasurementError(f"{arguments.post} failed: {result.stderr.strip()}")
+        bench.run_post(arguments.post)
     cpu = (stop.ru_utime + stop.ru_stime) - (start.ru_utime + start.ru_stime)
     for name, count in counts.items():
         print(f"{name} = {count}")
