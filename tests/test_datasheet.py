@@ -195,3 +195,6 @@ def test_bench_log_notes_are_passed_over(tmp_path):
     log.write_text("code = 8\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_bench_log(log, ["code", "best_code"])
+    log.write_text("code = 8\n# note\ncode = 9\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_bench_log(log, ["code"])

@@ -467,6 +467,14 @@ def test_read_printed_needs_every_name():
         rfmeas.read_printed(CASES / "rfmeas_printed.txt", ["time_end", "c1_end"])
 
 
+def test_read_printed_passes_over_notes_only_when_asked(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("code = 8\n# search results of another run\nbest_code = 19\n")
+    assert rfmeas.read_printed(log, ["code", "best_code"], comments=True) == {"code": 8.0, "best_code": 19.0}
+    with pytest.raises(MeasurementError):
+        rfmeas.read_printed(log, ["code", "best_code"])
+
+
 # WRDATA FILES
 
 def test_read_wrdata_groups_columns():

@@ -145,25 +145,10 @@ class Value:
 def read_bench_log(path, names):
     """Figures of a bench's log, one 'name = value' line each, passing over the bench's notes
     (lines that begin with '#')."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: file not found")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        match = rfmeas.PRINTED.match(line)
-        try:
-            value = float(match.group(2)) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: not a 'name = value' line: {line.strip()}")
-        values[match.group(1).lower()] = value
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise DatasheetError(f"{path}: no value for {', '.join(missing)}")
-    return {name: values[name.lower()] for name in names}
+    try:
+        return rfmeas.read_printed(path, names, comments=True)
+    except rfmeas.MeasurementError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_values(path):
@@ -243,10 +228,7 @@ def calibrated_codes(run, corner_names):
         log = run / "spec" / "startup" / corner / "command.log"
         if not log.is_file():
             raise DatasheetError(f"{log}: no such file, so the run has no start-up search at {corner}")
-        try:
-            figures = read_bench_log(log, ["code", "best_code"])
-        except rfmeas.MeasurementError as error:
-            raise DatasheetError(str(error)) from None
+        figures = read_bench_log(log, ["code", "best_code"])
         code = figures["code"]
         if code != int(code) or not 0 <= code <= 31:
             raise DatasheetError(f"{log}: code {code:g} is not a bank code")
@@ -600,10 +582,7 @@ def plot_mc_loss(run_path, run_label):
                              f"is not built yet")
     losses = []
     for folder in folders:
-        try:
-            losses.append(read_bench_log(folder / "command.log", ["loss_db"])["loss_db"])
-        except rfmeas.MeasurementError as error:
-            raise DatasheetError(str(error)) from None
+        losses.append(read_bench_log(folder / "command.log", ["loss_db"])["loss_db"])
     plt, canvas, axes = figure()
     axes.hist(losses, bins=np.arange(0, max(max(losses), 1.0) + 0.1, 0.1), color="C0")
     axes.axvline(1.0, color="C3", label="1 dB")
@@ -626,10 +605,7 @@ def search_lines(run_path, codes):
     lines = ["| Corner | Chosen code | Best code | Transient stopped at |", "|---|---|---|---|"]
     for corner, (code, best) in codes.items():
         log = run_path / "spec" / "startup" / corner / "command.log"
-        try:
-            end = read_bench_log(log, ["search_end_us"])["search_end_us"]
-        except rfmeas.MeasurementError as error:
-            raise DatasheetError(str(error)) from None
+        end = read_bench_log(log, ["search_end_us"])["search_end_us"]
         lines.append(f"| {corner} | {code} | {best} | {end:.3f} us |")
     return lines
 

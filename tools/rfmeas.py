@@ -158,17 +158,18 @@ def read_wrdata(path, names=None):
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
-def read_printed(path, names):
+def read_printed(path, names, comments=False):
     """Read scalars that ngspice's print wrote to a file, one 'name = value' line each.
 
-    Every line must parse and every name asked for must be there, once.
+    Every line must parse and every name asked for must be there, once. With comments, lines
+    that begin with '#' (a bench log's notes) are passed over.
     """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
     values = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
+        if not line.strip() or comments and line.lstrip().startswith("#"):
             continue
         match = PRINTED.match(line)
         if match is None or not _is_number(match.group(2)) or not math.isfinite(float(match.group(2))):
