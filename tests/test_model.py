@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -322,3 +323,17 @@ def test_settled_windows_give_the_last():
 def test_level_that_does_not_settle_is_refused(windows):
     with pytest.raises(run.ModelError):
         run.settled(windows)
+
+
+def test_envelope_run_takes_the_search_numerics():
+    """The swing law stands for the transistor search's env, so both runs share rule and step."""
+    def numerics(path):
+        text = path.read_text()
+        steps = re.findall(r"^tran \S+ \S+ 0 (\S+)\s*$", text, re.MULTILINE)
+        methods = re.findall(r"^\.option .*\bmethod=(\w+)", text, re.MULTILINE)
+        tolerances = re.findall(r"^\.option .*\breltol=(\S+)", text, re.MULTILINE)
+        assert len(steps) == 1 and len(methods) == 1 and len(tolerances) == 1, path
+        return steps[0], methods[0], tolerances[0]
+
+    search = numerics(ROOT / "benches" / "startup" / "search.sp")
+    assert numerics(ROOT / "benches" / "model" / "envelope.sp") == search

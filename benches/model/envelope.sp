@@ -38,14 +38,14 @@ Xcore rf s d rfout vb vbd b0 b1 b2 b3 b4 high high low low q vdd 0 lna_core
 Xmirror iref vb vbd vdd 0 bias_mirror
 Xcoils rfin rf s 0 vdd d 0 coils
 
-* The carrier sets the time step, and the step limit of the transistor search serves here too.
-* At 40 ps env came out 9 mV lower at the top code of ff_cold, so the law would not have matched
-* the search.
+* The law stands for the transistor search's env, so this run takes the search's rule and step.
+* At 25 ps the model kept codes 8 and 18 at ff_cold where the search keeps 6 and 12 (Model search
+* against the transistor search at ff_cold, Step of the envelope run).
 .option reltol=1e-3 method=trap
 
 .control
 set num_threads=1
-tran 0.1n 40n 0 25p
+tran 0.1n 40n 0 18p
 meas tran env_quiet find v(xcore.env) at=0
 
 * SETTLING WINDOWS

@@ -72,3 +72,33 @@ model bench (`signoff sim signoff/osarel.toml mc --corner CORNER --samples 0`). 
 codes and S21 are from the model bench's own transistor searches, which still run at reltol 1e-3
 because each takes 1 200 to 1 600 s of CPU time at it. The agreement at ff_cold holds with 0.07 dB
 to spare, and one more kept code there can take it past the limit.
+
+## Step of the envelope run
+
+The transistor search moved to an 18 ps step (Search numerics), and the transistor search then kept
+codes 6 and 12 at ff_cold. The envelope run that fits the swing law stayed at 25 ps, and the model
+kept 8 and 18, so model_agree read +0.510 dB in the clean-clone CI run of c15e21d.
+
+We read env and hold before each of the 62 compares in the search traces of that run. The model's
+env rose 1.2 to 1.3 mV a code below code 12 where the transistors' rose 1.5 to 1.8 mV, and the model
+kept its first code two codes later. With its swing table shifted so that its env met the
+transistors' at every compare, the same model kept 6 and 12. The gain of each code lay within
+0.10 dB of the transistors', so the slope came from the fitted law and not from the bank.
+
+The fit was then rerun on the model folders of that run with the envelope run at other settings
+(benches/model/run.py model() with only the deck's option and step changed, the model search as
+in the bench):
+
+| Envelope run | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| trapezoidal, 1e-3, 25 ps (before) | 12, +0.271 dB | 0, +0.085 dB | 8, +0.200 dB | 18, +0.510 dB |
+| Gear, 1e-4, 25 ps | | | | 18 |
+| Gear, 1e-4, 10 ps | | | | 18 |
+| trapezoidal, 1e-3, 18 ps (now) | 8, +0.059 dB | 0, +0.085 dB | 9, +0.232 dB | 14, +0.244 dB |
+
+Each cell gives the model's code and its S21 minus the transistors' (codes 8, 0, 5 and 12, with
+15.073, 13.332, 14.754 and 16.331 dB). The Gear runs show that the agreement does not come from a
+converged envelope run. The law must see the carrier at the numerics of the search whose env it
+stands for, so the envelope run now takes the search's rule and step, and a test holds the two
+decks to the same step, rule and reltol. At 18 ps the envelope run of ss_hot sample 1 takes 9.3 s
+of CPU time in place of 7.1 s.
