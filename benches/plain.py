@@ -13,12 +13,15 @@ CELL_INCLUDE = re.compile(r'^\s*\.include\s+"?\$ROOT/blocks/(?:lna_core|bias_mir
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
-def die(header, netlist):
+def die(header, netlist, sampled_merge=None):
     """The sign-off netlist less its shorted dummies, with the fingers of each transistor merged
-    at nominal devices. A sampled run keeps every finger, since each draws its own mismatch."""
+    at nominal devices. A sampled run keeps every finger, since each draws its own mismatch, except
+    those of the devices on nets with the prefixes of sampled_merge."""
     text, _ = startup.without_shorted(netlist.read_text())
     if not startup.sampled(header):
         text, _ = startup.merged_parallel(text)
+    elif sampled_merge:
+        text, _ = startup.merged_parallel(text, sampled_merge)
     return text
 
 
@@ -56,6 +59,8 @@ def main():
     parser = argparse.ArgumentParser(description="A plain bench deck on the trimmed sign-off netlist")
     parser.add_argument("deck", type=Path)
     parser.add_argument("--post", type=Path, help="the bench's post script")
+    parser.add_argument("--sampled-merge", nargs="+", metavar="PREFIX",
+                        help="net prefixes of devices whose fingers are merged in a sampled run too")
     arguments = parser.parse_args()
 
     folder = Path(startup.setting("SIGNOFF_DIR"))
@@ -63,7 +68,7 @@ def main():
     netlist = Path(startup.setting("SIGNOFF_NETLIST"))
     startup.check_netlist(netlist)
 
-    (folder / "die.spice").write_text(die(header, netlist))
+    (folder / "die.spice").write_text(die(header, netlist, arguments.sampled_merge))
     (folder / "run.sp").write_text(run_deck((ROOT / arguments.deck).read_text(), header, folder / "die.spice"))
     log = rfmeas.run_ngspice(folder / "run.sp", folder)
     printed = figures(log)

@@ -42,6 +42,29 @@ def test_sampled_die_keeps_every_finger(tmp_path):
     assert "Xm1" in text and "Xm2" in text and "m=2" not in text
 
 
+def test_sampled_die_merges_only_the_named_devices(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib cornerMOSlv.lib mos_tt_mismatch\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("""* The cells of bench hold
+.subckt lna_core d env hold
+Xs1 d xstage_g vss vss sg13_lv_nmos w=7u l=0.13u ng=1
+Xs2 d xstage_g vss vss sg13_lv_nmos w=7u l=0.13u ng=1
+Xb1 xbank_n4 xbank_g4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xb2 xbank_n4 xbank_g4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xc1 xcmp_a env xcmp_t vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xc2 xcmp_a env xcmp_t vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xd1 vdd xdet_gf env vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xd2 vdd xdet_gf env vss sg13_lv_nmos w=2u l=0.13u ng=1
+.ends
+""")
+    text = plain.die(header, netlist, ["xstage_", "xbank_"])
+    assert "Xs1 d xstage_g vss vss sg13_lv_nmos w=7u l=0.13u ng=1 m=2" in text and "Xs2" not in text
+    assert "Xb1 xbank_n4 xbank_g4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2" in text and "Xb2" not in text
+    assert all(name in text for name in ("Xc1", "Xc2", "Xd1", "Xd2"))
+    assert text.count("m=2") == 2
+
+
 def test_deck_takes_header_and_netlist_after_its_title():
     deck = 'Title line\n.include "$ROOT/blocks/osarel.sp"\n.include "$ROOT/blocks/bias_mirror.sp"\nV1 a 0 1\n.end\n'
     lines = plain.run_deck(deck, "/h/header.spice", "/r/die.spice").splitlines()

@@ -76,13 +76,14 @@ def without_shorted(text):
 MULTIPLIED = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
-def merged_parallel(text):
+def merged_parallel(text, prefixes=None):
     """The netlist with the identical fingers of each kit transistor as one instance with m.
 
     The extraction gives every finger of a device its own instance, with the same nets, size and
     junctions. The kit's transistor scales its currents and charges by m exactly, so at nominal
     devices the merged netlist solves the same equations at about a third of the device
     evaluations. Mismatch is drawn per instance, so a sampled run keeps the fingers apart.
+    With prefixes, only instances with a net that begins with one of them are merged.
     Returns the text and the count of instances removed.
     """
     first, count = {}, {}
@@ -94,6 +95,8 @@ def merged_parallel(text):
         nets = instance_nets(fields)
         model = fields[len(nets) + 1] if len(fields) > len(nets) + 1 else ""
         if model not in MULTIPLIED:
+            continue
+        if prefixes is not None and not any(net.startswith(tuple(prefixes)) for net in nets):
             continue
         if any(field.lower().startswith("m=") for field in fields):
             raise rfmeas.MeasurementError(f"instance {fields[0]} already carries m")
