@@ -31,7 +31,7 @@ there, so the comparator took other draws, and the figures follow the detector's
 devices alone.
 
 Thirty samples at tt with the merge (`signoff sim signoff/osarel.toml offset --corner tt
---samples 30` and the same for hold, at 71d4c5e) gave an offset sigma of 1.98 mV, where the 30
+--samples 30` and the same for hold, with the benches of 5dd52b4) gave an offset sigma of 1.98 mV, where the 30
 samples of the CI run of c15e21d gave 2.53 mV. The two sets hold different dies, and a sigma from
 30 samples carries about 13 % of its own value in sampling error. The hold errors spanned 1.43 to
 1.74 mV (tracking) and 1.80 to 2.13 mV (step), against 1.40 to 1.75 mV and 1.77 to 2.13 mV. A
