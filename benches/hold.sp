@@ -41,10 +41,12 @@ Rvb low_s vb_off 1k
 Xcore rf s d out vb_off vbd b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 lna_core
 Rs s 0 1
 
-* The rows' hold errors stay within 0.014 mV of the header's Gear rule at reltol 1e-4, but
-* env_v and tank_pk_v lie 1 to 5 mV off (Numerics of the plain decks, Hold deck). The Gear rule
-* would cost 2.4 times as much over the 34 runs of a sign-off.
-.option reltol=1e-3 method=trap
+* The trapezoidal rule at reltol 1e-3 and a 40 ps maximum step keeps the rows' hold errors
+* within 0.04 mV of the header's Gear rule at reltol 1e-4, while env_v and tank_pk_v lie 4 to
+* 14 mV off, as the rule detunes the tank at the longer step (Numerics of the plain decks, Hold
+* deck). At 45 ps
+* steps start being rejected, and at 50 ps the tracking error moved by 0.33 mV.
+.option reltol=1e-3 method=trap klu
 
 .control
 set num_threads=1
@@ -53,7 +55,7 @@ set num_threads=1
 let width = 40e-9
 let start = 232e-9 + width + 20e-9
 let stop = start + 4.098e-9
-tran 10p $&stop 0 25p
+tran 10p $&stop 0 40p
 meas tran env_track avg v(xcore.env) from=110n to=130.082n
 meas tran hold_track avg v(xcore.hold) from=110n to=130.082n
 meas tran tank_pp pp v(d) from=110n to=130.082n

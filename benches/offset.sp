@@ -63,8 +63,9 @@ Bam am 0 v = 1 + v(ls) * (1 - v(sel)) + v(lc) * v(sel)
 
 * The carrier sets the time step. The trapezoidal rule at reltol 1e-3 moved no threshold by more
 * than 0.094 mV from the header's Gear rule at tt and ff_cold (Numerics of the plain decks, Offset
-* deck).
-.option reltol=1e-3 method=trap
+* deck). The step stays at 25 ps, because at 30 ps a mismatch sample already took another
+* decision and its offset moved by 0.8 mV.
+.option reltol=1e-3 method=trap klu
 
 .control
 set num_threads=1

@@ -14,6 +14,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?
 STATISTICS = {"Transient timepoints": "time_points", "Accepted timepoints": "accepted_points",
               "Rejected timepoints": "rejected_points", "Transient iterations": "iterations"}
 STATISTIC = re.compile(r"^\s*(" + "|".join(STATISTICS) + r")\s*=\s*(\d+)\s*$")
+TRAN = re.compile(r"^(tran \S+ \S+ 0 )(\S+)$")
 
 
 def setting(name):
@@ -22,15 +23,20 @@ def setting(name):
     return os.environ[name]
 
 
-def variant(deck, options):
-    """The deck with its one .option line replaced. An empty setting leaves the sign-off
-    header's numerics in force."""
+def variant(deck, options, step=None):
+    """The deck with its one .option line replaced, and its maximum time step if step is given.
+    An empty setting leaves the sign-off header's numerics in force."""
     lines = deck.splitlines()
     found = [index for index, line in enumerate(lines) if line.lower().startswith(".option")]
     if len(found) != 1:
         raise rfmeas.MeasurementError(f"the deck has {len(found)} .option lines, not one")
     if options is not None:
         lines[found[0]] = f".option {options}" if options else "* header numerics"
+    if step is not None:
+        trans = [index for index, line in enumerate(lines) if TRAN.match(line.strip())]
+        if len(trans) != 1:
+            raise rfmeas.MeasurementError(f"the deck has {len(trans)} tran lines with a maximum step, not one")
+        lines[trans[0]] = TRAN.sub(lambda match: match.group(1) + step, lines[trans[0]].strip())
 
     # time step counts, printed after the deck's own figures
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
@@ -45,11 +51,12 @@ def main():
     parser.add_argument("deck", type=Path)
     parser.add_argument("--options", default=None,
                         help="the .option settings; empty for the sign-off header's own, none for the deck's")
+    parser.add_argument("--step", default=None, help="the maximum time step, none for the deck's")
     parser.add_argument("--post", type=Path, help="the bench's post script")
     arguments = parser.parse_args()
 
     folder = Path(setting("SIGNOFF_DIR"))
-    lines = variant((ROOT / arguments.deck).read_text(), arguments.options)
+    lines = variant((ROOT / arguments.deck).read_text(), arguments.options, arguments.step)
 
     # the deck on the same trimmed netlist as the sign-off's runs of it
     header, netlist = Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST"))

@@ -81,3 +81,13 @@ def test_deck_setting_kept_and_step_counts_asked_for():
 def test_deck_with_two_option_lines_fails():
     with pytest.raises(MeasurementError, match="2 .option lines"):
         plain.variant(DECK.replace(".control", ".option gmin=1e-15\n.control"), "")
+
+
+def test_step_replaces_the_maximum_step():
+    lines = plain.variant(DECK.replace("tran 10p 1n", "tran 10p 1n 0 40p"), "", "25p")
+    assert "tran 10p 1n 0 25p" in lines
+
+
+def test_step_without_a_maximum_step_fails():
+    with pytest.raises(MeasurementError, match="0 tran lines"):
+        plain.variant(DECK, "", "25p")
