@@ -1,7 +1,7 @@
 # Numerics of the plain decks
 
 The hold, hold search and offset decks drive the core at d with a 2.44 GHz tone and run a
-transient with a 25 ps maximum step. The sign-off header sets Gear at reltol 1e-4, and a deck's
+transient with a 25 ps maximum step (40 ps in the hold deck). The sign-off header sets Gear at reltol 1e-4, and a deck's
 own `.option` line comes after the header, so it wins. Every deck was run with its own setting and
 at the header's numerics (its option line taken out) at tt and ff_cold, with nominal devices on the
 extracted core. A deck's setting passes when every voltage figure that it prints (a name ending in
@@ -9,8 +9,9 @@ extracted core. A deck's setting passes when every voltage figure that it prints
 repeats these runs and the comparison, outside CI.
 
 CPU time is that of the ngspice run alone, on a machine shared with other work, so it varies by a
-few percent. The maximum step is never raised, because trapezoidal steps of 25 ps already warp the
-carrier's frequency by about 1.2 %.
+few percent, and by up to 10 % when that work is heavy. The trapezoidal rule warps the carrier's
+frequency by about (ωh)²/12, which is 1.2 % at a 25 ps step and 3.1 % at 40 ps, so a longer step
+detunes the tank and lowers its swing.
 
 ## Hold deck
 
@@ -77,6 +78,106 @@ approximation took the same decisions with both settings. The deck keeps the tra
 at reltol 1e-3. slope_mv_db and keep_db are not voltages and were not judged. They moved by
 0.12 mV/dB and 0.005 dB.
 
+## Maximum step
+
+With the trapezoidal rule at reltol 1e-3 every step is the maximum step, so a longer one cuts the
+time points and, less steeply, the CPU time, because the Newton iterations per point rise from
+3.05 at 25 ps to 3.36 at 40 ps. We ran the hold and offset decks from 25 to 50 ps at tt and
+ff_cold with nominal devices, and compared them with the header's numerics at a 25 ps maximum
+step. A step that passed was then run on five mismatch samples and compared with the same samples
+at 25 ps.
+
+| Hold deck | Corner | tank_pk_v | env_v | env_step_mv | hold_err_track_mv | hold_err_step_mv | Iterations (rejected points) | CPU |
+|---|---|---|---|---|---|---|---|---|
+| gear, reltol 1e-4, 25 ps (reference) | tt | 399.72 mV | 776.90 mV | 17.873 | 1.5327 | 1.9183 | 100 097 (9 084) | 64.2 s |
+| trap, 25 ps (earlier setting) | tt | 404.14 mV | 777.81 mV | 17.746 | 1.5446 | 1.9214 | 36 343 (0) | 23.0 s |
+| trap, 30 ps | tt | 400.62 mV | 776.54 mV | 17.581 | 1.5353 | 1.9124 | 31 453 (0) | 19.6 s |
+| trap, 35 ps | tt | 396.10 mV | 774.90 mV | 17.368 | 1.5254 | 1.9030 | 27 896 (0) | 17.0 s |
+| trap, 40 ps (kept) | tt | 390.25 mV | 772.84 mV | 17.114 | 1.5108 | 1.8901 | 24 973 (0) | 16.1 s |
+| trap, 45 ps | tt | 384.29 mV | 770.76 mV | 17.075 | 1.4942 | 1.8733 | 24 027 (394) | 13.6 s |
+| trap, 50 ps | tt | 380.60 mV | 769.91 mV | 17.090 | 1.4981 | 1.9341 | 25 288 (1 212) | 15.4 s |
+| gear, reltol 1e-4, 25 ps (reference) | ff_cold | 439.79 mV | 910.92 mV | 18.149 | 1.8672 | 2.1011 | 100 480 (9 014) | 63.8 s |
+| trap, 25 ps (earlier setting) | ff_cold | 444.24 mV | 911.84 mV | 18.243 | 1.8543 | 2.1039 | 36 566 (0) | 21.2 s |
+| trap, 30 ps | ff_cold | 442.95 mV | 911.39 mV | 18.171 | 1.8541 | 2.0963 | 31 920 (0) | 18.1 s |
+| trap, 35 ps | ff_cold | 440.79 mV | 910.63 mV | 18.075 | 1.8510 | 2.0876 | 28 504 (0) | 16.8 s |
+| trap, 40 ps (kept) | ff_cold | 437.50 mV | 909.48 mV | 17.966 | 1.8365 | 2.0788 | 25 887 (0) | 17.1 s |
+| trap, 45 ps | ff_cold | 433.74 mV | 908.29 mV | 18.204 | 1.8977 | 2.0314 | 26 073 (647) | 15.0 s |
+| trap, 50 ps | ff_cold | 431.86 mV | 908.18 mV | 17.938 | 2.1929 | 2.0502 | 27 872 (1 611) | 16.5 s |
+
+Up to 40 ps the rows' hold errors stay within 0.031 mV of the reference, and no step is rejected.
+At 45 ps the step begins to be rejected and hold_err_step_mv lies 0.070 mV off at ff_cold, and at
+50 ps hold_err_track_mv moved by 0.326 mV. The deck now runs at 40 ps. tank_pk_v, env_v and
+env_step_mv move further from the reference than at 25 ps (9.5 mV, 4.1 mV and 0.76 mV at tt), so
+the item on them stays open.
+
+| Hold, tt sample | hold_err_track_mv change | hold_err_step_mv change | CPU at 40 ps with KLU |
+|---|---|---|---|
+| 1 | -0.037 | -0.032 | 30.4 s |
+| 2 | -0.043 | -0.036 | 33.7 s |
+| 3 | -0.038 | -0.031 | 32.5 s |
+| 4 | -0.037 | -0.029 | 30.3 s |
+| 5 | -0.041 | -0.035 | 31.5 s |
+
+The changes are taken from the same samples at 25 ps. Sample 1 took 50.2 s at 25 ps, and a hold
+sample took about 47 s in the sign-off run.
+
+| Offset deck | Corner | threshold_mv | threshold_swap_mv | offset_mv | Iterations (rejected points) | CPU |
+|---|---|---|---|---|---|---|
+| gear, reltol 1e-4, 25 ps (reference) | tt | -3.493 | 4.955 | -4.224 | 59 731 (5 066) | 36.6 s |
+| trap, 25 ps (kept) | tt | -3.454 | 5.035 | -4.245 | 23 036 (0) | 16.0 s |
+| trap, 30 ps | tt | -3.458 | 4.951 | -4.205 | 20 106 (0) | 12.2 s |
+| trap, 35 ps | tt | -3.417 | 4.892 | -4.155 | 17 971 (0) | 11.3 s |
+| trap, 40 ps | tt | -3.442 | 4.753 | -4.097 | 16 298 (0) | 10.1 s |
+| trap, 50 ps | tt | -3.814 | 4.540 | -4.177 | 15 916 (574) | 10.0 s |
+| gear, reltol 1e-4, 25 ps (reference) | ff_cold | -5.378 | 6.356 | -5.867 | 61 872 (5 519) | 37.3 s |
+| trap, 25 ps (kept) | ff_cold | -5.472 | 6.286 | -5.879 | 23 174 (0) | 13.8 s |
+| trap, 30 ps | ff_cold | -5.430 | 6.294 | -5.862 | 20 059 (0) | 12.9 s |
+| trap, 35 ps | ff_cold | -5.395 | 6.285 | -5.840 | 18 035 (0) | 11.3 s |
+| trap, 40 ps | ff_cold | -5.377 | 6.240 | -5.808 | 16 476 (0) | 9.8 s |
+| trap, 50 ps | ff_cold | -5.464 | 6.632 | -6.048 | 16 838 (724) | 10.9 s |
+
+At nominal devices 30 and 35 ps passed (0.062 and 0.076 mV at most) and 40 ps did not
+(threshold_swap_mv 0.202 mV at tt). On the samples neither step held. offset_mv moved as follows
+from the same samples at 25 ps:
+
+| Offset sample | 30 ps | 35 ps |
+|---|---|---|
+| tt 1 | -0.006 | -0.015 |
+| tt 2 | +0.041 | +0.092 |
+| tt 3 | +0.086 | +0.195 |
+| tt 4 | -0.013 | -0.038 |
+| tt 5 | +0.057 | +0.129 |
+| ss_hot 1 | -0.035 | -0.080 |
+| ss_hot 2 | +0.035 | +0.075 |
+| ss_hot 3 | +0.080 | +0.179 |
+| ss_hot 4 | +0.829 | +0.762 |
+| ss_hot 5 | +0.047 | -0.413 |
+
+At ss_hot sample 4 one straight compare lies close enough to the threshold that it took the other
+decision at 30 ps, and the straight threshold moved by 1.7 mV. The offset deck keeps 25 ps.
+
+## Sparse solver
+
+Factoring and solving the matrix take about 5 % of a run, and device evaluation takes 90 %. With
+`klu` on the option line the hold and offset decks gave bit-identical figures at every run tried
+(hold tt sample 1 at 25 and 40 ps, offset tt sample 1 and ss_hot sample 1). The CPU saved lies
+within the spread of the shared machine.
+
+| Run | Sparse 1.3 | KLU |
+|---|---|---|
+| hold, tt sample 1, 25 ps, one after the other | 50.2 s | 43.3 s |
+| hold, tt sample 1, 40 ps, side by side | 32.3 s | 30.3 s |
+| offset, tt sample 1, one after the other | 32.3 s | 29.6 s |
+| offset, tt sample 1, side by side | 32.9 s | 33.2 s |
+| offset, tt sample 1, side by side | 35.9 s | 39.4 s |
+| hold search, ff_cold, one after the other | 142.7 s | 149.7 s |
+
+Both decks carry `klu`. The hold search deck gave the same figures with it at tt and ff_cold, but
+no saving, so it was left as it was. Saving only the vectors that a deck reads cut the memory of
+an offset sample from 105 MB to 43 MB with the same figures, but its CPU time fell in one run
+side by side and rose in the other, so it was not taken up. Looser Newton tolerances (vntol 1e-4,
+abstol 1e-9, reltol 2e-3) cut the iterations by less than 4 % and were not taken up either.
+
 ## Runs
 
 The runs used the decks and scripts of ae33ba5, with the bench entries of 201335f and 25a5109
@@ -89,11 +190,25 @@ runs at the Gear rule with that window are hold_bench runs of the deck as commit
 These runs included the whole extracted netlist. convergence/plain.py now includes the trimmed
 netlist that the sign-off's runs use, and those runs were not repeated with it.
 
+The runs of the sections Maximum step and Sparse solver used the trimmed netlist. The reference,
+the hold deck at 40 ps and the offset deck at 25 ps, at nominal devices, were run again as
+hold_reference, hold_bench, offset_reference and offset_bench of 3a43090 (the hold deck at 40 ps
+with KLU, the offset deck with KLU), started as above, and printed the tables' figures exactly.
+Every other row, and every CPU time in those tables, comes from runs of the run.sp files of the
+clean-clone sign-off run of c15e21d (the nominal hold and hold search folders at tt and ff_cold,
+and samples 1 to 5 of hold at tt and of offset at tt and ss_hot), with the option line or the
+maximum step of the tran line changed, started as `taskset -c 2 ngspice -b run.sp` with the
+project's init folder. The sign-off runs the offset deck only on samples, so at nominal devices it
+took the header and netlist of the nominal hold folders. The entries hold_step_25p,
+hold_step_45p, hold_step_50p, offset_step_30p and offset_step_35p repeat the other steps at
+nominal devices, and were not run in that form.
+
 ## CPU time of the mismatch and corner runs
 
 The sign-off runs each of these decks through benches/plain.py, on the netlist less its shorted
 dummies, with the fingers of each transistor merged at nominal devices. At tt the hold deck then
 gave the same figures within 0.0001 mV in 25 s in place of 60 s, and the hold search deck at
 ff_cold within 0.0009 mV in 83 s in place of 204 s (both at the trapezoidal rule, reltol 1e-3).
-A mismatch sample keeps every finger, and a hold sample took about 48 s in place of 58 s. The
-CPU time of every run of a sign-off is in the README's CPU table.
+A mismatch sample keeps every finger, and a hold sample took about 48 s in place of 58 s, and
+30 to 34 s at 40 ps with KLU (five samples at tt, Maximum step). The CPU time of every run of a
+sign-off is in the README's CPU table, which predates the 40 ps step.
