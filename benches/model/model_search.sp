@@ -58,7 +58,10 @@ Xcmp env hold swap cmp_en q vdd 0 comparator
 * header's Gear rule and reltol of 1e-4: a code is kept or lost on a fraction of a millivolt
 * between env and hold, and at reltol 1e-3 (0.6 mV at env) the trapezoidal rule, damped or not,
 * stopped on a time step too small in 2 and in 7 of the 200 Monte Carlo samples at ss_hot, in latch
-* decisions (doc/model_search_agreement.md).
+* decisions (doc/model_search_agreement.md). At reltol 1e-4 it was 28 % faster but moved the code
+* of 3 of the 200 samples of the CI run of c15e21d, and KLU saved nothing, since the devices take
+* nearly all of the time (One die per Monte Carlo sample, and its CPU time, section Integration
+* rule and linear solver of the search).
 
 .control
 set num_threads=1

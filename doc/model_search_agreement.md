@@ -72,3 +72,8 @@ model bench (`signoff sim signoff/osarel.toml mc --corner CORNER --samples 0`). 
 codes and S21 are from the model bench's own transistor searches, which still run at reltol 1e-3
 because each takes 1 200 to 1 600 s of CPU time at it. The agreement at ff_cold holds with 0.07 dB
 to spare, and one more kept code there can take it past the limit.
+
+The trapezoidal rule at reltol 1e-4 does not hold over the Monte Carlo samples, though. Run over
+the 200 sample folders of the CI run of c15e21d, it finished every sample but chose another code
+in 3 of them (One die per Monte Carlo sample, and its CPU time, section Integration rule and linear
+solver of the search), so the search keeps Gear.

@@ -245,3 +245,50 @@ A sample at ss_hot thus costs about 31 s at worst, and the 200 samples of mc_cal
 6 200 CPU-seconds. The row's share of the sign-off budget of 10 000 CPU-seconds allows about 7 s
 a sample, so the row is still over by a factor of four. The envelope deck and the compares of the
 search now take nearly all of a sample's time.
+
+## Integration rule and linear solver of the search
+
+The device evaluations take 92 % of a search's CPU time (16.3 s of 17.8 s in sample 1 at ss_hot),
+while factoring and solving the matrix take 0.6 s. We reran the search deck alone in copies of the
+200 sample folders and the four nominal model folders of the clean-clone CI run of c15e21d, with
+the fitted models of that run, one thread and `rusage all`. A setting's line was placed after the
+includes. CPU time is the user and system time of ngspice. Each code is compared with the
+model_code of that run.
+
+| Setting | Samples run | Finished | Same code | Total CPU | Mean CPU |
+|---|---|---|---|---|---|
+| Gear, reltol 1e-4, as used | 23 | 23 | 23 | 319.2 s | 13.88 s |
+| `.option klu` | 23 | 23 | 23 | 316.2 s | 13.75 s |
+| `.option method=trap`, reltol 1e-4 | 200 | 200 | 197 | 1 992.5 s | 9.96 s |
+| the same, on the 23 samples above | 23 | 23 | 23 | 231.2 s | 10.05 s |
+| `.option klu method=trap` | 2 | 2 | 2 | 22.2 s | 11.09 s |
+
+The 23 samples are every tenth (10 to 200) and 87, 120 and 144. Gear, KLU and the trapezoidal rule
+each kept the codes of the nominal corners (12 at tt, 18 at ff_cold, 0 at ss_hot, 8 at ss_cold).
+
+The trapezoidal rule takes 24 % fewer time points (11 332 against 14 977 on average over the 23
+samples) and 28 % less CPU time. It finished every sample, but samples 87, 120 and 144 ended on
+codes 7, 5 and 6 in place of 6, 6 and 9. The deck with Gear chose 6, 6 and 9 again in its own
+copies, so the moves come from the rule and not from the copies. The search therefore keeps Gear.
+
+KLU gave the same codes and, on the same samples, the same time points and iterations within 0.1 %,
+but saved only 1 % of CPU time, which is within the spread between repeats. Its factor time was
+larger than that of the default solver (0.62 s against 0.46 s in sample 1). The deck does not set it.
+
+Other work shared the machine during these runs, one process of it pinned to one of the two cores
+used here, so single CPU times vary by about 10 %.
+
+## KLU in the block simulations
+
+blocks.sp was rerun with and without `.option klu` in copies of the tt and ss_hot nominal folders
+and of samples 1 and 2 of the same run, and the fit was repeated from its outputs. The analysis
+spends 2.4 to 3.0 s of its 2.9 to 3.6 s in device evaluation and 0.15 s in factoring and solving,
+so KLU cannot save more than a few percent, and the measured times differed only by core-to-core
+spread.
+
+The admittances changed by at most 1e-7 of their column's largest value and every printed level by
+less than 2e-7 relative, but the weakly determined terms of the stage card (gmb, cgb and the
+residual terms rg and rc) moved by up to 16 %. A rerun of the deck as it is also moved those terms
+by up to 22 % from the card of the CI run, with the admittances within 3e-9, so those terms do not
+repeat within 1e-4 even between runs of one deck. The detector card moved by at most 1.3e-4
+(eps_slope at ss_hot). blocks.sp keeps the default solver.
