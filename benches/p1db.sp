@@ -35,10 +35,14 @@ Rcmp low_s cmp_en 1k
 
 Xdut rfin rfout iref b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 osarel
 
+* The start-up search's rule and step. At typical ip1db moved 0.10 dB from the header's Gear rule
+* at an 8 ps step, at half the CPU time (Numerics of the plain decks, Compression deck).
+.option reltol=1e-3 method=trap
+
 .control
 set wr_vecnames
 set wr_singlescale
-tran 8p 680n 0 8p
+tran 8p 680n 0 18p
 linearize v(rfout)
 wrdata p1db.txt v(rfout)
 .endc

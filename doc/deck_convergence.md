@@ -78,6 +78,21 @@ approximation took the same decisions with both settings. The deck keeps the tra
 at reltol 1e-3. slope_mv_db and keep_db are not voltages and were not judged. They moved by
 0.12 mV/dB and 0.005 dB.
 
+## Compression deck
+
+The p1db deck steps the tone by 2 dB every 40 ns over 680 ns at typical and ran at the header's
+Gear rule with an 8 ps step, 196 s of CPU time in the clean-clone CI run of cf838e2. Its copy
+from the CI run of c15e21d was run with the start-up search's rule and step (trapezoidal, reltol
+1e-3, 18 ps), ngspice alone on the run folder's deck and the bench's post script after it:
+
+| Setting | gain_small_db | ip1db_dbm | CPU |
+|---|---|---|---|
+| Gear, reltol 1e-4, 8 ps (before) | 15.399 | -11.26 | 196 s (CI run of cf838e2) |
+| trapezoidal, reltol 1e-3, 18 ps (now) | 15.396 | -11.36 | 95 s |
+
+The input compression point moved by 0.10 dB, a twentieth of the deck's 2 dB power step and far
+from the stretch row's -20 dBm, so the deck now takes the search's setting.
+
 ## Maximum step
 
 With the trapezoidal rule at reltol 1e-3 every step is the maximum step, so a longer one cuts the
