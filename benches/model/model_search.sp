@@ -55,18 +55,18 @@ Ndet b0 b1 b2 b3 b4 det_en smp env hold vdd detector
 Xcmp env hold swap cmp_en q vdd 0 comparator
 
 * The clock edges and the comparator's decisions set the time step. The run keeps the sign-off
-* header's Gear rule and reltol of 1e-4: a code is kept or lost on a fraction of a millivolt
-* between env and hold, and at reltol 1e-3 (0.6 mV at env) the trapezoidal rule, damped or not,
-* stopped on a time step too small in 2 and in 7 of the 200 Monte Carlo samples at ss_hot, in latch
-* decisions (doc/model_search_agreement.md). At reltol 1e-4 it was 28 % faster but moved the code
-* of 3 of the 200 samples of the CI run of c15e21d, and KLU saved nothing, since the devices take
-* nearly all of the time (One die per Monte Carlo sample, and its CPU time, section Integration
-* rule and linear solver of the search).
+* header's Gear rule and reltol of 1e-4, since a code is kept or lost on a fraction of a millivolt
+* between env and hold. At reltol 1e-3 the trapezoidal rule, damped or not, stopped on a time step
+* too small in 2 and in 7 of the 200 Monte Carlo samples at ss_hot (Model search against the
+* transistor search at ff_cold, Integration method). At reltol 1e-4 it was 28 % faster but moved
+* the code of 3 of the 200 samples of the CI run of c15e21d, and KLU saved nothing (One die per
+* Monte Carlo sample, and its CPU time).
 
 .control
 set num_threads=1
 * The XSPICE devices force trtol to 1. At the default of 7 the search keeps and chooses the same
-* codes with about a third fewer time points (doc/model_search_speed.md).
+* codes with about a third fewer time points. At 14 six of the 200 Monte Carlo samples moved
+* (One die per Monte Carlo sample, and its CPU time).
 set xtrtol=7
 set wr_vecnames
 set wr_singlescale

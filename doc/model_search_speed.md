@@ -271,6 +271,11 @@ samples) and 28 % less CPU time. It finished every sample, but samples 87, 120 a
 codes 7, 5 and 6 in place of 6, 6 and 9. The deck with Gear chose 6, 6 and 9 again in its own
 copies, so the moves come from the rule and not from the copies. The search therefore keeps Gear.
 
+The truncation bound was loosened too, with `set xtrtol=14` in place of 7 in copies of the same
+folders. The search then took 11.6 s a sample on average, but sample 19 stopped at 0.89 us, five
+others (77, 86, 87, 108 and 186) ended on another code, and ff_cold chose code 20 in place of 18,
+so the deck keeps xtrtol 7.
+
 KLU gave the same codes and, on the same samples, the same time points and iterations within 0.1 %,
 but saved only 1 % of CPU time, which is within the spread between repeats. Its factor time was
 larger than that of the default solver (0.62 s against 0.46 s in sample 1). The deck does not set it.
