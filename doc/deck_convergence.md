@@ -63,6 +63,12 @@ row's figure. The trapezoidal rule at reltol 1e-4 stayed within 0.1 mV at both c
 (0.017 mV at most), so the deck now sets it. That costs about 1.7 times the CPU time of the
 earlier setting and two thirds of the header's.
 
+The search's own setting, the trapezoidal rule at reltol 1e-3 with an 18 ps step, was also run on
+copies of the nominal run folders of the clean-clone CI run of c15e21d (ngspice alone). It gave
+1.5521, 1.5145 and -0.0047 at tt and 1.8539, 1.5367 and -0.0397 at ff_cold, in 114 s each. The
+error after eight codes at ff_cold still lay 0.176 mV from the reference, as at 25 ps, so the
+reltol and not the step moves it, and the deck keeps reltol 1e-4.
+
 ## Offset deck
 
 | Setting | Corner | threshold_mv | threshold_swap_mv | offset_mv | Time points (rejected) | CPU |
