@@ -31,6 +31,7 @@ the reference and the bench's own setting and compares them with `benches/startu
 | search_trap_1e4_xtrtol7 | trap, reltol 1e-4, 25 ps | 8 | 0.72 mV | 744 s | 6, 12 | 0.97 mV | 781 s |
 | search_trap_xtrtol7_12p5 | trap, reltol 1e-3, 12.5 ps | 8 | 0.35 mV | 617 s | 6, 12 | 0.44 mV | 630 s |
 | search_trap_xtrtol7_18p | trap, reltol 1e-3, 18 ps | 8 | 1.12 mV | 446 s | 6, 12 | 1.63 mV | 459 s |
+| search_trap_xtrtol7_20p | trap, reltol 1e-3, 20 ps | 8 | 1.56 mV | 394 s | 6, 13 | 8.62 mV | 410 s |
 
 At ss_hot and ss_cold (supply 1.08 V):
 
@@ -39,6 +40,7 @@ At ss_hot and ss_cold (supply 1.08 V):
 | search_reference | gear, reltol 1e-4 | none | | 1 954 s | 2, 5 | | 2 031 s |
 | search_trap_xtrtol7_12p5 | trap, reltol 1e-3, 12.5 ps | none | 0.28 mV | 627 s | 2, 5 | 0.25 mV | 653 s |
 | search_trap_xtrtol7_18p | trap, reltol 1e-3, 18 ps | none | 0.79 mV | 458 s | 2, 5 | 0.93 mV | 473 s |
+| search_trap_xtrtol7_20p | trap, reltol 1e-3, 20 ps | none | 0.99 mV | 389 s | 2, 6 | 1.51 mV | 402 s |
 
 The largest change is that of env minus hold over the carrier period before each of the 62
 compares, against the reference. Every search ended at 4.305 us (tt), 4.249 us (ss_hot), 4.369 us
@@ -47,6 +49,10 @@ first setting was the bench's before, less trtol. At ff_cold it chose code 14 wh
 chose 12, and the clean-clone CI run of c45ebdb, at trtol 1 and with every finger simulated, chose
 13. Rerun at tt with two to eight runs on the machine, the 25 ps and the 12.5 ps settings took 356 s
 and 672 s.
+
+The 20 ps runs came from the decks of 0ef8f7d, four at once on eight cores. At 20 ps the search
+kept code 13 at ff_cold and 6 at ss_cold, where the reference keeps 12 and 5, so 18 ps stays the
+longest step tried that keeps the reference's codes.
 
 ## Where the error comes from
 
