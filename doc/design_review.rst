@@ -251,9 +251,12 @@ Review of the built specification
        reference's codes at every corner. env minus hold stays within 0.79 to 1.6 mV of the
        reference, and 0.25 to 0.44 mV at 12.5 ps, outside the 0.1 mV aimed at, so that item
        stays in signoff/pending. With the converged search the transistors keep code 12 at
-       ff_cold, and model_agree reads +0.51 dB.
+       ff_cold. The model's envelope run now takes the search's step, so that its swing law sees
+       the carrier as the search does, and the model keeps 7 and 14 there in place of 8 and 18
+       (note on the model search against the transistor search, Step of the envelope run).
      - convergence run at every corner (`make convergence`, note on the search numerics),
-       tests/test_convergence.py
+       tests/test_convergence.py, test_envelope_run_takes_the_search_numerics
+       (tests/test_model.py), model bench at every corner
    * - G4
      - A Monte Carlo sample mixed dies. The kit draws mismatch per device in netlist order, and
        blocks.sp placed the bias mirror before the core where envelope.sp placed the core first,
