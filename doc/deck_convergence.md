@@ -68,6 +68,8 @@ copies of the nominal run folders of the clean-clone CI run of c15e21d (ngspice 
 1.5521, 1.5145 and -0.0047 at tt and 1.8539, 1.5367 and -0.0397 at ff_cold, in 114 s each. The
 error after eight codes at ff_cold still lay 0.176 mV from the reference, as at 25 ps, so the
 reltol and not the step moves it, and the deck keeps reltol 1e-4.
+At reltol 1e-4 a 40 or 60 ps maximum step gave exactly the figures of 25 ps in the same CPU time
+(147 s at tt, 138 s at ff_cold), because the truncation error already holds the step below 25 ps.
 
 ## Offset deck
 
