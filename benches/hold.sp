@@ -42,10 +42,9 @@ Xcore rf s d out vb_off vbd b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 lna_co
 Rs s 0 1
 
 * The trapezoidal rule at reltol 1e-3 and a 40 ps maximum step keeps the rows' hold errors
-* within 0.04 mV of the header's Gear rule at reltol 1e-4, while env_v and tank_pk_v lie 1 to
-* 10 mV off, as the rule detunes the tank at the longer step (Numerics of the plain decks, Hold
-* deck and Maximum step). At 45 ps
-* steps start being rejected, and at 50 ps the tracking error moved by 0.33 mV.
+* within 0.04 mV of the header's Gear rule at reltol 1e-4 at tt and ff_cold, but 0.11 mV low at
+* ss_cold, while env_v and tank_pk_v lie 1 to 10 mV off, as the rule detunes the tank at the
+* longer step (Numerics of the plain decks, Maximum step). At 45 ps steps start being rejected.
 .option reltol=1e-3 method=trap klu
 
 .control

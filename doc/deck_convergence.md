@@ -144,6 +144,26 @@ the item on them stays open.
 The changes are taken from the same samples at 25 ps. Sample 1 took 50.2 s at 25 ps, and a hold
 sample took about 47 s in the sign-off run.
 
+The clean-clone CI run of b461da2, the first at 40 ps, read the tracking error at ss_cold as
++0.089 mV, where the run of c15e21d had read +0.180 mV at 25 ps. ss_cold had not been in the
+comparison above, so the hold deck was then run there too (`signoff sim convergence/convergence.toml
+BENCH --corner ss_cold`, benches hold_reference, hold_step_25p, hold_step_30p, hold_step_35p and
+hold_bench, with the decks of b461da2):
+
+| Hold deck, ss_cold | hold_err_track_mv | hold_err_step_mv |
+|---|---|---|
+| gear, reltol 1e-4, 25 ps (reference) | 0.1652 | 0.5359 |
+| trap, 25 ps | 0.1804 | 0.5390 |
+| trap, 30 ps | 0.1558 | 0.5076 |
+| trap, 35 ps | 0.1282 | 0.4719 |
+| trap, 40 ps (in CI) | 0.0893 | 0.4266 |
+
+At 40 ps the step error lies 0.109 mV and the tracking error 0.076 mV below the reference, so the
+deck's setting misses the 0.1 mV bar at ss_cold. Both errors read low, toward the row's lower
+limit of 0. At 35 ps every row figure stays within 0.064 mV of the reference at ss_cold, tt and
+ff_cold. The CI run had ended before these runs, so the deck stays at 40 ps for now, and the item
+in signoff/pending names the miss and the 35 ps step that passes.
+
 | Offset deck | Corner | threshold_mv | threshold_swap_mv | offset_mv | Iterations (rejected points) | CPU |
 |---|---|---|---|---|---|---|
 | gear, reltol 1e-4, 25 ps (reference) | tt | -3.493 | 4.955 | -4.224 | 59 731 (5 066) | 36.6 s |
