@@ -312,12 +312,16 @@ Review of the built specification
      - high
      - The transistor search runs at xtrtol 7 on the netlist less its shorted dummies, with
        fingers merged at nominal devices, and the model bench takes the startup bench's finished
-       search of the same inputs. A Monte Carlo sample costs 25 s in place of 45 s. The plain
-       decks run on the trimmed netlist, and the offset bench by successive approximation. The
-       clean-clone CI on two cores took 98.6 minutes and 11 646 CPU seconds, still above the
-       budget of 10 000 s, which stays in signoff/pending.
-     - clean-clone CI run of cf838e2 under `taskset -c 0,1` (README, Simulation time),
-       tests/test_cpu_table.py, tests/test_startup.py (shared search), tests/test_plain.py
+       search of the same inputs. A Monte Carlo sample costs about 28 s in place of 45 s. The
+       plain decks run on the trimmed netlist, the offset bench by successive approximation, and
+       the hold and offset samples merge the stage's and bank's fingers, whose mismatch does not
+       reach their figures. The clean-clone CI on two cores took 88.2 minutes and 10 446 CPU
+       seconds, still above the budget of 10 000 s after the attempts listed in the README,
+       which stays in signoff/pending.
+     - clean-clone CI runs of cf838e2 and b461da2 under `taskset -c 0,1` (README, Simulation
+       time), tests/test_cpu_table.py, tests/test_startup.py (shared search),
+       tests/test_plain.py (test_sampled_die_merges_only_the_named_devices), the reordered die
+       of the note on the stage and bank fingers in the hold and offset samples
    * - G13
      - Every search log, transistor and model, printed "doAnalyses: Too many iterations without
        convergence" right after the stop on done_late, where a plain RC deck stopped the same way

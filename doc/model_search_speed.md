@@ -297,3 +297,12 @@ residual terms rg and rc) moved by up to 16 %. A rerun of the deck as it is also
 by up to 22 % from the card of the CI run, with the admittances within 3e-9, so those terms do not
 repeat within 1e-4 even between runs of one deck. The detector card moved by at most 1.3e-4
 (eps_slope at ss_hot). blocks.sp keeps the default solver.
+
+## Shorter envelope run
+
+The envelope run holds each of its two codes for 20 ns at the search's 18 ps step, about 9 s of a
+sample's CPU time. With 17 ns a code (34 ns in all, the three settling windows moved with the end
+of each code), the fit was rerun on the nominal model folders of the clean-clone CI run of
+c15e21d. The model kept its codes at tt, ss_hot and ff_cold, but beta came out at 1.56 at ss_cold
+against 1.08 with 20 ns, because env there has not reached the part of its settling that the
+windows' extrapolation assumes. The run keeps 20 ns a code.
