@@ -72,9 +72,10 @@ clean-clone CI run of c45ebdb. The transistors' S21 at the chosen code then fall
 ff_cold, codes 12, 13 and 14: 16.331, 16.413 and 16.482 dB). The model's own search keeps codes 8
 and 18 at 16.84 dB (mc bench, nominal devices, `signoff sim signoff/osarel.toml mc --corner
 ff_cold --samples 0`), so model_agree reads +0.51 dB against its limit of 0.5 dB. The row had
-passed at +0.43 dB only because the search's numerics moved the transistors' code. It stays in
-signoff/pending until the model's search keeps the transistors' codes. The gain lost at ff_cold
-grows from 0.80 dB to about 0.88 dB, still within 1 dB.
+passed at +0.43 dB only because the search's numerics moved the transistors' code. The model's
+envelope run then moved to the search's 18 ps step, after which the model keeps 7 and 14 and the
+row reads +0.24 dB (Model search against the transistor search at ff_cold, Step of the envelope
+run). The gain lost at ff_cold grows from 0.80 dB to about 0.88 dB, still within 1 dB.
 
 ## Open
 
