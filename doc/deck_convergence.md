@@ -252,6 +252,8 @@ The sign-off runs each of these decks through benches/plain.py, on the netlist l
 dummies, with the fingers of each transistor merged at nominal devices. At tt the hold deck then
 gave the same figures within 0.0001 mV in 25 s in place of 60 s, and the hold search deck at
 ff_cold within 0.0009 mV in 83 s in place of 204 s (both at the trapezoidal rule, reltol 1e-3).
-A mismatch sample keeps every finger, and a hold sample took about 48 s in place of 58 s, and
-30 to 34 s at 40 ps with KLU (five samples at tt, Maximum step). The CPU time of every run of a
-sign-off is in the README's CPU table, which predates the 40 ps step.
+A mismatch sample kept every finger, and a hold sample took about 48 s in place of 58 s, and
+30 to 34 s at 40 ps with KLU (five samples at tt, Maximum step). With the stage's and bank's
+fingers merged in the samples as well (Stage and bank fingers in the hold and offset samples), a
+hold sample took 18.6 s and an offset sample 18.3 s in the clean-clone CI run of b461da2, whose
+CPU table is in the README.
