@@ -8,13 +8,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import plain as bench  # noqa: E402
+from benches.startup.convergence import TRAN  # noqa: E402
 from tools import rfmeas  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 STATISTICS = {"Transient timepoints": "time_points", "Accepted timepoints": "accepted_points",
               "Rejected timepoints": "rejected_points", "Transient iterations": "iterations"}
 STATISTIC = re.compile(r"^\s*(" + "|".join(STATISTICS) + r")\s*=\s*(\d+)\s*$")
-TRAN = re.compile(r"^(tran \S+ \S+ 0 )(\S+)$")
 
 
 def setting(name):
@@ -66,11 +65,10 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = rfmeas.run_ngspice(folder / "run.sp", folder)
     stop = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, value in bench.figures(log):
+        print(f"{name} = {value}")
     counts = {}
     for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            print(f"{match.group(1)} = {match.group(2)}")
         match = STATISTIC.match(line)
         if match:
             counts[STATISTICS[match.group(1)]] = int(match.group(2))

@@ -87,6 +87,7 @@ def merged_parallel(text, prefixes=None):
     Returns the text and the count of instances removed.
     """
     first, count = {}, {}
+    prefixes = tuple(prefixes) if prefixes is not None else None
     lines = text.splitlines()
     for index, line in enumerate(lines):
         fields = line.split()
@@ -96,7 +97,7 @@ def merged_parallel(text, prefixes=None):
         model = fields[len(nets) + 1] if len(fields) > len(nets) + 1 else ""
         if model not in MULTIPLIED:
             continue
-        if prefixes is not None and not any(net.startswith(tuple(prefixes)) for net in nets):
+        if prefixes is not None and not any(net.startswith(prefixes) for net in nets):
             continue
         if any(field.lower().startswith("m=") for field in fields):
             raise rfmeas.MeasurementError(f"instance {fields[0]} already carries m")
