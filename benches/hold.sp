@@ -41,10 +41,10 @@ Rvb low_s vb_off 1k
 Xcore rf s d out vb_off vbd b0 b1 b2 b3 b4 smp det_en swap cmp_en q vdd 0 lna_core
 Rs s 0 1
 
-* The trapezoidal rule at reltol 1e-3 and a 40 ps maximum step keeps the rows' hold errors
-* within 0.04 mV of the header's Gear rule at reltol 1e-4 at tt and ff_cold, but 0.11 mV low at
-* ss_cold, while env_v and tank_pk_v lie 1 to 10 mV off, as the rule detunes the tank at the
-* longer step (Numerics of the plain decks, Maximum step). At 45 ps steps start being rejected.
+* The trapezoidal rule at reltol 1e-3 and a 35 ps maximum step keeps the rows' hold errors
+* within 0.064 mV of the header's Gear rule at reltol 1e-4 at tt, ss_cold and ff_cold, while env_v
+* and tank_pk_v lie 0.3 to 7 mV off, as the rule detunes the tank at the longer step (Numerics of
+* the plain decks, Maximum step). At 40 ps the step error read 0.109 mV low at ss_cold.
 .option reltol=1e-3 method=trap klu
 
 .control
@@ -54,7 +54,7 @@ set num_threads=1
 let width = 40e-9
 let start = 232e-9 + width + 20e-9
 let stop = start + 4.098e-9
-tran 10p $&stop 0 40p
+tran 10p $&stop 0 35p
 meas tran env_track avg v(xcore.env) from=110n to=130.082n
 meas tran hold_track avg v(xcore.hold) from=110n to=130.082n
 meas tran tank_pp pp v(d) from=110n to=130.082n

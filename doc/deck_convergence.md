@@ -1,7 +1,7 @@
 # Numerics of the plain decks
 
 The hold, hold search and offset decks drive the core at d with a 2.44 GHz tone and run a
-transient with a 25 ps maximum step (40 ps in the hold deck). The sign-off header sets Gear at reltol 1e-4, and a deck's
+transient with a 25 ps maximum step (35 ps in the hold deck). The sign-off header sets Gear at reltol 1e-4, and a deck's
 own `.option` line comes after the header, so it wins. Every deck was run with its own setting and
 at the header's numerics (its option line taken out) at tt and ff_cold, with nominal devices on the
 extracted core. A deck's setting passes when every voltage figure that it prints (a name ending in
@@ -115,23 +115,24 @@ at 25 ps.
 | gear, reltol 1e-4, 25 ps (reference) | tt | 399.72 mV | 776.90 mV | 17.873 | 1.5327 | 1.9183 | 100 097 (9 084) | 64.2 s |
 | trap, 25 ps (earlier setting) | tt | 404.14 mV | 777.81 mV | 17.746 | 1.5446 | 1.9214 | 36 343 (0) | 23.0 s |
 | trap, 30 ps | tt | 400.62 mV | 776.54 mV | 17.581 | 1.5353 | 1.9124 | 31 453 (0) | 19.6 s |
-| trap, 35 ps | tt | 396.10 mV | 774.90 mV | 17.368 | 1.5254 | 1.9030 | 27 896 (0) | 17.0 s |
-| trap, 40 ps (kept) | tt | 390.25 mV | 772.84 mV | 17.114 | 1.5108 | 1.8901 | 24 973 (0) | 16.1 s |
+| trap, 35 ps (kept) | tt | 396.10 mV | 774.90 mV | 17.368 | 1.5254 | 1.9030 | 27 896 (0) | 17.0 s |
+| trap, 40 ps | tt | 390.25 mV | 772.84 mV | 17.114 | 1.5108 | 1.8901 | 24 973 (0) | 16.1 s |
 | trap, 45 ps | tt | 384.29 mV | 770.76 mV | 17.075 | 1.4942 | 1.8733 | 24 027 (394) | 13.6 s |
 | trap, 50 ps | tt | 380.60 mV | 769.91 mV | 17.090 | 1.4981 | 1.9341 | 25 288 (1 212) | 15.4 s |
 | gear, reltol 1e-4, 25 ps (reference) | ff_cold | 439.79 mV | 910.92 mV | 18.149 | 1.8672 | 2.1011 | 100 480 (9 014) | 63.8 s |
 | trap, 25 ps (earlier setting) | ff_cold | 444.24 mV | 911.84 mV | 18.243 | 1.8543 | 2.1039 | 36 566 (0) | 21.2 s |
 | trap, 30 ps | ff_cold | 442.95 mV | 911.39 mV | 18.171 | 1.8541 | 2.0963 | 31 920 (0) | 18.1 s |
-| trap, 35 ps | ff_cold | 440.79 mV | 910.63 mV | 18.075 | 1.8510 | 2.0876 | 28 504 (0) | 16.8 s |
-| trap, 40 ps (kept) | ff_cold | 437.50 mV | 909.48 mV | 17.966 | 1.8365 | 2.0788 | 25 887 (0) | 17.1 s |
+| trap, 35 ps (kept) | ff_cold | 440.79 mV | 910.63 mV | 18.075 | 1.8510 | 2.0876 | 28 504 (0) | 16.8 s |
+| trap, 40 ps | ff_cold | 437.50 mV | 909.48 mV | 17.966 | 1.8365 | 2.0788 | 25 887 (0) | 17.1 s |
 | trap, 45 ps | ff_cold | 433.74 mV | 908.29 mV | 18.204 | 1.8977 | 2.0314 | 26 073 (647) | 15.0 s |
 | trap, 50 ps | ff_cold | 431.86 mV | 908.18 mV | 17.938 | 2.1929 | 2.0502 | 27 872 (1 611) | 16.5 s |
 
-Up to 40 ps the rows' hold errors stay within 0.031 mV of the reference, and no step is rejected.
-At 45 ps the step begins to be rejected and hold_err_step_mv lies 0.070 mV off at ff_cold, and at
-50 ps hold_err_track_mv moved by 0.326 mV. The deck now runs at 40 ps. tank_pk_v, env_v and
-env_step_mv move further from the reference than at 25 ps (9.5 mV, 4.1 mV and 0.76 mV at tt), so
-the item on them stays open.
+Up to 40 ps the rows' hold errors stay within 0.031 mV of the reference at tt and ff_cold, and
+no step is rejected. At 45 ps the step begins to be rejected and hold_err_step_mv lies 0.070 mV
+off at ff_cold, and at 50 ps hold_err_track_mv moved by 0.326 mV. The deck first ran at 40 ps and
+now runs at 35 ps, after the runs at ss_cold below. tank_pk_v, env_v and env_step_mv move further
+from the reference than at 25 ps (3.6 mV, 2.0 mV and 0.51 mV at tt at 35 ps), so the item on them
+stays open.
 
 | Hold, tt sample | hold_err_track_mv change | hold_err_step_mv change | CPU at 40 ps with KLU |
 |---|---|---|---|
@@ -155,14 +156,14 @@ hold_bench, with the decks of b461da2):
 | gear, reltol 1e-4, 25 ps (reference) | 0.1652 | 0.5359 |
 | trap, 25 ps | 0.1804 | 0.5390 |
 | trap, 30 ps | 0.1558 | 0.5076 |
-| trap, 35 ps | 0.1282 | 0.4719 |
+| trap, 35 ps (kept) | 0.1282 | 0.4719 |
 | trap, 40 ps (in CI) | 0.0893 | 0.4266 |
 
-At 40 ps the step error lies 0.109 mV and the tracking error 0.076 mV below the reference, so the
-deck's setting misses the 0.1 mV bar at ss_cold. Both errors read low, toward the row's lower
-limit of 0. At 35 ps every row figure stays within 0.064 mV of the reference at ss_cold, tt and
-ff_cold. The CI run had ended before these runs, so the deck stays at 40 ps for now, and the item
-in signoff/pending names the miss and the 35 ps step that passes.
+At 40 ps the step error lies 0.109 mV and the tracking error 0.076 mV below the reference, so
+that setting misses the 0.1 mV bar at ss_cold. Both errors read low, toward the row's lower limit
+of 0. At 35 ps every row figure stays within 0.064 mV of the reference at ss_cold, tt and
+ff_cold, so the deck now runs at 35 ps. tank_pk_v, env_v and env_step_mv then lie up to 6.7 mV,
+3.1 mV and 0.67 mV from the reference (ss_cold).
 
 | Offset deck | Corner | threshold_mv | threshold_swap_mv | offset_mv | Iterations (rejected points) | CPU |
 |---|---|---|---|---|---|---|
