@@ -315,10 +315,10 @@ Review of the built specification
        search of the same inputs. A Monte Carlo sample costs about 28 s in place of 45 s. The
        plain decks run on the trimmed netlist, the offset bench by successive approximation, and
        the hold and offset samples merge the stage's and bank's fingers, whose mismatch does not
-       reach their figures. The clean-clone CI on two cores took 88.2 minutes and 10 446 CPU
+       reach their figures. The clean-clone CI on two cores took 90.6 minutes and 10 737 CPU
        seconds, still above the budget of 10 000 s after the attempts listed in the README,
        which stays in signoff/pending.
-     - clean-clone CI runs of cf838e2 and b461da2 under `taskset -c 0,1` (README, Simulation
+     - clean-clone CI runs of cf838e2, b461da2 and 5934825 under `taskset -c 0,1` (README, Simulation
        time), tests/test_cpu_table.py, tests/test_startup.py (shared search),
        tests/test_plain.py (test_sampled_die_merges_only_the_named_devices), the reordered die
        of the note on the stage and bank fingers in the hold and offset samples

@@ -159,7 +159,7 @@ benches take both cells from their extracted layouts.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit b461da2, "Hold search note"
+Every figure below comes from the clean-clone CI run of commit 5934825, "Hold deck at a 35 ps step"
 (`.ci/run`, whole, empty HOME, under `taskset -c 0,1`), unless its line names another run.
 Both sign-off configurations take lna_core and bias_mirror from their extracted layouts
 (transistors, kit passives, the layouts' wiring capacitance) with the generated coil models. The
@@ -224,17 +224,17 @@ The detector and mismatch rows, on the extracted core:
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| hold error after tracking, nominal | +0.09 to +1.84 mV | 0 to 3 mV | hold, four corners |
-| hold error after a 1 dB step, nominal | +0.43 to +2.08 mV | 0 to 3 mV | hold, four corners |
-| hold error after tracking | +1.39 to +1.71 mV | 0 to 3 mV | hold, 30 samples at tt |
-| hold error after a 1 dB step | +1.77 to +2.09 mV | 0 to 3 mV | hold, 30 samples at tt |
+| hold error after tracking, nominal | +0.13 to +1.85 mV | 0 to 3 mV | hold, four corners |
+| hold error after a 1 dB step, nominal | +0.47 to +2.09 mV | 0 to 3 mV | hold, four corners |
+| hold error after tracking | +1.41 to +1.72 mV | 0 to 3 mV | hold, 30 samples at tt |
+| hold error after a 1 dB step | +1.78 to +2.11 mV | 0 to 3 mV | hold, 30 samples at tt |
 | comparator offset, sigma | 1.98 mV (tt), 1.81 mV (ss_hot) | at most 4 mV | offset, 30 samples each |
 | hold error after eight codes, nominal | +0.57 to +1.48 mV | 0 to 3 mV | hold_search, four corners |
 
-The hold deck now runs at a 40 ps maximum step. At ss_cold that reads the nominal errors low,
-+0.09 and +0.43 mV where the header's numerics give +0.17 and +0.54 mV, which misses the project's
-bar of 0.1 mV on the step error (Numerics of the plain decks, Maximum step). A 35 ps step passes at
-ss_cold, tt and ff_cold and is listed in signoff/pending until a CI run takes it. In the hold and
+The hold deck now runs at a 35 ps maximum step. At ss_cold it reads the nominal errors as +0.13
+and +0.47 mV, where the header's numerics give +0.17 and +0.54 mV, and at 25 ps the deck had read
++0.18 and +0.54 mV. The clean-clone CI run of b461da2, at 40 ps, read +0.09 and +0.43 mV there,
+outside the project's bar of 0.1 mV on the step error (Numerics of the plain decks, Maximum step). In the hold and
 offset samples the stage's and bank's fingers are now merged, which hands every seed's draws to
 other devices (Stage and bank fingers in the hold and offset samples). The samples are therefore
 other dies than before. The offset's sigma came out at 1.98 and 1.81 mV against 2.53 and 2.33 mV.
@@ -305,9 +305,9 @@ signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF
 ## Simulation time
 
 CI must finish within 120 minutes on a machine with two cores, so the whole run is held to a
-budget of 10 000 CPU seconds. The clean-clone CI run of b461da2 ran under `taskset -c 0,1`
-(nproc 2) with an empty HOME. It took 88.2 minutes of wall time (5 292 s) and 10 446 CPU seconds
-by GNU time's record of its phases, 4.5 % above the budget. The tables below are what
+budget of 10 000 CPU seconds. The clean-clone CI run of 5934825 ran under `taskset -c 0,1`
+(nproc 2) with an empty HOME. It took 90.6 minutes of wall time (5 437 s) and 10 737 CPU seconds
+by GNU time's record of its phases, 7.4 % above the budget. The tables below are what
 tools/cpu_table.py printed at the end of that run. A run's seconds are those from its command
 file, written as it starts, to its log's last write, which with one run on each core stands for
 its CPU time. A fault's "top" line spans the runs listed under it, so the runs' sum counts those
@@ -316,30 +316,30 @@ twice, and the phases' total is the CI's own CPU time.
 | Configuration | Part | Bench | Corner | Runs | Seconds |
 |---|---|---|---|---|---|
 | core | fault layout_missing_topvia1 | layout checks (extract) | bias_mirror | 1 | 0 |
-| core | fault layout_missing_topvia1 | layout checks (extract) | lna_core | 1 | 2 |
-| core | fault layout_missing_topvia1 | top |  | 1 | 3 |
-| core | fault layout_missing_topvia1 | top (build) |  | 0 | 3 |
+| core | fault layout_missing_topvia1 | layout checks (extract) | lna_core | 1 | 1 |
+| core | fault layout_missing_topvia1 | top |  | 1 | 2 |
+| core | fault layout_missing_topvia1 | top (build) |  | 0 | 1 |
 | core | fault layout_missing_topvia1 | top (patch) |  | 0 | 0 |
-| core | rows | drc (back) |  | 0 | 7 |
-| core | rows | drc (extra) |  | 0 | 8 |
-| core | rows | drc (front) |  | 0 | 6 |
+| core | rows | drc (back) |  | 0 | 38 |
+| core | rows | drc (extra) |  | 0 | 7 |
+| core | rows | drc (front) |  | 0 | 4 |
 | core | rows | layout checks (extract) | bias_mirror | 1 | 0 |
-| core | rows | layout checks (extract) | lna_core | 1 | 2 |
+| core | rows | layout checks (extract) | lna_core | 1 | 1 |
 | core | rows | layout checks (netgen) | bias_mirror | 0 | 0 |
 | core | rows | layout checks (netgen) | lna_core | 0 | 0 |
-| core | rows | rules | tt | 1 | 0 |
-| core | rows | tuning | ff_cold | 1 | 39 |
-| core | rows | tuning | ss_hot | 1 | 56 |
-| core | rows | tuning | tt | 1 | 41 |
+| core | rows | rules | tt | 1 | 5 |
+| core | rows | tuning | ff_cold | 1 | 30 |
+| core | rows | tuning | ss_hot | 1 | 36 |
+| core | rows | tuning | tt | 1 | 34 |
 | osarel | fault bank_cfix_size | layout checks (extract) | bias_mirror | 1 | 0 |
-| osarel | fault bank_cfix_size | layout checks (extract) | lna_core | 1 | 2 |
+| osarel | fault bank_cfix_size | layout checks (extract) | lna_core | 1 | 1 |
 | osarel | fault bank_cfix_size | layout checks (netgen) | bias_mirror | 0 | 0 |
 | osarel | fault bank_cfix_size | layout checks (netgen) | lna_core | 0 | 0 |
-| osarel | fault bank_cfix_size | model_tuning | ff_cold | 1 | 15 |
-| osarel | fault bank_cfix_size | model_tuning | ss_cold | 1 | 13 |
-| osarel | fault bank_cfix_size | model_tuning | ss_hot | 1 | 6 |
-| osarel | fault bank_cfix_size | model_tuning | tt | 1 | 12 |
-| osarel | fault bank_cfix_size | top |  | 1 | 30 |
+| osarel | fault bank_cfix_size | model_tuning | ff_cold | 1 | 10 |
+| osarel | fault bank_cfix_size | model_tuning | ss_cold | 1 | 10 |
+| osarel | fault bank_cfix_size | model_tuning | ss_hot | 1 | 5 |
+| osarel | fault bank_cfix_size | model_tuning | tt | 1 | 9 |
+| osarel | fault bank_cfix_size | top |  | 1 | 22 |
 | osarel | fault bank_cfix_size | top (build) |  | 0 | 2 |
 | osarel | fault bank_cfix_size | top (patch) |  | 0 | 0 |
 | osarel | fault logic_single_compare | logic | tt | 1 | 0 |
@@ -349,55 +349,55 @@ twice, and the phases' total is the CI's own CPU time.
 | osarel | fault mirror_diode_width | layout checks (extract) | lna_core | 1 | 1 |
 | osarel | fault mirror_diode_width | layout checks (netgen) | bias_mirror | 0 | 0 |
 | osarel | fault mirror_diode_width | layout checks (netgen) | lna_core | 0 | 0 |
-| osarel | fault mirror_diode_width | power | tt | 1 | 10 |
-| osarel | fault mirror_diode_width | top |  | 1 | 13 |
-| osarel | fault mirror_diode_width | top (build) |  | 0 | 2 |
+| osarel | fault mirror_diode_width | power | tt | 1 | 7 |
+| osarel | fault mirror_diode_width | top |  | 1 | 10 |
+| osarel | fault mirror_diode_width | top (build) |  | 0 | 1 |
 | osarel | fault mirror_diode_width | top (patch) |  | 0 | 0 |
-| osarel | rows | flow | tt | 1 | 118 |
+| osarel | rows | flow | tt | 1 | 113 |
 | osarel | rows | hold | ff_cold | 1 | 16 |
-| osarel | rows | hold | ss_cold | 1 | 17 |
-| osarel | rows | hold | ss_hot | 1 | 15 |
-| osarel | rows | hold | tt | 1 | 15 |
-| osarel | rows | hold | tt samples | 30 | 557 |
-| osarel | rows | hold_search | ff_cold | 1 | 165 |
-| osarel | rows | hold_search | ss_cold | 1 | 179 |
-| osarel | rows | hold_search | ss_hot | 1 | 161 |
-| osarel | rows | hold_search | tt | 1 | 167 |
+| osarel | rows | hold | ss_cold | 1 | 16 |
+| osarel | rows | hold | ss_hot | 1 | 16 |
+| osarel | rows | hold | tt | 1 | 16 |
+| osarel | rows | hold | tt samples | 30 | 632 |
+| osarel | rows | hold_search | ff_cold | 1 | 149 |
+| osarel | rows | hold_search | ss_cold | 1 | 153 |
+| osarel | rows | hold_search | ss_hot | 1 | 156 |
+| osarel | rows | hold_search | tt | 1 | 163 |
 | osarel | rows | layout checks (extract) | bias_mirror | 1 | 0 |
 | osarel | rows | layout checks (extract) | lna_core | 1 | 2 |
 | osarel | rows | layout checks (netgen) | bias_mirror | 0 | 0 |
 | osarel | rows | layout checks (netgen) | lna_core | 0 | 0 |
 | osarel | rows | logic | tt | 1 | 0 |
-| osarel | rows | mc | ss_hot samples | 200 | 5567 |
-| osarel | rows | model | ff_cold | 1 | 28 |
-| osarel | rows | model | ss_cold | 1 | 29 |
-| osarel | rows | model | ss_hot | 1 | 27 |
-| osarel | rows | model | tt | 1 | 28 |
-| osarel | rows | model_tuning | ff_cold | 1 | 6 |
-| osarel | rows | model_tuning | ss_cold | 1 | 7 |
-| osarel | rows | model_tuning | ss_hot | 1 | 6 |
-| osarel | rows | model_tuning | tt | 1 | 6 |
-| osarel | rows | offset | ss_hot samples | 30 | 553 |
-| osarel | rows | offset | tt samples | 30 | 545 |
-| osarel | rows | p1db | tt | 1 | 80 |
+| osarel | rows | mc | ss_hot samples | 200 | 5686 |
+| osarel | rows | model | ff_cold | 1 | 29 |
+| osarel | rows | model | ss_cold | 1 | 28 |
+| osarel | rows | model | ss_hot | 1 | 29 |
+| osarel | rows | model | tt | 1 | 27 |
+| osarel | rows | model_tuning | ff_cold | 1 | 5 |
+| osarel | rows | model_tuning | ss_cold | 1 | 5 |
+| osarel | rows | model_tuning | ss_hot | 1 | 5 |
+| osarel | rows | model_tuning | tt | 1 | 5 |
+| osarel | rows | offset | ss_hot samples | 30 | 536 |
+| osarel | rows | offset | tt samples | 30 | 531 |
+| osarel | rows | p1db | tt | 1 | 76 |
 | osarel | rows | power | tt | 1 | 7 |
-| osarel | rows | startup | ff_cold | 1 | 468 |
-| osarel | rows | startup | ss_cold | 1 | 461 |
-| osarel | rows | startup | ss_hot | 1 | 420 |
-| osarel | rows | startup | tt | 1 | 423 |
+| osarel | rows | startup | ff_cold | 1 | 501 |
+| osarel | rows | startup | ss_cold | 1 | 504 |
+| osarel | rows | startup | ss_hot | 1 | 504 |
+| osarel | rows | startup | tt | 1 | 500 |
 | osarel | rows | tuning | ff_cold | 1 | 32 |
-| osarel | rows | tuning | ss_cold | 1 | 33 |
-| osarel | rows | tuning | ss_hot | 1 | 36 |
-| osarel | rows | tuning | tt | 1 | 35 |
-| total of the runs | | | | | 10488 |
+| osarel | rows | tuning | ss_cold | 1 | 39 |
+| osarel | rows | tuning | ss_hot | 1 | 34 |
+| osarel | rows | tuning | tt | 1 | 37 |
+| total of the runs | | | | | 10789 |
 
 | Phase | CPU seconds | Wall seconds |
 |---|---|---|
 | build | 6 | 5 |
-| signoff_core | 151 | 92 |
-| signoff_osarel | 10267 | 5153 |
-| tests | 22 | 41 |
-| total | 10446 | 5290 |
+| signoff_core | 115 | 72 |
+| signoff_osarel | 10592 | 5314 |
+| tests | 24 | 43 |
+| total | 10737 | 5434 |
 
 Most of the time goes into transient runs that carry the 2.44 GHz carrier in every step:
 
@@ -414,7 +414,7 @@ Most of the time goes into transient runs that carry the 2.44 GHz carrier in eve
   does the same. In a hold or offset sample the stage's and bank's fingers are merged too, and
   the detector, comparator and mirror keep every finger (Stage and bank fingers in the hold and
   offset samples).
-- The hold deck runs at a 40 ps step, the p1db deck at the search's rule and step, and the offset
+- The hold deck runs at a 35 ps step, the p1db deck at the search's rule and step, and the offset
   bench approximates each threshold in 180 ns (Numerics of the plain decks).
 - A Monte Carlo sample fits the model from the die's block simulations, refits the swing law from
   a 40 ns envelope run at the search's 18 ps step and runs the model search, whose clock lives in
@@ -422,15 +422,15 @@ Most of the time goes into transient runs that carry the 2.44 GHz carrier in eve
 
 The attempts on the budget, each part measured in the clean-clone CI runs named:
 
-| Part | c45ebdb, eight cores | cf838e2, two cores | b461da2, two cores | Change for b461da2 |
+| Part | c45ebdb, eight cores | cf838e2, two cores | 5934825, two cores | Change for 5934825 |
 |---|---|---|---|---|
-| transistor search | 1 170 to 1 410 s each, eight a run | 435 to 453 s each, four a run | 420 to 468 s each, four a run | none |
-| Monte Carlo sample | 45 s, 8 900 s for 200 | 25 s, 5 035 s for 200 | 27.8 s, 5 567 s for 200 | envelope run at 18 ps in place of 25 ps, for model_agree (+2.2 s) |
-| hold mismatch row | about 48 s a sample | 1 422 s for 30 | 557 s for 30 | stage and bank fingers merged, 40 ps step |
-| offset mismatch row | about 3 000 s for 60 | 1 831 s for 60 | 1 098 s for 60 | stage and bank fingers merged |
-| p1db | | 196 s | 80 s | search's rule and step |
-| core configuration | | 266 s | 151 s | tuning through benches/plain.py |
-| whole CI | about 24 000 s, 78.5 minutes | 11 646 s, 98.6 minutes | 10 446 s, 88.2 minutes | |
+| transistor search | 1 170 to 1 410 s each, eight a run | 435 to 453 s each, four a run | 500 to 504 s each, four a run | none |
+| Monte Carlo sample | 45 s, 8 900 s for 200 | 25 s, 5 035 s for 200 | 28.4 s, 5 686 s for 200 | envelope run at 18 ps in place of 25 ps, for model_agree (+2.2 s) |
+| hold mismatch row | about 48 s a sample | 1 422 s for 30 | 632 s for 30 | stage and bank fingers merged, 35 ps step |
+| offset mismatch row | about 3 000 s for 60 | 1 831 s for 60 | 1 067 s for 60 | stage and bank fingers merged |
+| p1db | | 196 s | 76 s | search's rule and step |
+| core configuration | | 266 s | 115 s | tuning through benches/plain.py |
+| whole CI | about 24 000 s, 78.5 minutes | 11 646 s, 98.6 minutes | 10 737 s, 90.6 minutes | |
 
 These attempts were measured and not taken, each for the reason given:
 
@@ -445,14 +445,16 @@ These attempts were measured and not taken, each for the reason given:
 | hold deck at 45 or 50 ps | a further 15 % of the row | steps were rejected and the errors moved by 0.07 to 0.33 mV |
 | envelope run with 17 ns codes in place of 20 ns | 15 % of the run, about 280 s | beta came out at 1.56 at ss_cold against 1.08 |
 
-The total stays above 10 000 s after these attempts, at 10 446 s. The Monte Carlo row takes
-5 567 s, where the aim of 7 s a sample would make it 1 400 s. Its model search (about 14 s) is set
-by the comparator's 60 transistors at every Newton step, its envelope run (about 9 s) by the
-carrier, and its block fit (about 3.6 s) by the operating points that each need gmin stepping. A
-transistor search takes 420 to 468 s against an aim of 280 s at the longest search, since 18 ps is
-the longest step that keeps the reference's codes. The search would run about 6.0 us in place of
-4.3 us once it keeps every code, which would add about a third to each. The hold deck's 40 ps step
-saves about 60 s against 35 ps, and 35 ps is the step that passes at ss_cold (Results).
+The total stays above 10 000 s after these attempts, at 10 737 s. The clean-clone CI run of
+b461da2, whose benches differed only in the hold deck's 40 ps step, took 10 446 s, and the same benches
+varied by up to a fifth between the two runs (a transistor search 420 to 468 s there, 500 to 504 s
+here). The Monte Carlo row takes 5 686 s, where the aim of 7 s a sample would make it 1 400 s. Its
+model search (about 14 s) is set by the comparator's 60 transistors at every Newton step, its
+envelope run (about 9 s) by the carrier, and its block fit (about 3.6 s) by the operating points
+that each need gmin stepping. A transistor search takes 500 s against an aim of 280 s at the
+longest search, since 18 ps is the longest step that keeps the reference's codes. The search
+would run about 6.0 us in place of 4.3 us once it keeps every code, which would add about a third
+to each.
 
 ## Datasheet
 

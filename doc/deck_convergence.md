@@ -256,5 +256,5 @@ ff_cold within 0.0009 mV in 83 s in place of 204 s (both at the trapezoidal rule
 A mismatch sample kept every finger, and a hold sample took about 48 s in place of 58 s, and
 30 to 34 s at 40 ps with KLU (five samples at tt, Maximum step). With the stage's and bank's
 fingers merged in the samples as well (Stage and bank fingers in the hold and offset samples), a
-hold sample took 18.6 s and an offset sample 18.3 s in the clean-clone CI run of b461da2, whose
-CPU table is in the README.
+hold sample took 18.6 s at 40 ps and an offset sample 18.3 s in the clean-clone CI run of b461da2,
+and 21.1 s at 35 ps and 17.8 s in that of 5934825, whose CPU table is in the README.
