@@ -229,6 +229,48 @@ def test_trace_without_compares_fails(tmp_path):
         startup.compare_levels(startup.read_trace(path), 1.2)
 
 
+def test_kept_codes_note():
+    assert startup.kept_note([3, 8, 12]) == "# kept_codes: 3 8 12"
+    assert startup.kept_note([]) == "# kept_codes: none"
+
+
+# GAIN PEAK OF THE CHOSEN CODE
+
+def write_peak_sweep(path, peak, quality=6.0):
+    """A forward sweep from 2.0 to 3.0 GHz of a tank whose gain peaks at peak."""
+    freq = np.linspace(2.0e9, 3.0e9, 201)
+    rfout = 2.0 / (1 + 1j * quality * (freq / peak - peak / freq))
+    columns = [freq, rfout.real, rfout.imag]
+    np.savetxt(path, np.column_stack(columns), header="frequency v(rfout) v(rfout)", comments="")
+
+
+@pytest.mark.parametrize("peak", [2.44e9, 2.5400e9, 2.3172e9])
+def test_peak_error_of_the_chosen_code(tmp_path, peak):
+    path = tmp_path / startup.PEAK_SWEEP
+    write_peak_sweep(path, peak)
+    assert startup.peak_error(path) == pytest.approx(100 * (peak - 2.44e9) / 2.44e9, abs=1e-3)
+
+
+@pytest.mark.parametrize("peak", [1.9e9, 3.2e9])
+def test_peak_on_the_sweep_edge_fails(tmp_path, peak):
+    path = tmp_path / startup.PEAK_SWEEP
+    write_peak_sweep(path, peak)
+    with pytest.raises(rfmeas.MeasurementError, match="edge"):
+        startup.peak_error(path)
+
+
+def test_small_signal_deck_writes_the_wide_sweep():
+    text = (ROOT / "benches" / "startup" / "small_signal.sp").read_text().lower()
+    match = re.search(r"^ac lin (\d+) (\S+) (\S+)\nwrdata " + re.escape(startup.PEAK_SWEEP) + r" v\(rfout\)\s*$",
+                      text, re.MULTILINE)
+    assert match, "no forward sweep written to the peak file"
+    points, start, stop = int(match.group(1)), float(match.group(2)), float(match.group(3))
+    assert start <= 0.9 * 2.44e9 and stop >= 1.1 * 2.44e9
+    assert (stop - start) / (points - 1) <= 10e6
+    # forward only: before the reverse run moves the source to the output
+    assert match.start() < text.index("alter vin ac = 0")
+
+
 # NOISE FIGURE
 
 def small_signal_folder(folder, noise):

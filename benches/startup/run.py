@@ -250,10 +250,14 @@ def kept_codes(trace, high):
     return [code_at(trace, start, high) for start in samples[1:]]
 
 
-def read_trace(path):
+def kept_note(codes):
+    return f"# kept_codes: {' '.join(map(str, codes)) or 'none'}"
+
+
+def read_trace(path, names=TRACE):
     """The search trace, with the repeated time points that the event-driven devices add (several
     solutions at one instant) cut to the last solution at each instant."""
-    trace = rfmeas.read_wrdata(path, TRACE)
+    trace = rfmeas.read_wrdata(path, names)
     time = trace.scale
     if np.any(np.diff(time) < 0):
         raise rfmeas.MeasurementError(f"{path}: time runs backwards")
@@ -278,9 +282,12 @@ def every_code(folder):
 
 # CHOSEN CODE
 
+PEAK_SWEEP = "peak_fwd.txt"
+
+
 def small_signal(folder, code):
     (folder / "code.inc").write_text(f"* Written by benches/startup/run.py from the search\n.param code = {code}\n")
-    simulate(folder, "small_signal", ["band_fwd.txt", "band_rev.txt", "noise.txt"])
+    simulate(folder, "small_signal", ["band_fwd.txt", PEAK_SWEEP, "band_rev.txt", "noise.txt"])
     freq, s = rfmeas.s_from_runs(folder / "band_fwd.txt", folder / "band_rev.txt", "v(rfin)", "v(rfout)")
     s21_db = float(rfmeas.db(rfmeas.value_at(freq, s[:, 1, 0], CENTRE)))
     s11_db, _, s11_freq = rfmeas.worst(rfmeas.db(s[:, 0, 0]), "max", freq)
@@ -290,6 +297,15 @@ def small_signal(folder, code):
     nf = rfmeas.noise_figure(noise["onoise_spectrum"], noise["onoise_rsrc"], noise["onoise_rload"], kelvin)
     nf_db = float(rfmeas.value_at(noise.scale, nf, CENTRE))
     return s21_db, s11_db, s11_freq, nf_db
+
+
+def peak_error(path):
+    """Signed distance of the gain peak from 2.44 GHz in percent, from the wide forward sweep. A
+    peak on the sweep's edge raises, since its true place is unknown."""
+    sweep = rfmeas.read_wrdata(path, ["v(rfout)"])
+    if sweep.scale_name != "frequency":
+        raise rfmeas.MeasurementError(f"{path}: the scale is {sweep.scale_name}, not frequency")
+    return rfmeas.gain_peak(sweep.scale, 2 * sweep["v(rfout)"], CENTRE)[2]
 
 
 def main():
@@ -306,19 +322,21 @@ def main():
     gains = every_code(folder)
     best, best_code, _ = rfmeas.worst(gains, "max")
     s21_db, s11_db, s11_freq, nf_db = small_signal(folder, code)
+    peak_err = peak_error(folder / PEAK_SWEEP)
 
     print(f"code = {code}")
     print(f"best_code = {best_code}")
     print(f"s21_db = {s21_db:.3f}")
     print(f"s21_best_db = {best:.3f}")
     print(f"cal_loss_db = {best - gains[code]:.3f}")
+    print(f"cal_peak_err_pct = {peak_err:.3f}")
     print(f"nf_db = {nf_db:.3f}")
     print(f"s11_db = {s11_db:.3f}")
     print(f"s11_worst_freq_ghz = {s11_freq / 1e9:.4f}")
     print(f"search_cpu_s = {search_cpu:.1f}")
     print(f"search_end_us = {search_end * 1e6:.3f}")
     print(f"kept_count = {len(kept)}")
-    print(f"# kept codes: {' '.join(map(str, kept)) or 'none'}")
+    print(kept_note(kept))
 
 
 if __name__ == "__main__":

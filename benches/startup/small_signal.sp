@@ -48,6 +48,9 @@ set wr_vecnames
 set wr_singlescale
 ac lin 81 2.40e9 2.48e9
 wrdata band_fwd.txt v(rfin) v(rfout)
+* The chosen code's gain peak can lie outside the band, so it is read from a wider sweep
+ac lin 201 2.0e9 3.0e9
+wrdata peak_fwd.txt v(rfout)
 alter Vin ac = 0
 alter Vout ac = 1
 ac lin 81 2.40e9 2.48e9
