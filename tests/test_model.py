@@ -337,3 +337,46 @@ def test_envelope_run_takes_the_search_numerics():
 
     search = numerics(ROOT / "benches" / "startup" / "search.sp")
     assert numerics(ROOT / "benches" / "model" / "envelope.sp") == search
+
+
+# KEPT CODES OF THE MODEL SEARCH
+
+def write_model_trace(path, samples, vdd=1.2):
+    """A linearized model trace in the columns of the search deck's wrdata line, with samples (time,
+    code) and zeros after the run's stop, as linearize pads it."""
+    deck = (run.DECKS / "model_search.sp").read_text()
+    match = re.search(rf"^wrdata {re.escape(run.SEARCH_TRACE)} (.+)$", deck, re.MULTILINE)
+    assert match, f"model_search.sp writes no {run.SEARCH_TRACE}"
+    names = match.group(1).split()
+    time = np.arange(0, 1.5e-6, 1e-9)
+    code = np.zeros_like(time, dtype=int)
+    smp = np.zeros_like(time)
+    for start, value in samples:
+        smp[(time >= start) & (time < start + 40e-9)] = vdd
+        code[(time >= start - 30e-9) & (time < start + 60e-9)] = value
+    columns = {"v(smp)": smp, "v(env)": np.full_like(time, 0.7), "v(hold)": np.full_like(time, 0.7)}
+    columns.update({f"v(c{bit})": vdd * ((code >> bit) & 1) for bit in range(5)})
+    table = [columns.get(name, np.zeros_like(time)) for name in names]
+    stop = time > 1.2e-6
+    for column in table:
+        column[stop] = 0
+    np.savetxt(path, np.column_stack([time] + table), header="time " + " ".join(names), comments="")
+
+
+def test_model_kept_codes_follow_the_sample_cycles(tmp_path):
+    path = tmp_path / run.SEARCH_TRACE
+    write_model_trace(path, [(60e-9, 0), (400e-9, 5), (900e-9, 21)])
+    assert run.model_kept_codes(path, 1.2) == [5, 21]
+
+
+def test_model_search_that_keeps_nothing(tmp_path):
+    path = tmp_path / run.SEARCH_TRACE
+    write_model_trace(path, [(60e-9, 0)])
+    assert run.model_kept_codes(path, 1.2) == []
+
+
+def test_model_trace_without_samples_fails(tmp_path):
+    path = tmp_path / run.SEARCH_TRACE
+    write_model_trace(path, [])
+    with pytest.raises(rfmeas.MeasurementError, match="no rising edge"):
+        run.model_kept_codes(path, 1.2)

@@ -270,14 +270,22 @@ def tone_levels(folder, header, netlist, detector, swings, vdd):
     return dict(detector, k=k, beta=beta, vq_offset=vq_offset), [alpha * swing ** beta for swing in swings]
 
 
+SEARCH_TRACE = "model_trace.txt"
+KEPT_TRACE = ["v(smp)"] + [f"v(c{bit})" for bit in range(5)]
+
+
 def model_search(folder):
-    rfmeas.run_ngspice(folder / "model_search.sp", folder, ["search_end.txt", "model_trace.txt"])
+    rfmeas.run_ngspice(folder / "model_search.sp", folder, ["search_end.txt", SEARCH_TRACE])
     bits = [f"c{bit}_end" for bit in range(5)]
     end = rfmeas.read_printed(folder / "search_end.txt", ["time_end", "done_end"] + bits)
     high = float(setting("SIGNOFF_VDD")) / 2
     if end["done_end"] < high:
         raise ModelError("the model search did not finish (done is low at the end)")
     return sum(1 << bit for bit, name in enumerate(bits) if end[name] > high)
+
+
+def model_kept_codes(path, vdd):
+    return startup.kept_codes(startup.read_trace(path, KEPT_TRACE), vdd)
 
 
 def model(folder):
@@ -341,10 +349,13 @@ def bench_model(folder):
 def bench_mc(folder):
     """One mismatch sample: the model's search against the model's best code."""
     result = model(folder)
+    kept = model_kept_codes(folder / SEARCH_TRACE, float(setting("SIGNOFF_VDD")))
     best, _ = print_model(result)
     loss = best - result["gains"][result["code"]]
     print(f"loss_db = {loss:.3f}")
     print(f"within_1db = {int(loss <= 1.0)}")
+    print(f"kept_count = {len(kept)}")
+    print(startup.kept_note(kept))
 
 
 def bench_tuning(folder):
