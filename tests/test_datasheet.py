@@ -120,11 +120,15 @@ def test_corners_are_the_sign_off_corners():
 
 def test_every_row_of_the_sign_off_has_places():
     rows = datasheet.read_rows()
-    assert {"s21", "nf", "s11", "mc_cal", "model_agree", "hold_track", "comparator_offset"} <= {r.name for r in rows}
+    assert {"s21", "nf", "s11", "mc_cal", "model_agree", "hold_track", "comparator_offset", "search_loss", "mc_ff",
+            "mc_ff_loss", "hold_creep"} <= {r.name for r in rows}
+    mc_ff = next(row for row in rows if row.name == "mc_ff")
+    assert mc_ff.places(CORNERS) == ["ff_cold, mean of 50 samples"]
     offset = next(row for row in rows if row.name == "comparator_offset")
     assert offset.places(CORNERS) == ["tt, sigma of 30 samples", "ss_hot, sigma of 30 samples"]
     hold = next(row for row in rows if row.name == "hold_track")
-    assert hold.places(CORNERS)[0] == "tt sample 1" and len(hold.places(CORNERS)) == 30
+    assert hold.places(CORNERS)[0] == "tt sample 1" and hold.places(CORNERS)[-1] == "ss_cold sample 30"
+    assert len(hold.places(CORNERS)) == 60
 
 
 # STATUS OF EACH ROW

@@ -149,7 +149,7 @@ must be one die. The mc bench prints vq of the envelope deck less that of the bl
 | Bench | What it runs | Figures |
 |---|---|---|
 | model | the model's search, and the transistor start-up search at the same corner | s21_err_db: the model's S21 at its own code less the transistors' at theirs |
-| mc | one mismatch sample at ss_hot (signoff runs 200) | within_1db and loss_db, the model's best gain less its searched code's |
+| mc | one mismatch sample (signoff runs 200 at ss_hot and 50 at ff_cold) | within_1db and loss_db, the model's best gain less its searched code's, and the count of codes that the model's search kept (kept_count) |
 | model_tuning | the model's AC over every code | model_peak_err_pct (row model_peak), which the bank_cfix_size fault moves |
 
 The planted circuit faults are mirror_diode_width (the stage's bias diode drawn at a tenth, which
