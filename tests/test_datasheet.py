@@ -3,6 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -144,6 +145,41 @@ def test_table_without_status_fails():
         datasheet.read_statuses(CASES / "datasheet_table_no_status.md")
 
 
+# GAIN AGAINST CODE
+
+def gain_curves():
+    codes = np.arange(32)
+    return {"tt": 15 - 0.02 * (codes - 19) ** 2, "ff_cold": 14 - 0.02 * (codes - 12) ** 2}
+
+
+def test_gain_plot_marks_the_chosen_and_best_codes(tmp_path, monkeypatch):
+    run = startup_run(tmp_path, {"tt": "datasheet_startup.log", "ff_cold": "datasheet_startup.log"})
+    codes = datasheet.calibrated_codes(run, ["tt", "ff_cold"])
+    gains = gain_curves()
+    plt, canvas, axes = datasheet.codes_figure(gains, codes, "run")
+    markers = {(line.get_marker(), line.get_fillstyle(), line.get_color()):
+               (list(line.get_xdata()), list(line.get_ydata()))
+               for line in axes.get_lines() if line.get_linestyle() in ("None", "none", "")}
+    labels = [text.get_text() for text in axes.get_legend().get_texts()]
+    plt.close(canvas)
+    for index, corner in enumerate(gains):
+        chosen, best = codes[corner]
+        assert markers[("o", "full", f"C{index}")] == ([chosen], [pytest.approx(gains[corner][chosen])])
+        assert markers[("D", "none", f"C{index}")] == ([best], [pytest.approx(gains[corner][best])])
+    assert "chosen by the search" in labels and "best code" in labels
+    assert "tt (chosen 8, best 19)" in labels
+
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    monkeypatch.setattr(datasheet, "PICTURES", tmp_path / "pictures")
+    datasheet.plot_codes(gains, codes, "run")
+    assert (tmp_path / "pictures" / "gain_codes.png").stat().st_size > 0
+
+
+def test_gain_plot_without_a_corners_code_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no calibrated code at ff_cold"):
+        datasheet.codes_figure(gain_curves(), {"tt": (8, 19)}, "run")
+
+
 # MODEL PLOTS
 
 def test_model_trace_that_is_absent_fails(tmp_path):
@@ -191,7 +227,7 @@ def test_sweep_deck_writes_the_load_noise():
 
 def test_bench_log_notes_are_passed_over(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("code = 8\n# kept codes: 8\nbest_code = 19\n")
+    log.write_text("code = 8\n# kept_codes: 8\nbest_code = 19\n")
     assert datasheet.read_bench_log(log, ["code", "best_code"]) == {"code": 8.0, "best_code": 19.0}
     log.write_text("code = 8\nkept codes: 8\n")
     with pytest.raises(datasheet.DatasheetError):

@@ -500,21 +500,36 @@ def plot_frequency(name, title, ylabel, curves, run_label):
     save(plt, canvas, name, run_label)
 
 
-def plot_codes(gains, codes, run_label):
+CHOSEN_MARKER = {"marker": "o", "markersize": 8, "linestyle": "none"}
+BEST_MARKER = {"marker": "D", "markersize": 11, "linestyle": "none", "fillstyle": "none", "markeredgewidth": 1.5}
+
+
+def codes_figure(gains, codes, run_label):
+    """The gain of every code at each corner, with the corner's chosen and best codes marked."""
     plt, canvas, axes = figure()
     for index, (corner, values) in enumerate(gains.items()):
+        if corner not in codes:
+            raise DatasheetError(f"no calibrated code at {corner}")
         colour = f"C{index}"
         chosen, best = codes[corner]
         axes.plot(range(32), values, marker=".", color=colour, label=f"{corner} (chosen {chosen}, best {best})")
-        axes.plot(chosen, values[chosen], "o", color=colour, markersize=8)
-        axes.plot(best, values[best], "o", color=colour, markersize=8, fillstyle="none")
+        axes.plot(chosen, values[chosen], color=colour, **CHOSEN_MARKER)
+        axes.plot(best, values[best], color=colour, **BEST_MARKER)
+
+    # grey stand-ins, so the legend names each marker once
+    axes.plot([], [], color="0.3", label="chosen by the search", **CHOSEN_MARKER)
+    axes.plot([], [], color="0.3", label="best code", **BEST_MARKER)
     axes.set_xlabel("bank code")
     axes.set_ylabel("S21 at 2.44 GHz (dB)")
-    axes.set_title(f"Gain at 2.44 GHz against bank code, extracted core ({run_label})\n"
-                   "filled: chosen by the search, open: best", fontsize=10)
+    axes.set_title(f"Gain at 2.44 GHz against bank code, extracted core ({run_label})", fontsize=10)
     axes.set_xticks(range(0, 32, 4))
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
+    return plt, canvas, axes
+
+
+def plot_codes(gains, codes, run_label):
+    plt, canvas, _ = codes_figure(gains, codes, run_label)
     save(plt, canvas, "gain_codes.png", run_label)
 
 
@@ -615,8 +630,8 @@ PLOTS = [
     ("nf.png", "Noise figure at each corner's calibrated code, from .noise with the source at 290 K and the "
                "50 ohm load's own noise left out (sweep bench)."),
     ("s11.png", "S11 at each corner's calibrated code (sweep bench)."),
-    ("gain_codes.png", "S21 at 2.44 GHz for every bank code, with the chosen code filled and the best code open "
-                       "(codes bench)."),
+    ("gain_codes.png", "S21 at 2.44 GHz for every bank code, with the code chosen by the search as a filled circle "
+                       "and the best code as an open diamond (codes bench)."),
     ("coil_q.png", "Q of each generated coil model driven alone, at every corner's coil_rs and temperature "
                    "(coil_q bench)."),
 ]
