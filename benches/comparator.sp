@@ -19,12 +19,13 @@ Rinn inn_s inn 1meg
 XCinn inn 0 cap_cmim w=44u l=44u
 
 * CONTROLS
+Vden det_en 0 {vdd}
 Vcmp cmp_s 0 dc 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 Rcmp cmp_s cmp_en 1k
 Vswap swap_s 0 dc 0 pwl(0 0 4050.5n 0 4050.6n {vdd})
 Rswap swap_s swap 1k
 
-Xcmp inp inn swap cmp_en q vdd 0 strongarm
+Xcmp inp inn swap cmp_en det_en q vdd 0 strongarm
 Cload q 0 5f
 
 .control

@@ -39,7 +39,7 @@ Rswap swap_s swap 1k
 
 * DETECTOR AND ITS LOAD
 Xdet d env hold smp det_en vbd vdd 0 env_detector
-Xcmp env hold swap cmp_en q vdd 0 strongarm
+Xcmp env hold swap cmp_en det_en q vdd 0 strongarm
 
 .control
 set num_threads=1

@@ -17,8 +17,9 @@ XMsm3_n smp_n smp_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMsm3_p smp_n smp_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * COUPLING AND FOLLOWER
-XCc d gf cap_cmim w=7u l=7u
-* 75 fF against about 50 fF at gf passes 60 % of the tank swing (tt, 2.44 GHz)
+XCc d gf cap_cmim w=10u l=10u
+* 150 fF against about 50 fF at gf passes about 75 % of the tank swing. env then moves 21.6 mV
+* per dB of tone at tt, where 75 fF gave 16.2 mV (offset bench, extracted).
 XRg vdd gf vss rppd w=0.5u l=40u
 * about 20 kohm, short so that its own capacitance stays off gf, corner near 300 MHz
 XMhd fd en_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
@@ -49,10 +50,10 @@ XMdn hold smp_n hold vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMdp hold smp_p hold vdd sg13_lv_pmos w=24u l=0.13u ng=4
 * Full-size dummy: it takes back more than the pMOS leaves, equally at every corner, where
 * half size left +2.4 mV at ff_cold and -0.1 mV at ss_cold.
-XCk smp_n hold cap_cmim w=1.95u l=1.95u
+XCk smp_n hold cap_cmim w=2u l=2u
 * Kick from the last edge of smp_n onto hold, sized on the extracted core. The switches leave
-* hold 1 mV low at ss_cold and 0.4 mV high at ff_cold, and the kick lifts every corner above
-* zero while ff_cold stays under 3 mV after eight codes of compares.
+* hold 1 mV low at ss_cold and 0.4 mV high at ff_cold, and the kick lifts ss_cold, the lowest
+* corner, above the 0.5 mV floor with its mismatch spread, while ff_cold stays under 3 mV.
 XChold hold vss cap_cmim w=31u l=31u
 * equal to Cenv, the least that the pedestal and kickback allow
 .ends

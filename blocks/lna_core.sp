@@ -7,5 +7,5 @@
 Xstage rf s d out vb vdd vss lna_stage
 Xbank d b0 b1 b2 b3 b4 vdd vss cap_bank
 Xdet d env hold smp det_en vbd vdd vss env_detector
-Xcmp env hold swap cmp_en q vdd vss strongarm
+Xcmp env hold swap cmp_en det_en q vdd vss strongarm
 .ends

@@ -1,4 +1,4 @@
-.subckt strongarm inp inn swap cmp_en q vdd vss
+.subckt strongarm inp inn swap cmp_en det_en q vdd vss
 * The kit's device card computes junction areas per finger, so no ad or as is given.
 * q is high when inp is above inn with swap low, and when inn is above inp with swap high.
 
@@ -19,14 +19,29 @@ XTb inn inb sw_n sw_p vdd vss sa_tg
 XTc inp inb sw_p sw_n vdd vss sa_tg
 XTd inn ina sw_p sw_n vdd vss sa_tg
 
+* PREAMPLIFIER
+* A resistor-loaded pair behind the swap, biased while det_en is high. Its gain (4.7 at ss_cold)
+* divides the latch's offset and the kicks that the wiring couples unequally onto its inputs,
+* and the latch's kick lands on the pair's drains instead of env and hold.
+XRb vdd pb vss rppd w=0.5u l=40u
+XMb pb pb pe vss sg13_lv_nmos w=8u l=1u ng=2
+XMbe pe det_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* about 30 uA from (vdd - Vgs) / Rb, which tracks the loads, so the drains sit 0.2 to 0.3 V
+* below vdd at every corner
+XMpt pt pb vss vss sg13_lv_nmos w=8u l=1u ng=2
+* wide, for the headroom under the pair at ss_cold, where env sits near 0.64 V
+XMpa inb_g ina pt vss sg13_lv_nmos w=8u l=0.5u ng=4
+XMpb ina_g inb pt vss sg13_lv_nmos w=8u l=0.5u ng=4
+* Near weak inversion for gain. 4 um2 each, because every swap shares the gates' charge with
+* hold. Each is drawn as two halves in the order A B B A.
+XRla vdd inb_g vss rppd w=0.5u l=40u
+XRlb vdd ina_g vss rppd w=0.5u l=40u
+XCpa ina_g vss cap_cmim w=6u l=6u
+XCpb inb_g vss cap_cmim w=6u l=6u
+* 55 fF on each drain takes up the latch's kick. Without them the offset bench read -2.8 mV at
+* tt with nominal devices, with them -0.9 mV (extracted).
+
 * LATCH
-XRia ina ina_g vss rppd w=0.5u l=10u
-XRib inb inb_g vss rppd w=0.5u l=10u
-* About 5 kohm into each gate, so that the latch decides on charge held at the gates rather
-* than through the swap switches. Without them the mismatch of those minimum switches gave
-* thresholds that the swap did not reverse (keep level down to -6.4 mV over 30 samples at tt,
-* offset bench, schematic). 20 kohm gave no better spread, and its deeper gate kick turned the
-* wiring's asymmetry into 18 mV between the gates on the extracted core.
 XMtail tl clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMin1 xa ina_g tl vss sg13_lv_nmos w=8u l=1u ng=4
 XMin2 xb inb_g tl vss sg13_lv_nmos w=8u l=1u ng=4
@@ -36,10 +51,10 @@ XMn1 outa outb xa vss sg13_lv_nmos w=8u l=0.26u ng=2
 XMn2 outb outa xb vss sg13_lv_nmos w=8u l=0.26u ng=2
 XMp1 outa outb vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2
 XMp2 outb outa vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2
-* The cross-coupled pairs carry as much of the offset as the input pair. With 20 kohm gate
-* resistors, sigma(offset) over 30 samples at tt was 4.8 mV with 4 um devices throughout,
-* 4.0 mV with the input pair at 8 um, 3.6 mV with the cross-coupled pairs at 8 um, and 2.9 mV
-* with both, and 3.0 mV with both at 5 kohm (offset bench, schematic).
+* Sized before the preamplifier, when the latch faced env and hold directly: the cross-coupled
+* pairs carried as much of the offset as the input pair, and sigma(offset) over 30 samples at tt
+* fell from 4.8 mV with 4 um devices throughout to 2.9 mV with both pairs at 8 um (offset bench,
+* schematic, with gate resistors).
 XMr1 outa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMr2 outb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMr3 xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

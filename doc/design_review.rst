@@ -335,3 +335,39 @@ Review of the built specification
        report at the end of a stopped search).
      - tests/test_rfmeas.py (test_stop_condition_ends_a_cosim_run on a minimal d_cosim deck,
        test_report_after_a_met_stop_is_the_pause, test_report_without_a_met_stop_fails)
+   * - G1
+     - The search barely ran. It kept no code at ss_hot and one or two elsewhere, and ended 0.22
+       to 0.88 dB below the best code, while the best single fixed code lost at most 0.31 dB. A
+       keep needed env to lead hold by the comparator's offset, 2 to 6 mV with nominal devices,
+       and env moved only 14 to 17 mV per dB.
+     - high
+     - A resistor-loaded pair between the swap network and the latch divides the latch's offset
+       and the kicks that the wiring couples unequally onto its inputs, and keeps the kicks off
+       env and hold. The compared tracks lie in mirror order over equal spans, 55 fF sit on each
+       of the pair's drains, and the detector's coupling capacitor doubled, so the keep level at
+       tt fell from 5.04 to 0.26 mV while env's slope rose from 16.2 to 21.6 mV/dB (see the note
+       on the keep level set by the comparator's wiring). The swap still rejects the offset,
+       with no trim, and the sequence is unchanged.
+     - startup bench, row search_loss (at most 0.25 dB at every corner), offset bench
+       (keep_mv), tools/fixed_code.py on the run's all-codes sweeps against the best fixed code
+       (README, Results)
+   * - G2
+     - mc_cal could not fail at ss_hot, because 108 of 200 samples ended on code 0, which lies
+       only 0.35 dB below the best code there.
+     - high
+     - The Monte Carlo also runs 50 samples at ff_cold, where code 0 loses about 2.2 dB, so a
+       search that keeps nothing fails it. The mc bench prints each sample's kept codes, its
+       chosen code and its best code.
+     - rows mc_ff (share within 1 dB at least 0.95) and mc_ff_loss (mean loss at most 0.3 dB),
+       tests/test_model.py (kept codes read from the model's trace)
+   * - G8
+     - The hold rows had 0.18 mV of margin at ss_cold, ran mismatch at tt only, and the hold
+       search held env equal to hold, so it could not see hold creeping toward a leading env.
+     - medium
+     - The hold rows keep 0.5 mV above zero, their mismatch samples run at tt and ss_cold, and
+       the kick capacitor of the hold grew from 1.95 to 2 um for that floor. The hold search
+       runs a second case with env held 5 mV above hold by a servo. Its creep row stays open:
+       every swap shares about 70 fF with the 1.45 pF hold, and larger hold capacitors slowed
+       the detector at the slow corners (see the note on the hold creeping toward env).
+     - rows hold_track and hold_step (tt and ss_cold, 30 samples), hold_track_corners,
+       hold_step_corners, hold_search, hold_creep (signoff/pending)

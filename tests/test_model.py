@@ -214,7 +214,7 @@ def test_core_lines_need_the_core(tmp_path):
 def test_comparator_cut_keeps_its_own_devices(monkeypatch):
     monkeypatch.setattr(run, "COMPARATOR_DEVICES", 2)
     cut = run.cut_comparator(run.core_lines(CASES / "model_core.spice"))
-    assert cut[0] == ".subckt comparator env hold swap cmp_en q vdd vss"
+    assert cut[0] == ".subckt comparator env hold swap cmp_en det_en q vdd vss"
     names = [line.split()[0] for line in cut[1:-1]]
     assert names == ["X5", "X6", "Cw0", "Cw1", "Cw2"]
     assert "Cw1 xcmp_ina vss 2e-16" in cut

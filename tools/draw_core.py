@@ -28,7 +28,7 @@ SIZES = {
     "bank.Ib_large": dict(wn=2, wp=4),
     "det.Men": dict(wn=0.5, wp=1),
     "det.Msm": dict(wn=0.5, wp=1),
-    "det.Cc": dict(w=7, l=7),
+    "det.Cc": dict(w=10, l=10),
     "det.Rg": dict(w=0.5, l=40),
     "det.Mhd": dict(w=16, l=0.13, ng=4),
     "det.Mf": dict(w=36, l=0.13, ng=9),
@@ -40,7 +40,7 @@ SIZES = {
     "det.Mhp": dict(w=24, l=0.13, ng=4),
     "det.Mdn": dict(w=2, l=0.13),
     "det.Mdp": dict(w=24, l=0.13, ng=4),
-    "det.Ck": dict(w=1.95, l=1.95),
+    "det.Ck": dict(w=2, l=2),
     "det.Chold": dict(w=31, l=31),
     "cmp.Rsw": dict(w=0.5, l=40),
     "cmp.Csw": dict(w=7, l=7),
@@ -51,7 +51,13 @@ SIZES = {
     "cmp.Tp": dict(w=2, l=0.13),
     "cmp.Mtail": dict(w=4, l=0.13, ng=2),
     "cmp.Min": dict(w=8, l=1, ng=4),
-    "cmp.Rin": dict(w=0.5, l=10),
+    "cmp.Rb": dict(w=0.5, l=40),
+    "cmp.Mb": dict(w=8, l=1, ng=2),
+    "cmp.Mbe": dict(w=4, l=0.13),
+    "cmp.Mpt": dict(w=8, l=1, ng=2),
+    "cmp.Mpre": dict(w=8, l=0.5, ng=4),
+    "cmp.Cp": dict(w=6, l=6),
+    "cmp.Rl": dict(w=0.5, l=40),
     "cmp.Mn": dict(w=8, l=0.26, ng=2),
     "cmp.Mp": dict(w=8, l=0.26, ng=2),
     "cmp.Mr": dict(w=1, l=0.13),
@@ -461,20 +467,40 @@ def comparator(lib):
     row += inverter(lib, "Ic1", SIZES["cmp.Ic1"], "cmp_en", "cmp.clk_n")
     row += inverter(lib, "Ic2", SIZES["cmp.Ic2"], "cmp.clk_n", "cmp.clk")
     row += [ptap(lib)]
+
+    # The swap gates sit beside the preamplifier, so that ina and inb stay short. Every swap
+    # shares their charge with hold, while the long tracks carry env and hold themselves.
+    latch = [ptap(lib)]
     for label, a, b, on, off in (("Ta", inp, "cmp.ina", "cmp.sw_n", "cmp.sw_p"),
                                  ("Tb", inn, "cmp.inb", "cmp.sw_n", "cmp.sw_p"),
                                  ("Tc", inp, "cmp.inb", "cmp.sw_p", "cmp.sw_n"),
                                  ("Td", inn, "cmp.ina", "cmp.sw_p", "cmp.sw_n")):
-        row += [mos(lib, label + ".n", "nmos", SIZES["cmp.Tn"], a, on, b),
-                mos(lib, label + ".p", "pmos", SIZES["cmp.Tp"], a, off, b)]
-    row += [ptap(lib)]
+        latch += [mos(lib, label + ".n", "nmos", SIZES["cmp.Tn"], a, on, b),
+                  mos(lib, label + ".p", "pmos", SIZES["cmp.Tp"], a, off, b)]
+        if label == "Tb":
+            latch.append(ptap(lib))
+
+    # preamplifier: its pair in halves A B B A between shorted dummies
+    latch += [ptap(lib), resistor(lib, "Rla", SIZES["cmp.Rl"], "vdd", "cmp.inb_g"),
+              resistor(lib, "Rlb", SIZES["cmp.Rl"], "vdd", "cmp.ina_g"),
+              resistor(lib, "Rb", SIZES["cmp.Rb"], "vdd", "cmp.pb"), ptap(lib),
+              mos(lib, "Mb", "nmos", SIZES["cmp.Mb"], "cmp.pb", "cmp.pb", "cmp.pe"),
+              mos(lib, "Mbe", "nmos", SIZES["cmp.Mbe"], "cmp.pe", "det_en", "vss"), ptap(lib),
+              mos(lib, "Mpt", "nmos", SIZES["cmp.Mpt"], "cmp.pt", "cmp.pb", "vss"), ptap(lib)]
+    quarter = dict(SIZES["cmp.Mpre"], ng=SIZES["cmp.Mpre"]["ng"] // 2, w=SIZES["cmp.Mpre"]["w"] / 2)
+    latch.append(mos(lib, "Mpdum", "nmos", quarter, "vss", "vss", "vss"))
+    for label, drain, gate in (("Mpa", "cmp.inb_g", "cmp.ina"), ("Mpb", "cmp.ina_g", "cmp.inb"),
+                               ("Mpb", "cmp.ina_g", "cmp.inb"), ("Mpa", "cmp.inb_g", "cmp.ina")):
+        latch.append(mos(lib, label, "nmos", quarter, drain, gate, "cmp.pt"))
+    latch += [mos(lib, "Mpdum", "nmos", quarter, "vss", "vss", "vss"), ptap(lib),
+              cap(lib, "Cpa", SIZES["cmp.Cp"], "cmp.ina_g", "vss"),
+              cap(lib, "Cpb", SIZES["cmp.Cp"], "cmp.inb_g", "vss")]
 
     # input pair: halves in A B B A between shorted dummies
     half = dict(SIZES["cmp.Min"], ng=SIZES["cmp.Min"]["ng"] // 2, w=SIZES["cmp.Min"]["w"] / 2)
-    latch = [ptap(lib), resistor(lib, "Ria", SIZES["cmp.Rin"], "cmp.ina", "cmp.ina_g"),
-             resistor(lib, "Rib", SIZES["cmp.Rin"], "cmp.inb", "cmp.inb_g"), ptap(lib),
-             mos(lib, "Mtail", "nmos", SIZES["cmp.Mtail"], "cmp.tl", "cmp.clk", "vss"),
-             mos(lib, "Mdum", "nmos", half, "vss", "vss", "vss")]
+    latch += [ptap(lib),
+              mos(lib, "Mtail", "nmos", SIZES["cmp.Mtail"], "cmp.tl", "cmp.clk", "vss"),
+              mos(lib, "Mdum", "nmos", half, "vss", "vss", "vss")]
     for label, drain, gate in (("Min1", "cmp.xa", "cmp.ina_g"), ("Min2", "cmp.xb", "cmp.inb_g"),
                                ("Min2", "cmp.xb", "cmp.inb_g"), ("Min1", "cmp.xa", "cmp.ina_g")):
         latch.append(mos(lib, label, "nmos", half, drain, gate, "cmp.tl"))
@@ -532,7 +558,13 @@ TRACK_SPACE = 0.6
 
 # RF nets, the bank's switch nodes and the compared levels keep a wider space to their
 # neighbours in the channel
-COMPARED = {"det.env", "det.hold", "cmp.ina", "cmp.inb", "cmp.ina_g", "cmp.inb_g"}
+# The compared levels lie in mirror order, so that each input of a pair has the same kind of
+# neighbour as the other, and the tracks of a pair run over the span of both. In name order the
+# preamplifier's drains differed by 6 fF to vss, and the offset bench read +3.7 mV at tt with
+# nominal devices, -2.8 mV in mirror order.
+COMPARED_ORDER = ["det.env", "cmp.ina", "cmp.ina_g", "cmp.inb_g", "cmp.inb", "det.hold"]
+COMPARED = set(COMPARED_ORDER)
+MATCHED = [("cmp.ina", "cmp.inb"), ("cmp.ina_g", "cmp.inb_g"), ("cmp.xa", "cmp.xb"), ("cmp.outa", "cmp.outb")]
 QUIET = {"d", "rf", "out", "stage.g", "det.gf"} | COMPARED
 QUIET |= {f"bank.n{bit}" for bit in range(5)}
 QUIET_SPACE = 2.0
@@ -588,7 +620,9 @@ def route(rows):
         # control track runs beside one input and not the other. With cmp.clk beside cmp.ina, 2.4 fF
         # of coupling offset the comparator by more than 25 mV on the extracted core.
         nets = sorted({net for _, _, net, _ in pins},
-                      key=lambda net: (net not in FIRST, net in COMPARED, -width_of(net), net))
+                      key=lambda net: (net not in FIRST, net in COMPARED,
+                                       COMPARED_ORDER.index(net) if net in COMPARED else 0,
+                                       -width_of(net), net))
         lane = {}
         for net in nets:
             width = width_of(net)
@@ -604,6 +638,10 @@ def route(rows):
         for px, _, net, width in pins:
             left, right = ends.get(net, (1e9, -1e9))
             ends[net] = (min(left, px - width / 2 - 0.1), max(right, px + width / 2 + 0.1))
+        for first, second in MATCHED:
+            if first in ends and second in ends:
+                span = (min(ends[first][0], ends[second][0]), max(ends[first][1], ends[second][1]))
+                ends[first] = ends[second] = span
         for net in nets:
             left, right = ends[net]
             tracks.setdefault(net, []).append((lane[net], width_of(net), (left, max(right, left + 1.0))))

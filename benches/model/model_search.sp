@@ -52,7 +52,7 @@ Csmp smp 0 5f
 Cdet_en det_en 0 5f
 
 Ndet b0 b1 b2 b3 b4 det_en smp env hold vdd detector
-Xcmp env hold swap cmp_en q vdd 0 comparator
+Xcmp env hold swap cmp_en det_en q vdd 0 comparator
 
 * The clock edges and the comparator's decisions set the time step. The run keeps the sign-off
 * header's Gear rule and reltol of 1e-4, since a code is kept or lost on a fraction of a millivolt

@@ -24,7 +24,7 @@ PROBED = ("env", "hold", "xdet_fs", "xdet_gf")
 
 # the comparator's own nets carry this prefix in the extracted core
 COMPARATOR_PREFIX = "xcmp_"
-COMPARATOR_PORTS = ("env", "hold", "swap", "cmp_en", "q", "vdd", "vss")
+COMPARATOR_PORTS = ("env", "hold", "swap", "cmp_en", "det_en", "q", "vdd", "vss")
 COMPARATOR_DEVICES = 40  # fewer means that the prefix no longer finds the comparator
 
 
