@@ -30,10 +30,11 @@ XMbe pe det_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * below vdd at every corner
 XMpt pt pb vss vss sg13_lv_nmos w=8u l=1u ng=2
 * wide, for the headroom under the pair at ss_cold, where env sits near 0.64 V
-XMpa inb_g ina pt vss sg13_lv_nmos w=8u l=0.5u ng=4
-XMpb ina_g inb pt vss sg13_lv_nmos w=8u l=0.5u ng=4
-* Near weak inversion for gain. 4 um2 each, because every swap shares the gates' charge with
-* hold. Each is drawn as two halves in the order A B B A.
+XMpa inb_g ina pt vss sg13_lv_nmos w=16u l=1u ng=8
+XMpb ina_g inb pt vss sg13_lv_nmos w=16u l=1u ng=8
+* Near weak inversion for gain, and 16 um2 each for the offset, which the pair sets. At 8 um by
+* 0.5 um its share reached 6 to 8 mV in the worst of 30 samples at tt, and sigma(offset) 4.2 mV.
+* Each is drawn as two halves in the order A B B A.
 XRla vdd inb_g vss rppd w=0.5u l=40u
 XRlb vdd ina_g vss rppd w=0.5u l=40u
 XCpa ina_g vss cap_cmim w=6u l=6u

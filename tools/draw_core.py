@@ -55,7 +55,7 @@ SIZES = {
     "cmp.Mb": dict(w=8, l=1, ng=2),
     "cmp.Mbe": dict(w=4, l=0.13),
     "cmp.Mpt": dict(w=8, l=1, ng=2),
-    "cmp.Mpre": dict(w=8, l=0.5, ng=4),
+    "cmp.Mpre": dict(w=16, l=1, ng=8),
     "cmp.Cp": dict(w=6, l=6),
     "cmp.Rl": dict(w=0.5, l=40),
     "cmp.Mn": dict(w=8, l=0.26, ng=2),

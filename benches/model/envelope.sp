@@ -3,8 +3,10 @@ Osarel model fit: detector levels with the tone, in the whole extracted circuit
 * Runs in the bench's run folder, which holds envelope.inc (corner, the extracted netlist of
 * blocks.sp, and the two codes of this run) from benches/model/run.py. The stage drives the tank from
 * the -20 dBm tone, so the tank's swing is the real one, compression included, and env follows it.
-* The detector tracks throughout, and the code rises from the low one to the top at 20 ns, so that
-* env climbs, which the follower does fast.
+* The detector runs throughout with smp low, as at the search's compares, and the code rises from
+* the low one to the top at 20 ns, so that env climbs, which the follower does fast. With smp high
+* the hold switch charged hold from env so slowly at ss_cold that env still rose by 2.5 mV in
+* each of the low code's last windows, and the fit could not find its level.
 .include "envelope.inc"
 
 * SUPPLY AND REFERENCE
@@ -34,7 +36,7 @@ Vhigh high 0 {vdd}
 Vlow low 0 0
 Cq q 0 5f
 
-Xcore rf s d rfout vb vbd b0 b1 b2 b3 b4 high high low low q vdd 0 lna_core
+Xcore rf s d rfout vb vbd b0 b1 b2 b3 b4 low high low low q vdd 0 lna_core
 Xmirror iref vb vbd vdd 0 bias_mirror
 Xcoils rfin rf s 0 vdd d 0 coils
 

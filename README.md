@@ -36,7 +36,7 @@ the amplifier carries those couplings.
 | cap_bank | blocks/cap_bank.sp | 5-bit binary-weighted cap_cmim bank with sg13_lv nMOS switches |
 | bias_mirror | blocks/bias_mirror.sp | stage diode and filter from the 100 uA reference, and a mirror of the detector tail's own length |
 | env_detector | blocks/env_detector.sp | source-follower peak detector behind an RC ripple filter, with a switched hold capacitor |
-| strongarm | blocks/strongarm.sp | StrongARM comparator with a delayed input swap network |
+| strongarm | blocks/strongarm.sp | StrongARM comparator behind a delayed input swap network and a resistor-loaded preamplifier |
 | lna_core | blocks/lna_core.sp | the drawn core (the four blocks above), laid out by tools/draw_core.py |
 | osarel | blocks/osarel.sp | core, bias mirror and the coils |
 | osarel_logic | rtl/osarel_logic.sv | the search logic as hardened: reset synchroniser and peak_search |

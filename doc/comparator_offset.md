@@ -85,3 +85,9 @@ the amplitude at tt) in place of the ramp from 0.88 to 1.2, and reads 16.2 mV/dB
 
 The 30 samples of the row have not been run with the new form yet, so the sigma above is still
 that of the ramp form.
+
+## Later
+
+The gate resistors are gone. A resistor-loaded pair now sits between the swap network and the
+latch, and the offset with nominal devices fell from about -4 mV to -0.9 mV at tt (see the note on
+the keep level set by the comparator's wiring).

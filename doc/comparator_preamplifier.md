@@ -41,29 +41,38 @@ instead of env and hold. Three further steps brought the offset down:
 
 With the last step the keep level is 0.26 mV at tt, 0.23 mV at ff_cold and 1.43 mV at ss_hot.
 The coupling capacitor of the detector grew from 75 to 150 fF in the same change, which raised
-env's slope to 21.6 mV/dB at tt, 24.1 mV/dB at ff_cold and 19.1 mV/dB at ss_hot. The start-up
-bench then ended on these codes (extracted core, nominal devices, `signoff sim
-signoff/osarel.toml startup --corner C`, before the kick capacitor of the hold grew from 1.95 to
-2 um):
+env's slope to 21.6 mV/dB at tt, 24.1 mV/dB at ff_cold and 19.1 mV/dB at ss_hot. The clean-clone
+CI run of cfca92e, with this pair, ended 0.172, 0.041, 0.093 and 0.095 dB below the best code at
+tt, ss_hot, ss_cold and ff_cold.
+
+## Mismatch of the pair
+
+That run read a sigma(offset) of 4.2 mV over 30 samples at tt, above the row's 4 mV. On the two
+samples with the largest offsets (-8.5 and +9.2 mV) we drew the pair at four times the area and
+the same W/L, and the offsets fell to -5.3 and +5.2 mV, while loads of twice the area changed
+nothing. The pair's own share was therefore 6 to 8 mV in those samples, so the pair is now 16 um
+by 1 um. Eight samples at tt then gave a sigma of 2.33 mV.
+
+The same run could not read 10 of the 30 samples at ss_hot. The offset bench swapped 6 ns before
+each compare, and at ss_hot the swap gates had not settled by then, so the decisions did not
+follow the compared level. With the larger pair the nominal thresholds at ss_hot even moved to
++3.24 and +7.84 mV, and swap gates four times as wide moved them to -5.99 and -4.58 mV. The bench
+now swaps about 20 ns before each compare, as the search does, and reads -0.22 and +1.28 mV at
+ss_hot and +0.16 and -0.09 mV at tt, and four samples at ss_hot a sigma of 1.64 mV with every
+threshold found. The wider swap gates were not kept, because they add junction capacitance to
+the charge that every swap shares with hold. At ss_cold env and hold sit near 0.64 V with a
+1.08 V supply, where the swap gates settle slowest, and the offset bench does not find the
+thresholds there. Its row runs at tt and ss_hot only.
+
+With the larger pair the start-up bench ended on these codes (extracted core, nominal devices,
+`signoff sim signoff/osarel.toml startup --corner C`):
 
 | Corner | Code (best) | Kept | Gain lost |
 |---|---|---|---|
 | tt | 10 (19) | 4 | 0.172 dB |
 | ss_hot | 5 (9) | 1 | 0.065 dB |
 | ss_cold | 7 (13) | 3 | 0.093 dB |
-| ff_cold | 22 (31) | 9 | 0.132 dB |
+| ff_cold | 20 (31) | 9 | 0.210 dB |
 
-The hold's own error, +0.8 to +2.2 mV after tracking, now makes most of what is left. Six
-mismatch samples at tt gave an offset sigma of 2.47 mV, against 1.98 mV for 30 samples of the
-comparator without the pair.
-
-## Swap gates at ss_cold
-
-At ss_cold env and hold sit near 0.64 V with a 1.08 V supply, where neither device of a swap gate
-conducts well. After a swap the comparator's inputs settle with a time constant of about 30 ns,
-while the offset bench swaps 6 ns before a compare, so that bench cannot find the thresholds at
-ss_cold and runs its row at tt and ss_hot only. Swap gates of 2 um (nMOS) and 8 um (pMOS) cut the
-offset at tt to -0.36 mV but left the ss_cold thresholds unresolved, and they add junction
-capacitance to the charge that every swap shares with hold, so the gates stayed at 1 um and
-2 um. The start-up search, which swaps 20 ns before a compare, ends 0.093 dB below the best code
-at ss_cold.
+The hold's own error, +0.8 to +2.2 mV after tracking, now makes most of the keep level. It is
+largest at ff_cold, where the search stops furthest from the best code.

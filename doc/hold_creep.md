@@ -41,5 +41,5 @@ that the larger coupling capacitor gave.
 
 The row stays open in signoff/pending with the figure of the design as built. The creep scales
 with the lead, and the search now keeps a code when env leads by 0.3 to 1.5 mV, so a code that
-is not kept moves hold by at most about 0.08 mV. The start-up search ends within 0.18 dB of the
+is not kept moves hold by at most about 0.08 mV. The start-up search ends within 0.21 dB of the
 best code at every corner (Keep level set by the comparator's wiring).
