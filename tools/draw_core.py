@@ -40,7 +40,7 @@ SIZES = {
     "det.Mhp": dict(w=24, l=0.13, ng=4),
     "det.Mdn": dict(w=2, l=0.13),
     "det.Mdp": dict(w=24, l=0.13, ng=4),
-    "det.Ck": dict(w=2, l=2),
+    "det.Ck": dict(w=2.05, l=2.05),
     "det.Chold": dict(w=31, l=31),
     "cmp.Rsw": dict(w=0.5, l=40),
     "cmp.Csw": dict(w=7, l=7),
@@ -489,8 +489,11 @@ def comparator(lib):
               mos(lib, "Mpt", "nmos", SIZES["cmp.Mpt"], "cmp.pt", "cmp.pb", "vss"), ptap(lib)]
     quarter = dict(SIZES["cmp.Mpre"], ng=SIZES["cmp.Mpre"]["ng"] // 2, w=SIZES["cmp.Mpre"]["w"] / 2)
     latch.append(mos(lib, "Mpdum", "nmos", quarter, "vss", "vss", "vss"))
-    for label, drain, gate in (("Mpa", "cmp.inb_g", "cmp.ina"), ("Mpb", "cmp.ina_g", "cmp.inb"),
-                               ("Mpb", "cmp.ina_g", "cmp.inb"), ("Mpa", "cmp.inb_g", "cmp.ina")):
+    # a tap between the inner halves keeps the wide halves within 20 um of a tie (LU.b)
+    for label, drain, gate in (("Mpa", "cmp.inb_g", "cmp.ina"), ("Mpb", "cmp.ina_g", "cmp.inb")):
+        latch.append(mos(lib, label, "nmos", quarter, drain, gate, "cmp.pt"))
+    latch.append(ptap(lib))
+    for label, drain, gate in (("Mpb", "cmp.ina_g", "cmp.inb"), ("Mpa", "cmp.inb_g", "cmp.ina")):
         latch.append(mos(lib, label, "nmos", quarter, drain, gate, "cmp.pt"))
     latch += [mos(lib, "Mpdum", "nmos", quarter, "vss", "vss", "vss"), ptap(lib),
               cap(lib, "Cpa", SIZES["cmp.Cp"], "cmp.ina_g", "vss"),

@@ -258,9 +258,11 @@ build/gds/lna_core.gds and build/gds/bias_mirror.gds.
 It builds each kit PCell through the klayout module of $PYTHON_EXE, places the devices in rows with
 gdstk, and routes every pin on a Metal2 stub to a Metal3 track in the channel above its row. Nets
 that span rows join through Metal4 spines on the left. The RF nets, the bank's switch nodes and
-the compared levels keep 2 um to their neighbours, and the compared levels (env, hold and the
-comparator inputs) take the far tracks of each channel and the outermost spines, away from the
-comparator clock. Beyond the short tracks that collect their device pins, the RF nets run on
+the compared levels keep 2 um to their neighbours, and the compared levels (env, hold, the
+comparator inputs and the preamplifier's drains) take the far tracks of each channel and the
+outermost spines, away from the comparator clock. They lie in mirror order (env, ina, ina_g,
+inb_g, inb, hold), and both tracks of each pair run over the span of both, so that each side sees
+the same wiring. Beyond the short tracks that collect their device pins, the RF nets run on
 TopMetal2. The tank node d has bars over the rows and a trunk beside them, s runs in a line from
 Cex to a strap over the source track of M1, and rf and out end on landings at the Cin and Cout
 plates. A vss return runs 4 um to the left of every one of these lines and landings (above each
@@ -275,8 +277,9 @@ at the top of the script and matches the block files.
 | out | TopMetal2 | landing below the right end of Cout |
 
 The cap_bank units form one 6 by 10 array whose outer ring is dummy units, with each bit's units
-spread symmetrically over the inner 4 by 8. The comparator's input pair is drawn as halves in the
-order A B B A between two dummies, and Cenv and Chold sit side by side in the same orientation.
+spread symmetrically over the inner 4 by 8. The comparator's input pair and the preamplifier's
+pair are each drawn as halves in the order A B B A between two dummies, the swap gates sit beside
+the preamplifier, and Cenv and Chold sit side by side in the same orientation.
 All dummies are tied wholly to vss, so LVS drops them.
 
 The bias mirror is drawn by the same script with the same row router: one row of devices (the
@@ -415,7 +418,8 @@ Most of the time goes into transient runs that carry the 2.44 GHz carrier in eve
   the detector, comparator and mirror keep every finger (Stage and bank fingers in the hold and
   offset samples).
 - The hold deck runs at a 35 ps step, the p1db deck at the search's rule and step, and the offset
-  bench approximates each threshold in 180 ns (Numerics of the plain decks).
+  bench approximates each threshold in 270 ns, with each compare 20 ns after its swap as in
+  the search (Numerics of the plain decks).
 - A Monte Carlo sample fits the model from the die's block simulations, refits the swing law from
   a 40 ns envelope run at the search's 18 ps step and runs the model search, whose clock lives in
   the logic's domain (One die per Monte Carlo sample, and its CPU time).

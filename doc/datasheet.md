@@ -8,7 +8,8 @@ over process, supply and temperature without a trim.
 
 The IP contains these parts:
 
-- lna_core, the drawn core (stage, bank, envelope detector with its hold capacitor, StrongARM comparator)
+- lna_core, the drawn core (stage, bank, envelope detector with its hold capacitor, StrongARM comparator
+  behind its swap network and preamplifier)
 - bias_mirror, drawn, which biases the stage and the detector tail from the 100 uA reference
 - the gate, source and load coils Lg, Ls and Ld, which are placed outside the core and modelled by tools/coilgen.py from their geometry
 - osarel_logic, the search logic in SystemVerilog as hardened by the OpenROAD flow (a reset

@@ -86,6 +86,11 @@ approximation took the same decisions with both settings. The deck keeps the tra
 at reltol 1e-3. slope_mv_db and keep_db are not voltages and were not judged. They moved by
 0.12 mV/dB and 0.005 dB.
 
+These runs were made on the comparator without its preamplifier and with the deck's earlier
+cadence (compares every 16 ns over 180 ns). The deck now compares every 26 ns over 270 ns, so
+that each compare follows its swap by about 20 ns as in the search, and it has not been run
+against the header's numerics in that form.
+
 ## Compression deck
 
 The p1db deck steps the tone by 2 dB every 40 ns over 680 ns at typical and ran at the header's

@@ -31,15 +31,20 @@ junctions carry most of it.
 |---|---|---|---|
 | env and hold at 6.1 pF each, Rf at a quarter | +0.57 mV | | the detector slowed, see below |
 | the same, with the hold switch four times as wide and the swap gates beside the comparator's inputs | +0.40 mV | +0.41 mV ss_cold, +0.16 mV ff_cold | the detector slowed, see below |
-| comparator with the preamplifier, 1.45 pF, as built | +1.96 mV | +1.98 mV ss_cold | kept, see below |
+| hold at 12.8 pF, env at 1.45 pF, kick capacitor of 2.9 um (netlist edit of the extracted core) | not run | | hold read 2.5 mV low after tracking at tt and 27 mV at ss_cold |
+| comparator with the preamplifier (pair of 8 um by 0.5 um), 1.45 pF | +1.96 mV | +1.98 mV ss_cold | pair too small for the offset row |
+| as built, pair of 16 um by 1 um | +3.06 mV | +2.84 to +3.28 mV at the other corners | kept, see below |
 
 With 6.1 pF on env and hold the follower's tail could no longer recharge them in time at the
-slow corners. In the offset bench at ss_cold env still rose by 32 mV in the 25 ns after the hold
+slow corners, and a larger hold alone could not be charged through the switch and Rf within
+tracking and the two SAMPLE cycles. In the offset bench at ss_cold env still rose by 32 mV in the 25 ns after the hold
 was released, and at ss_hot by 28 mV, where the search gives a code 20 ns to settle. A tail four
 times as large would need a follower four times as wide, whose gate would take back the slope
 that the larger coupling capacitor gave.
 
-The row stays open in signoff/pending with the figure of the design as built. The creep scales
+The figures of the design as built come from its clean-clone CI run (README, Results), and the
+larger preamplifier pair raised them, since its gates are part of what every swap shares. The row
+stays open in signoff/pending. The creep scales
 with the lead, and the search now keeps a code when env leads by 0.3 to 1.5 mV, so a code that
 is not kept moves hold by at most about 0.08 mV. The start-up search ends within 0.21 dB of the
 best code at every corner (Keep level set by the comparator's wiring).

@@ -82,3 +82,26 @@ run). The gain lost at ff_cold grows from 0.80 dB to about 0.88 dB, still within
 - env minus hold within 0.1 mV of the header's numerics at every compare is not reached. The best
   setting found, at 12.5 ps, reads 0.25 to 0.44 mV over the corners, and the one in use 0.79 to
   1.6 mV.
+
+## Rerun with the preamplifier
+
+The comparator with its preamplifier keeps a code on a lead of a fraction of a millivolt, so we
+ran the reference again on the circuit of e90e769 at all four corners (`signoff sim
+convergence/convergence.toml search_reference --corner C`, four at once on eight cores, in a clone
+of that commit) and compared it with the startup bench's own searches of the clean-clone CI run
+of the same commit (`benches/startup/convergence.py compare`). Settings other than the bench's ran
+from the same clone.
+
+| Corner | Reference kept (CPU) | 18 ps kept | 18 ps largest change | 12.5 ps kept | 12.5 ps largest change |
+|---|---|---|---|---|---|
+| tt | 2 4 7 10 (2 223 s) | 2 4 7 10 | 0.82 mV | 2 4 7 10 | 0.21 mV |
+| ss_hot | 4 (2 097 s) | 5 | 2.06 mV | 4 | 0.15 mV |
+| ss_cold | 2 4 7 (2 197 s) | 2 4 7 | 0.75 mV | not run | |
+| ff_cold | 2 4 6 8 10 12 14 16 19 23 (2 459 s) | 2 4 6 8 10 12 14 17 20 | 2.87 mV | see below | |
+
+At ss_hot the trapezoidal rule at reltol 1e-4 and 25 ps kept code 5 like the 18 ps setting, with
+a largest change of 2.15 mV. The 18 ps setting, which CI runs, ends on other codes than the
+reference at ss_hot (5 against 4) and at ff_cold (20 against 23). At the reference's codes the
+search would lose 0.099 dB at ss_hot and 0.095 dB at ff_cold, where the bench reads 0.065 and
+0.210 dB, so the search_loss row holds on both. The 12.5 ps setting took 652 to 690 s a search,
+about 45 % more than 18 ps, and the setting of the bench stays open in signoff/pending.
