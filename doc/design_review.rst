@@ -317,7 +317,9 @@ Review of the built specification
        the hold and offset samples merge the stage's and bank's fingers, whose mismatch does not
        reach their figures. The clean-clone CI on two cores took 90.6 minutes and 10 737 CPU
        seconds, still above the budget of 10 000 s after the attempts listed in the README,
-       which stays in signoff/pending.
+       which stays in signoff/pending. The preamplifier of G1 and the rows of G2 and G8 have
+       since raised the clean-clone CI run of 12bef03 to 21 581 CPU seconds with six runs at
+       once, about 18 000 s on two cores by the README's estimate.
      - clean-clone CI runs of cf838e2, b461da2 and 5934825 under `taskset -c 0,1` (README, Simulation
        time), tests/test_cpu_table.py, tests/test_startup.py (shared search),
        tests/test_plain.py (test_sampled_die_merges_only_the_named_devices), the reordered die
@@ -346,8 +348,10 @@ Review of the built specification
        env and hold. The compared tracks lie in mirror order over equal spans, 55 fF sit on each
        of the pair's drains, and the detector's coupling capacitor doubled, so the keep level at
        tt fell from 5.04 to 0.26 mV while env's slope rose from 16.2 to 21.6 mV/dB (see the note
-       on the keep level set by the comparator's wiring). The swap still rejects the offset,
-       with no trim, and the sequence is unchanged.
+       on the keep level set by the comparator's wiring). The pair is 16 um by 1 um, for
+       its mismatch. The swap still rejects the offset, with no trim, and the sequence is
+       unchanged. The clean-clone CI run of 12bef03 ended 0.04 to 0.17 dB below the best code,
+       where the best single fixed code (19) loses up to 0.27 dB.
      - startup bench, row search_loss (at most 0.25 dB at every corner), offset bench
        (keep_mv), tools/fixed_code.py on the run's all-codes sweeps against the best fixed code
        (README, Results)
@@ -357,7 +361,9 @@ Review of the built specification
      - high
      - The Monte Carlo also runs 50 samples at ff_cold, where code 0 loses about 2.2 dB, so a
        search that keeps nothing fails it. The mc bench prints each sample's kept codes, its
-       chosen code and its best code.
+       chosen code and its best code. In the clean-clone CI run of 12bef03 all 50
+       samples kept 4 to 11 codes and ended within 1 dB, 0.086 dB below the best code on
+       average.
      - rows mc_ff (share within 1 dB at least 0.95) and mc_ff_loss (mean loss at most 0.3 dB),
        tests/test_model.py (kept codes read from the model's trace)
    * - G8
@@ -365,9 +371,10 @@ Review of the built specification
        search held env equal to hold, so it could not see hold creeping toward a leading env.
      - medium
      - The hold rows keep 0.5 mV above zero, their mismatch samples run at tt and ss_cold, and
-       the kick capacitor of the hold grew from 1.95 to 2 um for that floor. The hold search
+       the kick capacitor of the hold grew from 1.95 to 2.05 um for that floor. The hold search
        runs a second case with env held 5 mV above hold by a servo. Its creep row stays open:
-       every swap shares about 70 fF with the 1.45 pF hold, and larger hold capacitors slowed
-       the detector at the slow corners (see the note on the hold creeping toward env).
+       each code shares about 160 fF, most of it the preamplifier's gates, with the 1.45 pF
+       hold (+2.8 to +3.3 mV in the clean-clone CI run of 12bef03), and larger hold capacitors
+       slowed the detector at the slow corners (see the note on the hold creeping toward env).
      - rows hold_track and hold_step (tt and ss_cold, 30 samples), hold_track_corners,
        hold_step_corners, hold_search, hold_creep (signoff/pending)

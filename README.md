@@ -159,87 +159,113 @@ benches take both cells from their extracted layouts.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 5934825, "Hold deck at a 35 ps step"
-(`.ci/run`, whole, empty HOME, under `taskset -c 0,1`), unless its line names another run.
-Both sign-off configurations take lna_core and bias_mirror from their extracted layouts
-(transistors, kit passives, the layouts' wiring capacitance) with the generated coil models. The
-sign-off report of signoff/osarel.toml labels its rows "configured", for the extracted netlists
-that its [[cell]] entries name, and signoff/core.toml, which holds the drawn core alone, labels
-its row "layout". Both ended SIGNOFF PASS. signoff/pending, which CI prints, holds the project's
-own open items (numerics and the CPU budget) and no row of the specification.
+Every figure below comes from the clean-clone CI run of commit 12bef03, "Kick capacitor of the
+hold at 2.05 um" (`.ci/run`, whole, empty HOME, under `taskset -c 0-5`), unless its line names
+another run. Both sign-off configurations take lna_core and bias_mirror from their extracted
+layouts (transistors, kit passives, the layouts' wiring capacitance) with the generated coil
+models. The sign-off report of signoff/osarel.toml labels its rows "configured", for the extracted
+netlists that its [[cell]] entries name, and signoff/core.toml, which holds the drawn core alone,
+labels its row "layout". signoff/core.toml ended SIGNOFF PASS. signoff/osarel.toml ended SIGNOFF
+OPEN, because its own row hold_creep fails and stands in signoff/pending (Hold creeping toward env
+through the swap network). Every row of the specification passed. signoff/pending, which CI
+prints, also holds the project's own numerics items and the CPU budget.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| S21 at 2.44 GHz, calibrated code | at least 10 dB | 13.33 dB | startup, ss_hot |
-| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB at tt) | 2.37 dB (1.80 dB at tt) | startup, ss_hot |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -8.05 dB | startup, ff_cold |
-| Peak distance from 2.44 GHz, best code | at most 1 % | 0.15 % | tuning, ss_cold |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.45 | tuning, ff_cold |
-| Best code, 3 codes inside the range | 3 to 28 | 5 to 26 | tuning, ss_hot and ff_cold |
+| S21 at 2.44 GHz, calibrated code | at least 10 dB | 13.63 dB | startup, ss_hot |
+| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB at tt) | 2.38 dB (1.80 dB at tt) | startup, ss_hot |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -8.27 dB | startup, ss_cold |
+| Peak distance from 2.44 GHz, best code | at most 1 % | 0.08 % | tuning, ss_hot |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.41 | tuning, ff_cold |
+| Best code, 3 codes inside the range | 3 to 28 | 4 to 25 | tuning, ss_hot and ff_cold |
 | Power, detector off | at most 11 mW | 4.37 mW | power, tt |
-| Gain lost by the chosen code | at most 1 dB | 0.88 dB | startup, ff_cold |
-| Input P1dB (stretch) | at least -20 dBm | -11.36 dBm | p1db, tt |
-| Model's calibrated S21 less the transistors', each at its own search's code | -0.5 to 0.5 dB | +0.24 dB | model, ff_cold |
-| Share of samples whose model search ends within 1 dB of the model's best code | at least 0.95 | 1.0: 200 of 200 (loss 0.25 dB on average, 0.36 dB at most) | mc, 200 samples at ss_hot |
-| Model's gain peak from 2.44 GHz, closest code | at most 1 % | 0.27 % | model_tuning, ss_cold |
+| Gain lost by the chosen code | at most 1 dB | 0.17 dB | startup, tt |
+| Input P1dB (stretch) | at least -20 dBm | -11.45 dBm | p1db, tt |
+| Model's calibrated S21 less the transistors', each at its own search's code | -0.5 to 0.5 dB | +0.20 dB | model, tt |
+| Share of samples whose model search ends within 1 dB of the model's best code | at least 0.95 | 1.0: 200 of 200 (loss 0.11 dB on average, 0.30 dB at most) | mc, 200 samples at ss_hot |
+| Model's gain peak from 2.44 GHz, closest code | at most 1 % | 0.12 % | model_tuning, ff_cold |
 | Logic bench and reset test | no error | 0 errors | logic |
 | Setup slack, slow corner | at least 0 | 14.989 ns | flow |
 | Hold slack, fast corner | at least 0 | 0.122 ns | flow |
 | Violations after detailed routing | 0 | 0 | flow |
 
-| Corner | Code (best) | S21 | NF | Worst S11 | Gain lost | Peak distance | Least K |
-|---|---|---|---|---|---|---|---|
-| tt | 8 (19) | 15.07 dB | 1.80 dB | -8.67 dB | 0.34 dB | 0.07 % | 3.10 |
-| ss_hot | 0 (11) | 13.33 dB | 2.37 dB | -8.73 dB | 0.35 dB | 0.03 % | 3.89 |
-| ss_cold | 5 (13) | 14.75 dB | 1.59 dB | -8.24 dB | 0.22 dB | 0.15 % | 3.63 |
-| ff_cold | 12 (31) | 16.33 dB | 1.32 dB | -8.05 dB | 0.88 dB | 0.08 % | 2.45 |
+The project's own rows on the search:
 
-Against the clean-clone CI run of cf838e2, every transistor figure of these tables is the same to
-the digits shown, except the input P1dB. The compression deck now runs at the start-up search's
-rule and 18 ps step in place of the header's Gear rule at 8 ps, which moved it from -11.26 to
--11.36 dBm (Numerics of the plain decks, Compression deck).
+| Row | Limit | Worst figure | Run |
+|---|---|---|---|
+| search_loss, gain lost by the chosen code | at most 0.25 dB at every corner | 0.172 dB | startup, tt |
+| mc_ff, share of samples within 1 dB of the model's best code | at least 0.95 | 1.0: 50 of 50 | mc, 50 samples at ff_cold |
+| mc_ff_loss, mean gain lost | at most 0.3 dB | 0.086 dB (0.38 dB at most) | mc, 50 samples at ff_cold |
+| hold_creep, hold's drift over eight codes with env 5 mV above hold | -0.2 to 0.2 mV | +3.29 mV, open | hold_search, ff_cold |
 
-The search stops short of the best code at every corner, because the gain curve is flat near its
-peak while the comparator needs env to lead hold by its keep level (offset bench, extracted,
-nominal devices, 2.4 to 6.8 mV over the crossings in doc/crossings.rst). At ff_cold the best code
-is the last one, and the search ends 0.88 dB below it.
+| Corner | Code (best) | Kept codes | S21 | NF | Worst S11 | Gain lost | Chosen code's peak distance | Best code's peak distance | Least K |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10 (19) | 2 4 7 10 | 15.22 dB | 1.80 dB | -8.74 dB | 0.172 dB | +0.82 % | 0.06 % | 3.02 |
+| ss_hot | 6 (9) | 6 | 13.63 dB | 2.38 dB | -8.90 dB | 0.041 dB | -0.67 % | 0.08 % | 3.78 |
+| ss_cold | 7 (13) | 2 4 7 | 14.86 dB | 1.60 dB | -8.27 dB | 0.093 dB | -0.22 % | 0.06 % | 3.51 |
+| ff_cold | 23 (31) | 2 4 6 8 10 12 15 18 23 | 17.08 dB | 1.32 dB | -8.56 dB | 0.095 dB | +0.61 % | 0.06 % | 2.41 |
+
+"Code (best)" is the searched code and, in brackets, the code of highest S21 at 2.44 GHz in the
+startup bench's sweep of all codes. The chosen code's peak distance is printed by the startup
+bench (cal_peak_err_pct) and judged by no row yet. The best code's peak distance is that of the
+tuning bench, whose best code is the one with its gain peak closest to 2.44 GHz. The search now
+ends 0.04 to 0.17 dB below the best code, where the clean-clone CI run of 5934825 ended 0.22 to
+0.88 dB below it and kept no code at ss_hot (Keep level set by the comparator's wiring).
+
+tools/fixed_code.py reads the same all-codes sweeps and compares the search with every single
+fixed code:
+
+| Corner | Chosen code | Loss | Best code | Loss of fixed code 19 |
+|---|---|---|---|---|
+| tt | 10 | 0.172 dB | 19 | 0.000 dB |
+| ss_hot | 6 | 0.041 dB | 9 | 0.271 dB |
+| ss_cold | 7 | 0.093 dB | 13 | 0.174 dB |
+| ff_cold | 23 | 0.095 dB | 31 | 0.269 dB |
+
+The worst loss over the four corners is 0.172 dB for the search and 0.271 dB for code 19, the
+best single fixed code. The plot marks each corner's chosen and best codes in its legend:
+
+![gain_codes](doc/datasheet/gain_codes.png)
 
 The model against the transistors, each corner with nominal devices (model bench; the model's
 code from its own search, the transistors' from the transistor start-up search of the same run):
 
 | Corner | Model code, S21 | Transistor code, S21 | Difference | Model's peak distance |
 |---|---|---|---|---|
-| tt | 8, 15.132 dB | 8, 15.073 dB | +0.06 dB | 0.13 % |
-| ss_hot | 0, 13.417 dB | 0, 13.332 dB | +0.09 dB | 0.02 % |
-| ss_cold | 9, 14.986 dB | 5, 14.754 dB | +0.23 dB | 0.27 % |
-| ff_cold | 14, 16.575 dB | 12, 16.331 dB | +0.24 dB | 0.005 % |
+| tt | 14, 15.419 dB | 10, 15.217 dB | +0.20 dB | 0.07 % |
+| ss_hot | 9, 13.753 dB | 6, 13.628 dB | +0.13 dB | 0.02 % |
+| ss_cold | 11, 15.017 dB | 7, 14.864 dB | +0.15 dB | 0.05 % |
+| ff_cold | 25, 17.177 dB | 23, 17.078 dB | +0.10 dB | 0.12 % |
 
-In the run of cf838e2 the model had kept codes 8 and 18 at ff_cold, where the transistors keep 6
-and 12, and the agreement missed its limit at +0.51 dB. The envelope run that fits the model's
-swing law still ran at 25 ps after the transistor search had moved to 18 ps. It now takes the
-search's step, and the model keeps 7 and 14 there (Model search against the transistor search at
-ff_cold, Step of the envelope run).
+The model's search ends on a code 2 to 4 above the transistors' at every corner, and its S21
+lies 0.10 to 0.20 dB above theirs. Of the 200 samples at ss_hot, 46 kept no code and ended on
+code 0, and no sample lost more than 0.30 dB. Every sample at ff_cold kept 4 to 11 codes.
 
 The detector and mismatch rows, on the extracted core:
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| hold error after tracking, nominal | +0.13 to +1.85 mV | 0 to 3 mV | hold, four corners |
-| hold error after a 1 dB step, nominal | +0.47 to +2.09 mV | 0 to 3 mV | hold, four corners |
-| hold error after tracking | +1.41 to +1.72 mV | 0 to 3 mV | hold, 30 samples at tt |
-| hold error after a 1 dB step | +1.78 to +2.11 mV | 0 to 3 mV | hold, 30 samples at tt |
-| comparator offset, sigma | 1.98 mV (tt), 1.81 mV (ss_hot) | at most 4 mV | offset, 30 samples each |
-| hold error after eight codes, nominal | +0.57 to +1.48 mV | 0 to 3 mV | hold_search, four corners |
+| hold error after tracking, nominal | +0.93 to +2.32 mV | 0.5 to 3 mV | hold, four corners |
+| hold error after a 1 dB step, nominal | +1.36 to +2.67 mV | 0.5 to 3 mV | hold, four corners |
+| hold error after tracking | +1.90 to +2.25 mV (tt), +0.84 to +1.09 mV (ss_cold) | 0.5 to 3 mV | hold, 30 samples at each |
+| hold error after a 1 dB step | +2.31 to +2.64 mV (tt), +1.27 to +1.53 mV (ss_cold) | 0.5 to 3 mV | hold, 30 samples at each |
+| comparator offset, sigma | 0.74 mV (tt), 1.32 mV (ss_hot) | at most 4 mV | offset, 30 samples each |
+| hold error after eight codes, nominal | +0.57 to +0.97 mV | 0.5 to 3 mV | hold_search, four corners |
+| hold's drift over eight codes, env 5 mV above hold | +2.84 to +3.29 mV | -0.2 to 0.2 mV, open | hold_search, four corners |
 
-The hold deck now runs at a 35 ps maximum step. At ss_cold it reads the nominal errors as +0.13
-and +0.47 mV, where the header's numerics give +0.17 and +0.54 mV, and at 25 ps the deck had read
-+0.18 and +0.54 mV. The clean-clone CI run of b461da2, at 40 ps, read +0.09 and +0.43 mV there,
-outside the project's bar of 0.1 mV on the step error (Numerics of the plain decks, Maximum step). In the hold and
-offset samples the stage's and bank's fingers are now merged, which hands every seed's draws to
-other devices (Stage and bank fingers in the hold and offset samples). The samples are therefore
-other dies than before. The offset's sigma came out at 1.98 and 1.81 mV against 2.53 and 2.33 mV.
-Sample n of both corners takes the same draws, so the two figures move together, and a sigma from
-30 samples carries about 13 % of its own value in sampling error.
+The keep level, the larger of the two thresholds that a keep must pass, averaged 0.84 mV at tt
+(2.48 mV at most) and 1.34 mV at ss_hot (3.39 mV at most) over the offset samples. In a few
+samples both thresholds lay below zero, down to -0.39 mV, which the hold error's floor of +0.5 mV
+still covers. The detector
+loads the tank by at most 0.095 % of frequency (tuning, ff_cold, detector_shift_pct), 0.47 of the
+least bank step, 0.201 % between codes 30 and 31 at ff_cold.
+
+The hold deck runs at a 35 ps maximum step. At ss_cold, in the clean-clone CI run of 5934825, it
+read the nominal errors as +0.13 and +0.47 mV, where the header's numerics gave +0.17 and
++0.54 mV (Numerics of the plain decks, Maximum step). In the hold and offset samples the stage's
+and bank's fingers are merged, while the detector, the comparator and the mirror keep every finger
+(Stage and bank fingers in the hold and offset samples). A sigma from 30 samples carries about
+13 % of its own value in sampling error.
 
 The coil tool gives these figures at 2.44 GHz:
 
@@ -298,7 +324,7 @@ signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF
 |---|---|
 | DRC (kit deck, KLayout) | no error |
 | LVS (Magic, netgen) | match |
-| Area | 469 890 um2 (lna_core.area_um2) |
+| Area | 466 440 um2 (lna_core.area_um2) |
 | Own rule scripts (LU.b, wide-line spacing) | no violation |
 | peak_in_band on the core (tt, ss_hot, ff_cold) | met |
 | Layout fault (missing TopVia1) | caught by LVS |
@@ -308,99 +334,109 @@ signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF
 ## Simulation time
 
 CI must finish within 120 minutes on a machine with two cores, so the whole run is held to a
-budget of 10 000 CPU seconds. The clean-clone CI run of 5934825 ran under `taskset -c 0,1`
-(nproc 2) with an empty HOME. It took 90.6 minutes of wall time (5 437 s) and 10 737 CPU seconds
-by GNU time's record of its phases, 7.4 % above the budget. The tables below are what
-tools/cpu_table.py printed at the end of that run. A run's seconds are those from its command
-file, written as it starts, to its log's last write, which with one run on each core stands for
-its CPU time. A fault's "top" line spans the runs listed under it, so the runs' sum counts those
-twice, and the phases' total is the CI's own CPU time.
+budget of 10 000 CPU seconds. The clean-clone CI run of 12bef03 ran under `taskset -c 0-5`
+(nproc 6) on an eight-core machine with an empty HOME. It took 61.9 minutes of wall time (3 712 s)
+and 21 581 CPU seconds by GNU time's record of its phases, more than twice the budget. The tables
+below are what tools/cpu_table.py printed at the end of that run. A run's seconds are those from
+its command file, written as it starts, to its log's last write. A fault's "top" line spans the
+runs listed under it, so the runs' sum counts those twice, and the phases' total is the CI's own
+CPU time.
+
+Six runs at once share the machine's caches and memory, so a run took longer than it does with
+fewer beside it. Two Monte Carlo samples at ss_hot on two otherwise idle cores
+(`signoff sim signoff/osarel.toml mc --corner ss_hot --samples 2 -j 2` under `taskset -c 0,1`,
+same build) took 37 and 40 s, against 45 s a sample on average in the CI run. With every run
+shortened by that share, the run of 12bef03 would still need about 18 000 CPU seconds on two
+cores, about 2.5 hours, so it would not finish within CI's 120 minutes there. This is an estimate
+from the one pair of samples, not a two-core run. The budget stays open in signoff/pending.
 
 | Configuration | Part | Bench | Corner | Runs | Seconds |
 |---|---|---|---|---|---|
 | core | fault layout_missing_topvia1 | layout checks (extract) | bias_mirror | 1 | 0 |
-| core | fault layout_missing_topvia1 | layout checks (extract) | lna_core | 1 | 1 |
-| core | fault layout_missing_topvia1 | top |  | 1 | 2 |
-| core | fault layout_missing_topvia1 | top (build) |  | 0 | 1 |
+| core | fault layout_missing_topvia1 | layout checks (extract) | lna_core | 1 | 2 |
+| core | fault layout_missing_topvia1 | top |  | 1 | 3 |
+| core | fault layout_missing_topvia1 | top (build) |  | 0 | 2 |
 | core | fault layout_missing_topvia1 | top (patch) |  | 0 | 0 |
-| core | rows | drc (back) |  | 0 | 38 |
-| core | rows | drc (extra) |  | 0 | 7 |
-| core | rows | drc (front) |  | 0 | 4 |
+| core | rows | drc (back) |  | 0 | 10 |
+| core | rows | drc (extra) |  | 0 | 8 |
+| core | rows | drc (front) |  | 0 | 5 |
 | core | rows | layout checks (extract) | bias_mirror | 1 | 0 |
-| core | rows | layout checks (extract) | lna_core | 1 | 1 |
+| core | rows | layout checks (extract) | lna_core | 1 | 2 |
 | core | rows | layout checks (netgen) | bias_mirror | 0 | 0 |
 | core | rows | layout checks (netgen) | lna_core | 0 | 0 |
-| core | rows | rules | tt | 1 | 5 |
-| core | rows | tuning | ff_cold | 1 | 30 |
-| core | rows | tuning | ss_hot | 1 | 36 |
-| core | rows | tuning | tt | 1 | 34 |
+| core | rows | rules | tt | 1 | 0 |
+| core | rows | tuning | ff_cold | 1 | 37 |
+| core | rows | tuning | ss_hot | 1 | 37 |
+| core | rows | tuning | tt | 1 | 42 |
 | osarel | fault bank_cfix_size | layout checks (extract) | bias_mirror | 1 | 0 |
-| osarel | fault bank_cfix_size | layout checks (extract) | lna_core | 1 | 1 |
+| osarel | fault bank_cfix_size | layout checks (extract) | lna_core | 1 | 2 |
 | osarel | fault bank_cfix_size | layout checks (netgen) | bias_mirror | 0 | 0 |
 | osarel | fault bank_cfix_size | layout checks (netgen) | lna_core | 0 | 0 |
-| osarel | fault bank_cfix_size | model_tuning | ff_cold | 1 | 10 |
-| osarel | fault bank_cfix_size | model_tuning | ss_cold | 1 | 10 |
-| osarel | fault bank_cfix_size | model_tuning | ss_hot | 1 | 5 |
+| osarel | fault bank_cfix_size | model_tuning | ff_cold | 1 | 8 |
+| osarel | fault bank_cfix_size | model_tuning | ss_cold | 1 | 9 |
+| osarel | fault bank_cfix_size | model_tuning | ss_hot | 1 | 8 |
 | osarel | fault bank_cfix_size | model_tuning | tt | 1 | 9 |
-| osarel | fault bank_cfix_size | top |  | 1 | 22 |
+| osarel | fault bank_cfix_size | top |  | 1 | 21 |
 | osarel | fault bank_cfix_size | top (build) |  | 0 | 2 |
 | osarel | fault bank_cfix_size | top (patch) |  | 0 | 0 |
 | osarel | fault logic_single_compare | logic | tt | 1 | 0 |
 | osarel | fault logic_single_compare | top |  | 1 | 1 |
 | osarel | fault logic_single_compare | top (patch) |  | 0 | 0 |
 | osarel | fault mirror_diode_width | layout checks (extract) | bias_mirror | 1 | 0 |
-| osarel | fault mirror_diode_width | layout checks (extract) | lna_core | 1 | 1 |
+| osarel | fault mirror_diode_width | layout checks (extract) | lna_core | 1 | 2 |
 | osarel | fault mirror_diode_width | layout checks (netgen) | bias_mirror | 0 | 0 |
 | osarel | fault mirror_diode_width | layout checks (netgen) | lna_core | 0 | 0 |
-| osarel | fault mirror_diode_width | power | tt | 1 | 7 |
-| osarel | fault mirror_diode_width | top |  | 1 | 10 |
-| osarel | fault mirror_diode_width | top (build) |  | 0 | 1 |
+| osarel | fault mirror_diode_width | power | tt | 1 | 13 |
+| osarel | fault mirror_diode_width | top |  | 1 | 16 |
+| osarel | fault mirror_diode_width | top (build) |  | 0 | 2 |
 | osarel | fault mirror_diode_width | top (patch) |  | 0 | 0 |
-| osarel | rows | flow | tt | 1 | 113 |
-| osarel | rows | hold | ff_cold | 1 | 16 |
-| osarel | rows | hold | ss_cold | 1 | 16 |
-| osarel | rows | hold | ss_hot | 1 | 16 |
-| osarel | rows | hold | tt | 1 | 16 |
-| osarel | rows | hold | tt samples | 30 | 632 |
-| osarel | rows | hold_search | ff_cold | 1 | 149 |
-| osarel | rows | hold_search | ss_cold | 1 | 153 |
-| osarel | rows | hold_search | ss_hot | 1 | 156 |
-| osarel | rows | hold_search | tt | 1 | 163 |
+| osarel | rows | flow | tt | 1 | 103 |
+| osarel | rows | hold | ff_cold | 1 | 23 |
+| osarel | rows | hold | ss_cold | 1 | 32 |
+| osarel | rows | hold | ss_cold samples | 30 | 953 |
+| osarel | rows | hold | ss_hot | 1 | 29 |
+| osarel | rows | hold | tt | 1 | 30 |
+| osarel | rows | hold | tt samples | 30 | 1010 |
+| osarel | rows | hold_search | ff_cold | 1 | 491 |
+| osarel | rows | hold_search | ss_cold | 1 | 477 |
+| osarel | rows | hold_search | ss_hot | 1 | 508 |
+| osarel | rows | hold_search | tt | 1 | 483 |
 | osarel | rows | layout checks (extract) | bias_mirror | 1 | 0 |
 | osarel | rows | layout checks (extract) | lna_core | 1 | 2 |
 | osarel | rows | layout checks (netgen) | bias_mirror | 0 | 0 |
 | osarel | rows | layout checks (netgen) | lna_core | 0 | 0 |
 | osarel | rows | logic | tt | 1 | 0 |
-| osarel | rows | mc | ss_hot samples | 200 | 5686 |
-| osarel | rows | model | ff_cold | 1 | 29 |
-| osarel | rows | model | ss_cold | 1 | 28 |
-| osarel | rows | model | ss_hot | 1 | 29 |
-| osarel | rows | model | tt | 1 | 27 |
-| osarel | rows | model_tuning | ff_cold | 1 | 5 |
-| osarel | rows | model_tuning | ss_cold | 1 | 5 |
-| osarel | rows | model_tuning | ss_hot | 1 | 5 |
-| osarel | rows | model_tuning | tt | 1 | 5 |
-| osarel | rows | offset | ss_hot samples | 30 | 536 |
-| osarel | rows | offset | tt samples | 30 | 531 |
-| osarel | rows | p1db | tt | 1 | 76 |
-| osarel | rows | power | tt | 1 | 7 |
-| osarel | rows | startup | ff_cold | 1 | 501 |
-| osarel | rows | startup | ss_cold | 1 | 504 |
-| osarel | rows | startup | ss_hot | 1 | 504 |
-| osarel | rows | startup | tt | 1 | 500 |
-| osarel | rows | tuning | ff_cold | 1 | 32 |
-| osarel | rows | tuning | ss_cold | 1 | 39 |
-| osarel | rows | tuning | ss_hot | 1 | 34 |
-| osarel | rows | tuning | tt | 1 | 37 |
-| total of the runs | | | | | 10789 |
+| osarel | rows | mc | ff_cold samples | 50 | 2309 |
+| osarel | rows | mc | ss_hot samples | 200 | 8993 |
+| osarel | rows | model | ff_cold | 1 | 47 |
+| osarel | rows | model | ss_cold | 1 | 42 |
+| osarel | rows | model | ss_hot | 1 | 58 |
+| osarel | rows | model | tt | 1 | 40 |
+| osarel | rows | model_tuning | ff_cold | 1 | 8 |
+| osarel | rows | model_tuning | ss_cold | 1 | 8 |
+| osarel | rows | model_tuning | ss_hot | 1 | 6 |
+| osarel | rows | model_tuning | tt | 1 | 6 |
+| osarel | rows | offset | ss_hot samples | 30 | 1382 |
+| osarel | rows | offset | tt samples | 30 | 1252 |
+| osarel | rows | p1db | tt | 1 | 109 |
+| osarel | rows | power | tt | 1 | 9 |
+| osarel | rows | startup | ff_cold | 1 | 738 |
+| osarel | rows | startup | ss_cold | 1 | 661 |
+| osarel | rows | startup | ss_hot | 1 | 631 |
+| osarel | rows | startup | tt | 1 | 683 |
+| osarel | rows | tuning | ff_cold | 1 | 39 |
+| osarel | rows | tuning | ss_cold | 1 | 58 |
+| osarel | rows | tuning | ss_hot | 1 | 40 |
+| osarel | rows | tuning | tt | 1 | 48 |
+| total of the runs | | | | | 21550 |
 
 | Phase | CPU seconds | Wall seconds |
 |---|---|---|
-| build | 6 | 5 |
-| signoff_core | 115 | 72 |
-| signoff_osarel | 10592 | 5314 |
-| tests | 24 | 43 |
-| total | 10737 | 5434 |
+| build | 9 | 6 |
+| signoff_core | 150 | 51 |
+| signoff_osarel | 21383 | 3604 |
+| tests | 38 | 50 |
+| total | 21581 | 3712 |
 
 Most of the time goes into transient runs that carry the 2.44 GHz carrier in every step:
 
@@ -426,15 +462,22 @@ Most of the time goes into transient runs that carry the 2.44 GHz carrier in eve
 
 The attempts on the budget, each part measured in the clean-clone CI runs named:
 
-| Part | c45ebdb, eight cores | cf838e2, two cores | 5934825, two cores | Change for 5934825 |
+| Part | c45ebdb, eight cores | cf838e2, two cores | 5934825, two cores | 12bef03, six at once |
 |---|---|---|---|---|
-| transistor search | 1 170 to 1 410 s each, eight a run | 435 to 453 s each, four a run | 500 to 504 s each, four a run | none |
-| Monte Carlo sample | 45 s, 8 900 s for 200 | 25 s, 5 035 s for 200 | 28.4 s, 5 686 s for 200 | envelope run at 18 ps in place of 25 ps, for model_agree (+2.2 s) |
-| hold mismatch row | about 48 s a sample | 1 422 s for 30 | 632 s for 30 | stage and bank fingers merged, 35 ps step |
-| offset mismatch row | about 3 000 s for 60 | 1 831 s for 60 | 1 067 s for 60 | stage and bank fingers merged |
-| p1db | | 196 s | 76 s | search's rule and step |
-| core configuration | | 266 s | 115 s | tuning through benches/plain.py |
-| whole CI | about 24 000 s, 78.5 minutes | 11 646 s, 98.6 minutes | 10 737 s, 90.6 minutes | |
+| transistor search | 1 170 to 1 410 s each, eight a run | 435 to 453 s each, four a run | 500 to 504 s each, four a run | 631 to 738 s each, four a run |
+| Monte Carlo sample | 45 s, 8 900 s for 200 | 25 s, 5 035 s for 200 | 28.4 s, 5 686 s for 200 | 45 s, 8 993 s for 200 at ss_hot and 2 309 s for 50 at ff_cold |
+| hold mismatch row | about 48 s a sample | 1 422 s for 30 | 632 s for 30 | 1 963 s for 60, at tt and ss_cold |
+| offset mismatch row | about 3 000 s for 60 | 1 831 s for 60 | 1 067 s for 60 | 2 634 s for 60 |
+| hold search | | | 149 to 163 s each | 477 to 508 s each |
+| p1db | | 196 s | 76 s | 109 s |
+| core configuration | | 266 s | 115 s | 150 s |
+| whole CI | about 24 000 s, 78.5 minutes | 11 646 s, 98.6 minutes | 10 737 s, 90.6 minutes | 21 581 s, 61.9 minutes |
+
+Since 5934825 the comparator gained its preamplifier, whose devices every transistor search and
+every model search now carry, and the search keeps more codes and runs longer (4.31 to 4.78 us
+against 4.14 to 4.37 us). The Monte Carlo row gained 50 samples at ff_cold (mc_ff), the hold
+mismatch rows 30 samples at ss_cold, and the hold search its second case with env 5 mV above
+hold. The offset bench now compares 20 ns after each swap, as the search does, over 270 ns.
 
 These attempts were measured and not taken, each for the reason given:
 
@@ -449,16 +492,13 @@ These attempts were measured and not taken, each for the reason given:
 | hold deck at 45 or 50 ps | a further 15 % of the row | steps were rejected and the errors moved by 0.07 to 0.33 mV |
 | envelope run with 17 ns codes in place of 20 ns | 15 % of the run, about 280 s | beta came out at 1.56 at ss_cold against 1.08 |
 
-The total stays above 10 000 s after these attempts, at 10 737 s. The clean-clone CI run of
-b461da2, whose benches differed only in the hold deck's 40 ps step, took 10 446 s, and the same benches
-varied by up to a fifth between the two runs (a transistor search 420 to 468 s there, 500 to 504 s
-here). The Monte Carlo row takes 5 686 s, where the aim of 7 s a sample would make it 1 400 s. Its
-model search (about 14 s) is set by the comparator's 60 transistors at every Newton step, its
-envelope run (about 9 s) by the carrier, and its block fit (about 3.6 s) by the operating points
-that each need gmin stepping. A transistor search takes 500 s against an aim of 280 s at the
-longest search, since 18 ps is the longest step that keeps the reference's codes. The search
-would run about 6.0 us in place of 4.3 us once it keeps every code, which would add about a third
-to each.
+These attempts were made on the circuit of 5934825, whose CI took 10 737 s on two cores. With the
+preamplifier a Monte Carlo sample takes 37 to 40 s on two idle cores, where it took 28.4 s, and
+its model search 29 to 32 s of that. The Monte Carlo rows alone then need about 9 600 s, nearly the
+whole budget. The model search is set by the comparator's transistors at every Newton step, its
+envelope run by the carrier, and its block fit by operating points that each need gmin stepping.
+A transistor search keeps 18 ps, the longest step that kept the reference's codes at tt and ss_cold
+(Search numerics, Rerun with the preamplifier).
 
 ## Datasheet
 

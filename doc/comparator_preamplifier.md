@@ -76,3 +76,8 @@ With the larger pair the start-up bench ended on these codes (extracted core, no
 
 The hold's own error, +0.8 to +2.2 mV after tracking, now makes most of the keep level. It is
 largest at ff_cold, where the search stops furthest from the best code.
+
+The clean-clone CI run of 12bef03, with the hold's kick capacitor at 2.05 um, ended on codes 10,
+6, 7 and 23 at tt, ss_hot, ss_cold and ff_cold, 0.172, 0.041, 0.093 and 0.095 dB below the best
+code, and read a sigma(offset) of 0.74 mV at tt and 1.32 mV at ss_hot over 30 samples each
+(README, Results).

@@ -105,3 +105,8 @@ reference at ss_hot (5 against 4) and at ff_cold (20 against 23). At the referen
 search would lose 0.099 dB at ss_hot and 0.095 dB at ff_cold, where the bench reads 0.065 and
 0.210 dB, so the search_loss row holds on both. The 12.5 ps setting took 652 to 690 s a search,
 about 45 % more than 18 ps, and the setting of the bench stays open in signoff/pending.
+
+The circuit of 12bef03, on which the clean-clone CI run of the README's results was made, differs
+from that of e90e769 in the hold's kick capacitor (2.05 um against 2 um) and one substrate tap in
+the comparator. Its 18 ps searches kept 2 4 7 10 at tt, 6 at ss_hot, 2 4 7 at ss_cold and
+2 4 6 8 10 12 15 18 23 at ff_cold. The reference was not rerun on 12bef03.
