@@ -337,6 +337,19 @@ Review of the built specification
        report at the end of a stopped search).
      - tests/test_rfmeas.py (test_stop_condition_ends_a_cosim_run on a minimal d_cosim deck,
        test_report_after_a_met_stop_is_the_pause, test_report_without_a_met_stop_fails)
+   * - G11
+     - The coil tool refused a valid, tightly wound spiral (seven turns at 2 um spacing) with
+       "inductance matrix without the skin ladders is not positive definite", because the whole
+       low-frequency inductance of each skin ladder came off the self terms, where only the
+       bar's internal inductance lies. The tests listed the narrow-line spirals as a miss.
+     - medium
+     - Each self term loses only its bar's internal inductance, and the rest comes off the
+       coil's block as one rank-one term, which keeps the port inductance at 1 MHz equal to the
+       partial sum. The shipped coils' port L and Q at 2.44 GHz moved by less than 0.03 % (see
+       the note on coil models that read high at low frequency, Tight spirals).
+     - tests/test_coilgen.py (the narrow spirals now pass; test_tight_spiral_matrix,
+       test_tight_spiral_inductance_at_1mhz and test_tight_spiral_is_passive on seven-turn
+       spirals of 4 to 14 um that the test builds, test_internal_inductance_of_a_thin_strip)
    * - G1
      - The search barely ran. It kept no code at ss_hot and one or two elsewhere, and ended 0.22
        to 0.88 dB below the best code, while the best single fixed code lost at most 0.31 dB. A

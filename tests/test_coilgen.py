@@ -7,8 +7,12 @@ import sys
 import tempfile
 from pathlib import Path
 
-import numpy as np
-import pytest
+# OpenBLAS on one thread. Spread over every core of a loaded machine, the small solves and
+# eigenvalues of the tight-spiral tests ran many times slower.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "coilgen.py"
@@ -142,6 +146,17 @@ def test_skin_ladder_follows_skin_resistance():
         assert resistance == pytest.approx(dc * coilgen.skin_ratio(metal, frequency), rel=1e-6)
 
 
+def test_internal_inductance_of_a_thin_strip():
+    # a thin strip holds mu0 t / 12 w in the field along it and as much again in the field across it
+    width, thickness = 1000e-6, 1e-6
+    limit = MU0 * thickness / (6 * width)
+    assert coilgen.internal_inductance(width, thickness) == pytest.approx(limit, rel=0.01)
+    assert coilgen.internal_inductance(thickness, width) == pytest.approx(
+        coilgen.internal_inductance(width, thickness), rel=1e-9)
+    assert coilgen.internal_inductance(16e-6, 6e-6) == pytest.approx(
+        coilgen.internal_inductance(8e-6, 3e-6), rel=1e-9)
+
+
 # MALFORMED GEOMETRY
 
 @pytest.mark.parametrize("case, message", [
@@ -202,16 +217,10 @@ def test_couplings_below_one(generated):
 
 # LOW-FREQUENCY INDUCTANCE
 
-NARROW_MISS = pytest.mark.xfail(
-    strict=True, raises=coilgen.CoilError,
-    reason="the two-frequency ladder fit gives 8 um lines more low-frequency inductance than the "
-           "coupled turns can lose, so the tool refuses the geometry")
-
-
 @pytest.mark.parametrize("config", [
     pytest.param(CONFIG, id="shipped"),
     pytest.param(CASES / "coils_spirals.toml", id="spirals"),
-    pytest.param(CASES / "coils_spirals_narrow.toml", id="spirals_narrow", marks=NARROW_MISS),
+    pytest.param(CASES / "coils_spirals_narrow.toml", id="spirals_narrow"),
 ])
 def test_port_inductance_at_1mhz_is_partial_inductance(config):
     WORK.mkdir(parents=True, exist_ok=True)
@@ -299,3 +308,63 @@ def test_ngspice_inductance_at_1mhz(generated, coil):
     match = re.search(r"^result\s+(\S+)\s+(\S+)\s*$", result.stdout, re.MULTILINE)
     assert match, result.stdout + result.stderr
     assert float(match.group(1)) == pytest.approx(network.inductance[coil, coil], rel=0.005)
+
+
+# TIGHT SPIRALS
+
+TIGHT_WIDTHS = (4.0, 6.0, 8.0, 10.0, 12.0, 14.0)
+
+
+def tight_spirals(width):
+    # seven turns at 2 um on every coil, ls with the least inner opening that fits
+    spacing = 2.0
+    wound = 14 * width + 12 * spacing
+    text = "[substrate]\nresistivity_ohm_cm = 50.0\n"
+    for name, opening, x in (("lg", 80.0, -700.0), ("ls", 2 * width, 0.0), ("ld", 160.0, 700.0)):
+        text += (f'\n[[coil]]\nname = "{name}"\nturns = 7\nwidth = {width}\nspacing = {spacing}\n'
+                 f'outer = {wound + opening}\nmetal = "TopMetal2"\nunderpass = "TopMetal1"\n'
+                 f'x = {x}\ny = 0.0\norientation = 0\n')
+    return text
+
+
+@pytest.fixture(scope="module", params=TIGHT_WIDTHS, ids=lambda width: f"{width:g}um")
+def tight(request):
+    folder = WORK / "tight"
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / f"coils_tight_{request.param:g}um.toml"
+    config.write_text(tight_spirals(request.param))
+    return coilgen.generate(config, folder / f"coils_tight_{request.param:g}um.sp")
+
+
+def test_tight_spiral_matrix(tight):
+    values = {element.name: element.value for element in tight.elements if element.kind == "L"}
+    names = sorted({name for _, first, second, _ in tight.couplings for name in (first, second)})
+    index = {name: position for position, name in enumerate(names)}
+    matrix = np.diag([values[name] for name in names])
+    for _, first, second, k in tight.couplings:
+        mutual = k * math.sqrt(values[first] * values[second])
+        matrix[index[first], index[second]] = matrix[index[second], index[first]] = mutual
+    assert len(names) == 21
+    np.linalg.cholesky(matrix)
+    assert max(abs(k) for *_, k in tight.couplings) < 1
+
+
+def test_tight_spiral_inductance_at_1mhz(tight):
+    for coil in coilgen.PORT_ORDER:
+        inductance, _ = coilgen.solve_port(tight, coil, 1.0, coilgen.TNOM, frequency=1e6)
+        assert inductance == pytest.approx(tight.inductance[coil, coil], rel=0.005), coil
+
+
+def test_tight_spiral_is_passive(tight):
+    for corner, (coil_rs, temperature) in coilgen.CORNERS.items():
+        for coil in coilgen.PORT_ORDER:
+            for frequency in np.geomspace(1e6, 10e9, 41):
+                impedance = coilgen.port_impedance(tight, coil, coil_rs, temperature, frequency)
+                assert impedance.real >= 0, (corner, coil, frequency)
+
+        # An inductance matrix that is not positive definite leaves Re(Z) positive on the
+        # jw axis and shows up only as a natural frequency in the right half plane.
+        # The eigenvalues of static^-1 dynamic are -1/s.
+        _, static, dynamic = coilgen.nodal_matrices(tight, coil_rs, temperature)
+        growth = np.linalg.eigvals(np.linalg.solve(static, dynamic))
+        assert growth.real.min() >= -1e-9 * np.abs(growth).max(), corner

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import functools
 import json
 import math
 import os
@@ -298,6 +299,30 @@ def bar_self(length, width, thickness):
     return MU0 * length / (2 * math.pi) * (math.log(2 * length / total) + 0.50049 + total / (3 * length))
 
 
+def rectangle_field(x, y, width, thickness):
+    # double integral of u / (u^2 + v^2) over the rectangle, times J / 2 pi gives B / mu0
+    def primitive(u, v):
+        return 0.5 * v * np.log(u * u + v * v) - v + u * np.arctan(v / u)
+
+    return (primitive(x + width / 2, y + thickness / 2) - primitive(x - width / 2, y + thickness / 2)
+            - primitive(x + width / 2, y - thickness / 2) + primitive(x - width / 2, y - thickness / 2))
+
+
+@functools.lru_cache(maxsize=None)
+def internal_inductance(width, thickness):
+    # Field energy inside the bar at uniform current, per length, as in "DC Internal Inductance
+    # for a Conductor of Rectangular Cross Section" (Holloway and Kuester). It is the part of the
+    # Greenhouse self term that current crowding can remove. Gauss nodes are used because they
+    # stay off the edges, where the primitive divides by zero.
+    nodes, weights = np.polynomial.legendre.leggauss(32)
+    x = np.repeat(nodes * width / 2, len(nodes))
+    y = np.tile(nodes * thickness / 2, len(nodes))
+    weight = np.outer(weights * width / 2, weights * thickness / 2).ravel()
+    across = rectangle_field(x, y, width, thickness)
+    along = rectangle_field(y, x, thickness, width)
+    return MU0 * float(weight @ (across ** 2 + along ** 2)) / (2 * math.pi * width * thickness) ** 2
+
+
 def filament_mutual(first_low, first_high, second_low, second_high, distance):
     def primitive(z):
         return z * math.asinh(z / distance) - math.hypot(z, distance)
@@ -413,7 +438,7 @@ def build_network(coils, stack, substrate, rules):
     via_space = rules["TV2_b"]
     via_margin = rules["TV2_c"]
     resistivity = substrate["resistivity_ohm_cm"] * 1e-2
-    main = np.diag(matrix).copy()
+    reduced = matrix.copy()
 
     for coil in coils:
         # Rsub is the spreading resistance rho / 4a of a disc with the coil's footprint area on a
@@ -423,6 +448,7 @@ def build_network(coils, stack, substrate, rules):
         total_area = sum(segment.length * segment.width for segment in coil.segments)
         node_area = [0.0] * (coil.turns + 1)
         node_oxide = [0.0] * (coil.turns + 1)
+        shared = []
 
         def node(index):
             if index == 0:
@@ -463,10 +489,14 @@ def build_network(coils, stack, substrate, rules):
             middle = f"{coil.name}_m{section + 1}"
             inner = f"{coil.name}_r{section + 1}"
 
-            # The Greenhouse self term already holds the bar's internal inductance, so the
-            # ladder's own low-frequency inductance comes off the main inductor. The ladder
-            # then only lowers L as the current crowds to the surface.
-            main[index] -= ladder * (high / (high + shunt)) ** 2
+            # The ladder's low-frequency inductance must come off the main inductors, or the coil
+            # reads high at DC. Only the bar's internal inductance is part of the self term, so no
+            # more than that comes off the self term.
+            low_frequency = ladder * (high / (high + shunt)) ** 2
+            internal = sum(internal_inductance(s.width, s.thickness) * s.length for s in members)
+            internal = min(internal, low_frequency)
+            reduced[index, index] -= internal
+            shared.append(low_frequency - internal)
             network.elements += [
                 Element("L", f"L{label}", node(section), middle, 0.0),
                 Element("R", f"R{label}a", middle, node(section + 1), high, tc1),
@@ -488,6 +518,15 @@ def build_network(coils, stack, substrate, rules):
                         EPS0 * SILICON_PERMITTIVITY * 4 * radius * share),
             ]
 
+        # The rest is the coil's own field, which crowding pushes out of the metal of every turn.
+        # It comes off the coil's block as one rank-one term, which keeps the block's sum. Taken off
+        # the self terms, it would also come off the modes in which neighbouring turns carry
+        # opposite currents, and tight narrow spirals would lose positive definiteness.
+        rows = [position[coil.name, section] for section in range(coil.turns)]
+        excess = np.array(shared)
+        if excess.sum() > 0:
+            reduced[np.ix_(rows, rows)] -= np.outer(excess, excess) / excess.sum()
+
         # underpass crossings couple the inner end to the turns above it
         if coil.crossings:
             top2 = stack.conductors["TopMetal2"]
@@ -499,9 +538,9 @@ def build_network(coils, stack, substrate, rules):
 
     # MAIN INDUCTORS AND COUPLINGS
     names = [f"L{coil}{section + 1}" for (coil, section), _ in sections]
+    main = np.diag(reduced).copy()
     if np.min(main) <= 0:
         raise CoilError(f"section {names[int(np.argmin(main))]} has no inductance left after its skin ladder")
-    reduced = matrix - np.diag(np.diag(matrix)) + np.diag(main)
     try:
         np.linalg.cholesky(reduced)
     except np.linalg.LinAlgError:
@@ -530,8 +569,9 @@ def write_netlist(network, source, path):
         pass
     lines = [f"* Generated by tools/coilgen.py from {source}, do not edit",
              "* One section a turn: coupled L, then Ra || (Rb + Ls) fitted to the skin resistance",
-             "* at DC, 2.44 GHz and 4.88 GHz. The coupled L is the partial inductance less the",
-             "* ladder's own low-frequency inductance. Oxide C and substrate R || C on every section node.",
+             "* at DC, 2.44 GHz and 4.88 GHz. The coupled L is the partial inductance less the ladders'",
+             "* low-frequency inductance, the bar's internal inductance off each self term and the rest",
+             "* off its coil's block. Oxide C and substrate R || C on every section node.",
              ".subckt coils lg_a lg_b ls_a ls_b ld_a ld_b sub"]
     for element in network.elements:
         if element.kind == "R" and element.metal:
@@ -548,9 +588,8 @@ def write_netlist(network, source, path):
 
 # NODAL SOLUTION
 
-def solve_port(network, coil, coil_rs, temperature, frequency=FREQUENCY):
-    # driven coil: 1 A into its a end, b end and sub grounded
-    # other coils: b end grounded, a end open
+def nodal_matrices(network, coil_rs, temperature):
+    # b ends and sub grounded, a ends open
     grounded = {"0", "sub"} | {f"{name}_b" for name in PORT_ORDER}
     nodes = {}
     for element in network.elements:
@@ -560,51 +599,60 @@ def solve_port(network, coil, coil_rs, temperature, frequency=FREQUENCY):
     inductors = [element for element in network.elements if element.kind == "L"]
     branch = {element.name: len(nodes) + index for index, element in enumerate(inductors)}
     size = len(nodes) + len(inductors)
-    matrix = np.zeros((size, size), dtype=complex)
-    omega = 2 * math.pi * frequency
+    static = np.zeros((size, size))
+    dynamic = np.zeros((size, size))
 
-    def stamp(first, second, admittance):
+    def stamp(matrix, first, second, value):
         a = nodes.get(first)
         b = nodes.get(second)
         if a is not None:
-            matrix[a, a] += admittance
+            matrix[a, a] += value
         if b is not None:
-            matrix[b, b] += admittance
+            matrix[b, b] += value
         if a is not None and b is not None:
-            matrix[a, b] -= admittance
-            matrix[b, a] -= admittance
+            matrix[a, b] -= value
+            matrix[b, a] -= value
 
     for element in network.elements:
         if element.kind == "R":
             value = element.value
             if element.metal:
                 value *= coil_rs * (1 + element.tc1 * (temperature - TNOM))
-            stamp(element.first, element.second, 1 / value)
+            stamp(static, element.first, element.second, 1 / value)
         elif element.kind == "C":
-            stamp(element.first, element.second, 1j * omega * element.value)
+            stamp(dynamic, element.first, element.second, element.value)
         else:
             row = branch[element.name]
             a = nodes.get(element.first)
             b = nodes.get(element.second)
             if a is not None:
-                matrix[a, row] += 1
-                matrix[row, a] += 1
+                static[a, row] += 1
+                static[row, a] += 1
             if b is not None:
-                matrix[b, row] -= 1
-                matrix[row, b] -= 1
-            matrix[row, row] -= 1j * omega * element.value
+                static[b, row] -= 1
+                static[row, b] -= 1
+            dynamic[row, row] -= element.value
 
     values = {element.name: element.value for element in inductors}
     for _, first, second, k in network.couplings:
         mutual = k * math.sqrt(values[first] * values[second])
-        matrix[branch[first], branch[second]] -= 1j * omega * mutual
-        matrix[branch[second], branch[first]] -= 1j * omega * mutual
+        dynamic[branch[first], branch[second]] -= mutual
+        dynamic[branch[second], branch[first]] -= mutual
+    return nodes, static, dynamic  # static + j omega dynamic at omega
 
-    source = np.zeros(size, dtype=complex)
-    port = f"{coil}_a"
-    source[nodes[port]] = 1.0
-    impedance = np.linalg.solve(matrix, source)[nodes[port]]
-    return impedance.imag / omega, impedance.imag / impedance.real
+
+def port_impedance(network, coil, coil_rs, temperature, frequency=FREQUENCY):
+    # 1 A into the a end of the driven coil
+    nodes, static, dynamic = nodal_matrices(network, coil_rs, temperature)
+    port = nodes[f"{coil}_a"]
+    source = np.zeros(len(static), dtype=complex)
+    source[port] = 1.0
+    return complex(np.linalg.solve(static + 2j * math.pi * frequency * dynamic, source)[port])
+
+
+def solve_port(network, coil, coil_rs, temperature, frequency=FREQUENCY):
+    impedance = port_impedance(network, coil, coil_rs, temperature, frequency)
+    return impedance.imag / (2 * math.pi * frequency), impedance.imag / impedance.real
 
 
 # MAIN

@@ -204,7 +204,7 @@ def write_model(folder, header, stage, bank, detector, swing=None):
     text += card("stage", "osarel_stage", stage)
     text += card("bank", "osarel_bank", bank)
     if swing is not None:
-        params = {key: value for key, value in detector.items() if key not in ("vbd", "beta")}
+        params = {key: value for key, value in detector.items() if key not in ("vbd", "beta", "vq_offset")}
         params.update({f"a{code}": swing[code] for code in CODES})
         text += card("detector", "osarel_detector", params)
     (folder / "model.inc").write_text(text)
