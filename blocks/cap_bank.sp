@@ -12,8 +12,9 @@ XMsw n gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * and drains are all tied to vss. LVS drops them as shorted devices, so they are not listed here.
 
 * FIXED PART
-XCfix d vss cap_cmim w=9.5u l=9.5u
-* 0.14 pF with the extracted wiring at d centres the best codes of the drawn core between ss_hot and ff_cold
+XCfix d vss cap_cmim w=8.5u l=8.5u
+* 0.11 pF with the extracted wiring at d centres the best codes of the drawn core between ss_hot
+* and ff_cold (8 and 25, tuning bench)
 
 * BIT 0
 XIa0 b0 bn0 vdd vss bank_inv wn=0.5u wp=1u

@@ -50,7 +50,7 @@ XMdn hold smp_n hold vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMdp hold smp_p hold vdd sg13_lv_pmos w=24u l=0.13u ng=4
 * Full-size dummy: it takes back more than the pMOS leaves, equally at every corner, where
 * half size left +2.4 mV at ff_cold and -0.1 mV at ss_cold.
-XCk smp_n hold cap_cmim w=2.05u l=2.05u
+XCk smp_n hold cap_cmim w=2.1u l=2.1u
 * Kick from the last edge of smp_n onto hold, sized on the extracted core. The switches leave
 * hold 1 mV low at ss_cold and 0.4 mV high at ff_cold, and the kick lifts ss_cold, the lowest
 * corner, above the 0.5 mV floor with its mismatch spread, while ff_cold stays under 3 mV.

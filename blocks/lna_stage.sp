@@ -6,8 +6,10 @@ XCin rf g cap_cmim w=40u l=40u
 * 2.4 pF DC block, -27 ohm at 2.44 GHz, absorbed in the gate resonance
 XRbias vb g vss rppd w=0.5u l=40u
 * 20 kohm, well above the 50 ohm source so it adds little noise
-XCex g s cap_cmim w=10.5u l=10.5u
-* 0.17 pF on top of Cgs puts the input resonance at 2.44 GHz with Lg + Ls, Re(Zin) = gm Ls / Ctot
+XCex g s cap_cmim w=6u l=6u
+* 55 fF on top of Cgs and the gate wiring. Less Cex raises wT and the gain, and Lg of 9.56 nH with
+* Ls of 0.55 nH then match the input through the pad and the ESD diodes: S21 16.3 dB, NF 1.80 dB
+* and S11 -12.8 dB at tt with the chosen code (startup bench), where 10.5 um gave 15.2 dB.
 
 * CASCODE
 XM1 x g s vss sg13_lv_nmos w=245u l=0.13u ng=35
@@ -15,13 +17,12 @@ XM1 x g s vss sg13_lv_nmos w=245u l=0.13u ng=35
 XM2 d vdd x vss sg13_lv_nmos w=245u l=0.13u ng=35
 * same density as M1 so the cascode node sits near vdd - 0.52 V
 
-* TANK LOADING
-XRq d vdd vss rppd w=0.5u l=2u
-* 1 kohm across Ld keeps the drain swing near 0.4 V peak at -20 dBm for cascode headroom
-
 * OUTPUT TAP
-XCout d out cap_cmim w=22u l=22u
-* 0.73 pF into 50 ohm and the pad, about 300 ohm across the tank
+XCout d out cap_cmim w=24u l=24u
+* 0.87 pF into 50 ohm and the pad loads the tank in place of a resistor across it. The drain
+* swing stays at 6.5 times the source voltage (0.41 V peak at -20 dBm, tt, AC of the tuning deck
+* at the best code), as with 1 kohm across the tank and a 22 um tap, so the cascode keeps its
+* headroom and the gain that the resistor took goes to the output.
 
 * SUPPLY DECOUPLING
 XCdec1 vdd vss cap_cmim w=65u l=65u

@@ -350,6 +350,35 @@ Review of the built specification
      - tests/test_coilgen.py (the narrow spirals now pass; test_tight_spiral_matrix,
        test_tight_spiral_inductance_at_1mhz and test_tight_spiral_is_passive on seven-turn
        spirals of 4 to 14 um that the test builds, test_internal_inductance_of_a_thin_strip)
+   * - G5
+     - The input was never matched. On the extracted core Zin at 2.44 GHz was 22.6 to 33.7 ohm
+       with +8.8 to +20 ohm of reactance, the S11 minima sat at 2.33 to 2.42 GHz, and worst S11
+       was -8.07 dB at ff_cold. The RF pin had no ESD protection.
+     - high
+     - rfin carries the kit's diodevdd_2kv and diodevss_2kv from blocks/osarel.sp, and every
+       configuration reads their model cards. Cex fell from 10.5 to 6 um, Lg rose to 9.56 nH and
+       Ls to 0.55 nH (one turn of 300 um), so the input is matched through the pad and the
+       diodes. The datasheet says that the diodes rely on the chip's supply clamp.
+     - row s11_margin (worst S11 from 2.40 to 2.48 GHz at most -10 dB at every corner,
+       startup bench)
+   * - G6
+     - At the chosen codes the gain peak left the band, and even the best code's peak lay 1.1 to
+       2.2 % below 2.44 GHz, since the unmatched input tilted S21.
+     - high
+     - With the input matched the best code's peak lies within 0.29 % of 2.44 GHz. The chosen
+       code's peak still lies 1 to 3 % above it, because S21 over the codes is flat at its top
+       and the search stops below its keep level (see the note on the chosen code's gain peak
+       off centre). The row stays open.
+     - startup bench (cal_peak_err_pct), row cal_peak (signoff/pending), tuning bench
+       (peak_err_pct)
+   * - G7 (gain)
+     - The 1 kohm across the tank took about 17 % of its conductance, about 1.6 dB of gain.
+     - medium
+     - The resistor is gone, and the output tap grew from 22 to 24 um, which keeps the drain
+       swing at 6.5 times the source voltage at tt. With the input match, S21 at tt rose from
+       15.2 to 16.3 dB at the chosen code at 4.35 mW.
+     - rows s21_tt (at least 16 dB) and nf_tt (at most 2.0 dB) at tt, power_tt (at most
+       4.5 mW), the stretch p1db row, tuning bench (code_margin, peak_in_band)
    * - G1
      - The search barely ran. It kept no code at ss_hot and one or two elsewhere, and ended 0.22
        to 0.88 dB below the best code, while the best single fixed code lost at most 0.31 dB. A
@@ -384,7 +413,7 @@ Review of the built specification
        search held env equal to hold, so it could not see hold creeping toward a leading env.
      - medium
      - The hold rows keep 0.5 mV above zero, their mismatch samples run at tt and ss_cold, and
-       the kick capacitor of the hold grew from 1.95 to 2.05 um for that floor. The hold search
+       the kick capacitor of the hold grew from 1.95 to 2.1 um for that floor. The hold search
        runs a second case with env held 5 mV above hold by a servo. Its creep row stays open:
        each code shares about 160 fF, most of it the preamplifier's gates, with the 1.45 pF
        hold (+2.8 to +3.3 mV in the clean-clone CI run of 12bef03), and larger hold capacitors

@@ -11,16 +11,15 @@ from pathlib import Path
 SIZES = {
     "stage.Cin": dict(w=40, l=40),
     "stage.Rbias": dict(w=0.5, l=40),
-    "stage.Cex": dict(w=10.5, l=10.5),
+    "stage.Cex": dict(w=6, l=6),
     "stage.M1": dict(w=245, l=0.13, ng=35),
     "stage.M2": dict(w=245, l=0.13, ng=35),
-    "stage.Rq": dict(w=0.5, l=2),
-    "stage.Cout": dict(w=22, l=22),
+    "stage.Cout": dict(w=24, l=24),
     "stage.Cdec": dict(w=65, l=65, copies=16),
     "stage.Rdamp": dict(w=60, l=0.5),
     "stage.Cdamp": dict(w=65, l=65, copies=16),
     "bank.Cu": dict(w=3.6, l=3.6),
-    "bank.Cfix": dict(w=9.5, l=9.5),
+    "bank.Cfix": dict(w=8.5, l=8.5),
     "bank.Msw": dict(w=4, l=0.13, ng=2),
     "bank.Rpu": dict(w=0.5, l=40),
     "bank.Ia": dict(wn=0.5, wp=1),
@@ -40,7 +39,7 @@ SIZES = {
     "det.Mhp": dict(w=24, l=0.13, ng=4),
     "det.Mdn": dict(w=2, l=0.13),
     "det.Mdp": dict(w=24, l=0.13, ng=4),
-    "det.Ck": dict(w=2.05, l=2.05),
+    "det.Ck": dict(w=2.1, l=2.1),
     "det.Chold": dict(w=31, l=31),
     "cmp.Rsw": dict(w=0.5, l=40),
     "cmp.Csw": dict(w=7, l=7),
@@ -382,8 +381,10 @@ def stage(lib):
         ptap(lib), mos(lib, "M2", "nmos", SIZES["stage.M2"], "d", "vdd", "stage.x"), ptap(lib),
         mos(lib, "M1", "nmos", SIZES["stage.M1"], "stage.x", "stage.g", "s"), ptap(lib),
     ])
+    # two taps ahead of Cout keep the TopMetal1 pad under its right end 1.64 um clear of the
+    # bank units' tabs below (TM1.b)
     rows.append([
-        resistor(lib, "Rq", SIZES["stage.Rq"], "d", "vdd"),
+        ptap(lib), ptap(lib),
         cap(lib, "Cout", SIZES["stage.Cout"], "d", "out"),
         cap(lib, "Cc", SIZES["det.Cc"], "d", "det.gf"),
         cap(lib, "Cfix", SIZES["bank.Cfix"], "d", "vss"),

@@ -12,6 +12,7 @@ The IP contains these parts:
   behind its swap network and preamplifier)
 - bias_mirror, drawn, which biases the stage and the detector tail from the 100 uA reference
 - the gate, source and load coils Lg, Ls and Ld, which are placed outside the core and modelled by tools/coilgen.py from their geometry
+- the RF pin's protection, the kit's diodevdd_2kv and diodevss_2kv, one of each on rfin beside the coils
 - osarel_logic, the search logic in SystemVerilog as hardened by the OpenROAD flow (a reset
   synchroniser of two flops in front of peak_search), clocked at 50 MHz
 
@@ -26,7 +27,7 @@ cmp_en and whose input is q. Every digital input of the core enters through the 
 
 | Port | Direction | Level | Timing | Function |
 |---|---|---|---|---|
-| rfin | input | 50 ohm source, AC coupled inside | -20 dBm tone at 2.44 GHz from the release of rst_n until done rises | RF input, through Lg to the gate of the common-source device |
+| rfin | input | 50 ohm source, AC coupled inside, ESD diodes to vdd and vss | -20 dBm tone at 2.44 GHz from the release of rst_n until done rises | RF input, through Lg to the gate of the common-source device |
 | rfout | output | 50 ohm load, AC coupled inside | | RF output from the tank |
 | iref | input | 100 uA into the port | present before rst_n is released | reference for the stage and detector bias |
 | vdd | supply | 1.08 to 1.32 V | | supply of the core, the mirror and the load coil |
@@ -40,6 +41,10 @@ cmp_en and whose input is q. Every digital input of the core enters through the 
 | clk | input | CMOS | 50 MHz | search clock |
 | rst_n | input | CMOS, active low | asserted asynchronously, released on the second clk edge after it rises | reset, code 16 and every other output low |
 | done | output | CMOS | rises after the last code, 4.18 to 6.06 us after rst_n rises | high once the chosen code is applied and the detector is off |
+
+The diodes on rfin protect it only together with the chip's supply clamp between vdd and vss,
+which the IP does not contain, since a discharge into rfin passes through that clamp. Every simulation carries them with their capacitance, leakage and
+noise.
 
 In the testbenches every digital input is driven through 1 kohm with 100 ps edges, q is loaded
 with 2 fF, and iref comes from a current source with 100 kohm beside it.
