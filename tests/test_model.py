@@ -319,6 +319,12 @@ def test_settled_windows_give_the_last():
     assert run.settled([0.5, 0.5, 0.5]) == 0.5
 
 
+def test_slow_drift_below_the_floor_gives_the_last():
+    # windows of an mc sample at ff_cold, rising by 0.0243 and 0.0329 mV
+    windows = [0.9100000, 0.9100243, 0.9100572]
+    assert run.settled(windows) == windows[-1]
+
+
 @pytest.mark.parametrize("windows", [[0.50, 0.51, 0.50], [0.50, 0.51, 0.53], [0.50, 0.50, 0.51]])
 def test_level_that_does_not_settle_is_refused(windows):
     with pytest.raises(run.ModelError):

@@ -28,8 +28,10 @@ COMPARATOR_PORTS = ("env", "hold", "swap", "cmp_en", "det_en", "q", "vdd", "vss"
 COMPARATOR_DEVICES = 40  # fewer means that the prefix no longer finds the comparator
 
 
-# env windows closer than this have settled, and the last one is the level
-SETTLED = 1e-6
+# env windows closer than this have settled, and the last one is the level. At ff_cold env still
+# creeps up by 0.02 to 0.03 mV a window, a drift that no exponential fits, and 0.05 mV lies well
+# inside the envelope run's own numerical error.
+SETTLED = 5e-5
 
 
 class ModelError(Exception):

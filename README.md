@@ -3,7 +3,8 @@
 Osarel is a 2.44 GHz low-noise amplifier for the radio of a sensor-hub chip on IHP SG13G2. It is a
 cascode common-source stage with inductive source degeneration and a tuned load. At power-up it
 searches the 32 codes of a 5-bit cap_cmim bank on its load for the highest output level and keeps
-the best, so the gain peak stays in the band over process, 1.08 to 1.32 V and -20 to 85 C.
+the best that it can tell apart. At every sign-off corner of process, 1.08 to 1.32 V and -20 to
+85 C, the chosen code's gain at 2.44 GHz then lies within 0.25 dB of the best code's (Results).
 
 The gate, source and load coils sit outside the core. tools/coilgen.py builds each of them segment
 by segment from its geometry and the kit's metal stack (partial self and mutual inductance of every
@@ -15,8 +16,9 @@ the amplifier carries those couplings.
 
 ```
               Lg                 Ld (to vdd)
- rfin ──────/\/\/──┬──────────────/\/\/──┬───────────── d ──┬── Cout ── rfout
-                   │                     │                   │
+ rfin ─┬────/\/\/──┬──────────────/\/\/──┬───────────── d ──┬── Cout ── rfout
+       │ ESD       │                     │                   │
+  (to vdd, vss)    │                     │                   │
              ┌─────┴─────────────────────┴──┐          ┌────┴─────┐
              │ lna_stage                    │          │ cap_bank │ 5 bits, b0..b4
              │ M1 common source, M2 cascode │          └──────────┘
@@ -38,7 +40,7 @@ the amplifier carries those couplings.
 | env_detector | blocks/env_detector.sp | source-follower peak detector behind an RC ripple filter, with a switched hold capacitor |
 | strongarm | blocks/strongarm.sp | StrongARM comparator behind a delayed input swap network and a resistor-loaded preamplifier |
 | lna_core | blocks/lna_core.sp | the drawn core (the four blocks above), laid out by tools/draw_core.py |
-| osarel | blocks/osarel.sp | core, bias mirror and the coils |
+| osarel | blocks/osarel.sp | core, bias mirror, the coils and the RF pin's ESD diodes |
 | osarel_logic | rtl/osarel_logic.sv | the search logic as hardened: reset synchroniser and peak_search |
 | peak_search | rtl/peak_search.sv | the search sequence |
 | coils | coils/coils.toml | coil geometry and placement for tools/coilgen.py |
@@ -271,11 +273,13 @@ The coil tool gives these figures at 2.44 GHz:
 
 | Coil | L (tt) | Q (tt) | Q (ss_hot) |
 |---|---|---|---|
-| Lg | 9.39 nH | 10.0 | 8.5 |
-| Ls | 0.36 nH | 10.4 | 8.4 |
+| Lg | 9.56 nH | 9.9 | 8.5 |
+| Ls | 0.55 nH | 11.5 | 9.3 |
 | Ld | 2.81 nH | 15.2 | 12.6 |
 
-The couplings are k(Lg, Ld) = -0.0012 and k(Ls, Ld) = -0.0011.
+The couplings are k(Lg, Ld) = -0.0012, k(Ls, Ld) = -0.0013 and k(Lg, Ls) = -0.022 (`make coils`).
+Lg keeps its six turns at 294 um outside, and Ls is one turn of 300 um whose top edge lies 83 um
+below Lg.
 
 ## Layout
 

@@ -7,14 +7,14 @@ band centre by more than the 1 % that the cal_peak row allows.
 
 | Corner | Chosen code (best) | Gain lost | Chosen code's peak distance |
 |---|---|---|---|
-| tt | 10 (15) | 0.115 dB | +1.62 % |
+| tt | 11 (15) | 0.080 dB | +1.33 % |
 | ss_hot | 0 (7) | 0.211 dB | +3.05 % |
 | ss_cold | 7 (11) | 0.047 dB | +1.05 % |
-| ff_cold | 18 (27) | 0.208 dB | +2.17 % |
+| ff_cold | 21 (27) | 0.082 dB | +1.21 % |
 
-These come from `signoff sim signoff/osarel.toml startup tuning power p1db --samples 0` on the
-design with Cex at 6 um, Cout at 24 um, no resistor across the tank and the coils of coils.toml
-as committed with them.
+These come from the clean-clone CI run of d6b7c77 (README, Results). A run of the same benches
+one step before, with the hold's kick capacitor at 2.05 um in place of 2.1 um, read +1.62 % at tt
+and +2.17 % at ff_cold, so the figure moves by a code or two with small changes of the keep level.
 
 ## Cause
 

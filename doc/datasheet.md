@@ -3,8 +3,10 @@
 Osarel is a 2.44 GHz low-noise amplifier for IHP SG13G2. It is a cascode common-source stage with
 inductive source degeneration and a tuned load. A 5-bit cap_cmim bank sits on the load tank, and at
 power-up a peak search steps through all 32 bank codes with a -20 dBm tone applied and keeps the
-code that gives the highest output level. The gain peak then stays in the 2.40 to 2.48 GHz band
-over process, supply and temperature without a trim.
+code that gives the highest output level. At every sign-off corner the chosen code's gain at
+2.44 GHz then lies within 0.25 dB of the best code's, without a trim. Because the gain curve over
+the codes is flat at its top, the chosen code's own gain peak can lie a few percent above 2.44 GHz
+(Start-up search).
 
 The IP contains these parts:
 
