@@ -8,8 +8,8 @@ XRbias vb g vss rppd w=0.5u l=40u
 * 20 kohm, well above the 50 ohm source so it adds little noise
 XCex g s cap_cmim w=6u l=6u
 * 55 fF on top of Cgs and the gate wiring. Less Cex raises wT and the gain, and Lg of 9.56 nH with
-* Ls of 0.55 nH then match the input through the pad and the ESD diodes: S21 16.3 dB, NF 1.80 dB
-* and S11 -12.8 dB at tt with the chosen code (startup bench), where 10.5 um gave 15.2 dB.
+* Ls of 0.55 nH then match the input through the pad and the ESD diodes: S21 16.4 dB, NF 1.80 dB
+* and S11 -12.9 dB at tt with the chosen code (startup bench), where 10.5 um gave 15.2 dB.
 
 * CASCODE
 XM1 x g s vss sg13_lv_nmos w=245u l=0.13u ng=35

@@ -376,7 +376,7 @@ Review of the built specification
      - medium
      - The resistor is gone, and the output tap grew from 22 to 24 um, which keeps the drain
        swing at 6.5 times the source voltage at tt. With the input match, S21 at tt rose from
-       15.2 to 16.3 dB at the chosen code at 4.35 mW.
+       15.2 to 16.4 dB at the chosen code at 4.35 mW (clean-clone CI run of 7815735).
      - rows s21_tt (at least 16 dB) and nf_tt (at most 2.0 dB) at tt, power_tt (at most
        4.5 mW), the stretch p1db row, tuning bench (code_margin, peak_in_band)
    * - G1

@@ -161,70 +161,78 @@ benches take both cells from their extracted layouts.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 12bef03, "Kick capacitor of the
-hold at 2.05 um" (`.ci/run`, whole, empty HOME, under `taskset -c 0-5`), unless its line names
-another run. Both sign-off configurations take lna_core and bias_mirror from their extracted
-layouts (transistors, kit passives, the layouts' wiring capacitance) with the generated coil
-models. The sign-off report of signoff/osarel.toml labels its rows "configured", for the extracted
-netlists that its [[cell]] entries name, and signoff/core.toml, which holds the drawn core alone,
-labels its row "layout". signoff/core.toml ended SIGNOFF PASS. signoff/osarel.toml ended SIGNOFF
-OPEN, because its own row hold_creep fails and stands in signoff/pending (Hold creeping toward env
-through the swap network). Every row of the specification passed. signoff/pending, which CI
-prints, also holds the project's own numerics items and the CPU budget.
+Every figure below comes from the clean-clone CI run of commit 7815735, "Envelope windows whose
+steps stay below 0.05 mV count as settled" (`.ci/run`, whole, empty HOME, under `taskset -c 0-5`),
+unless its line names another run. Both sign-off configurations take lna_core and bias_mirror
+from their extracted layouts (transistors, kit passives, the layouts' wiring capacitance) with the
+generated coil models and the kit's ESD diodes on rfin. The sign-off report of signoff/osarel.toml
+labels its rows "configured", for the extracted netlists that its [[cell]] entries name, and
+signoff/core.toml, which holds the drawn core alone, labels its row "layout". signoff/core.toml
+ended SIGNOFF PASS. signoff/osarel.toml ended SIGNOFF OPEN, because two of its own rows fail and
+stand in signoff/pending: hold_creep (Hold creeping toward env through the swap network) and
+cal_peak (Chosen code's gain peak off centre). Every row of the specification passed.
+signoff/pending, which CI prints, also holds the project's own numerics items and the CPU budget.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| S21 at 2.44 GHz, calibrated code | at least 10 dB | 13.63 dB | startup, ss_hot |
-| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB at tt) | 2.38 dB (1.80 dB at tt) | startup, ss_hot |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -8.27 dB | startup, ss_cold |
-| Peak distance from 2.44 GHz, best code | at most 1 % | 0.08 % | tuning, ss_hot |
-| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 2.41 | tuning, ff_cold |
-| Best code, 3 codes inside the range | 3 to 28 | 4 to 25 | tuning, ss_hot and ff_cold |
-| Power, detector off | at most 11 mW | 4.37 mW | power, tt |
-| Gain lost by the chosen code | at most 1 dB | 0.17 dB | startup, tt |
-| Input P1dB (stretch) | at least -20 dBm | -11.45 dBm | p1db, tt |
-| Model's calibrated S21 less the transistors', each at its own search's code | -0.5 to 0.5 dB | +0.20 dB | model, tt |
-| Share of samples whose model search ends within 1 dB of the model's best code | at least 0.95 | 1.0: 200 of 200 (loss 0.11 dB on average, 0.30 dB at most) | mc, 200 samples at ss_hot |
-| Model's gain peak from 2.44 GHz, closest code | at most 1 % | 0.12 % | model_tuning, ff_cold |
+| S21 at 2.44 GHz, calibrated code | at least 10 dB | 14.58 dB | startup, ss_hot |
+| NF at 2.44 GHz, calibrated code | at most 5 dB (stretch 3.5 dB at tt) | 2.34 dB (1.80 dB at tt) | startup, ss_hot |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -11.70 dB | startup, ff_cold |
+| Peak distance from 2.44 GHz, best code | at most 1 % | 0.28 % | tuning, ss_hot |
+| Rollett K, 0.1 to 10 GHz, all codes | above 1 | 1.63 | tuning, ff_cold |
+| Best code, 3 codes inside the range | 3 to 28 | 8 to 25 | tuning, ss_hot and ff_cold |
+| Power, detector off | at most 11 mW | 4.35 mW | power, tt |
+| Gain lost by the chosen code | at most 1 dB | 0.21 dB | startup, ss_hot |
+| Input P1dB (stretch) | at least -20 dBm | -11.61 dBm | p1db, tt |
+| Model's calibrated S21 less the transistors', each at its own search's code | -0.5 to 0.5 dB | +0.25 dB | model, ss_hot |
+| Share of samples whose model search ends within 1 dB of the model's best code | at least 0.95 | 1.0: 200 of 200 (loss 0.12 dB on average, 0.21 dB at most) | mc, 200 samples at ss_hot |
+| Model's gain peak from 2.44 GHz, closest code | at most 1 % | 0.12 % | model_tuning, ss_cold |
 | Logic bench and reset test | no error | 0 errors | logic |
 | Setup slack, slow corner | at least 0 | 14.989 ns | flow |
 | Hold slack, fast corner | at least 0 | 0.122 ns | flow |
 | Violations after detailed routing | 0 | 0 | flow |
 
-The project's own rows on the search:
+The project's own rows:
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| search_loss, gain lost by the chosen code | at most 0.25 dB at every corner | 0.172 dB | startup, tt |
+| s11_margin, worst S11 from 2.40 to 2.48 GHz | at most -10 dB at every corner | -11.70 dB | startup, ff_cold |
+| s21_tt, S21 at 2.44 GHz, calibrated code | at least 16 dB at tt | 16.37 dB | startup, tt |
+| nf_tt, NF at 2.44 GHz, calibrated code | at most 2.0 dB at tt | 1.80 dB | startup, tt |
+| power_tt, detector off | at most 4.5 mW at tt | 4.35 mW | power, tt |
+| search_loss, gain lost by the chosen code | at most 0.25 dB at every corner | 0.211 dB | startup, ss_hot |
+| cal_peak, chosen code's gain peak from 2.44 GHz | -1 to 1 % at every corner | +3.05 %, open | startup, ss_hot |
 | mc_ff, share of samples within 1 dB of the model's best code | at least 0.95 | 1.0: 50 of 50 | mc, 50 samples at ff_cold |
-| mc_ff_loss, mean gain lost | at most 0.3 dB | 0.086 dB (0.38 dB at most) | mc, 50 samples at ff_cold |
+| mc_ff_loss, mean gain lost | at most 0.3 dB | 0.116 dB (0.46 dB at most) | mc, 50 samples at ff_cold |
 | hold_creep, hold's drift over eight codes with env 5 mV above hold | -0.2 to 0.2 mV | +3.29 mV, open | hold_search, ff_cold |
 
 | Corner | Code (best) | Kept codes | S21 | NF | Worst S11 | Gain lost | Chosen code's peak distance | Best code's peak distance | Least K |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10 (19) | 2 4 7 10 | 15.22 dB | 1.80 dB | -8.74 dB | 0.172 dB | +0.82 % | 0.06 % | 3.02 |
-| ss_hot | 6 (9) | 6 | 13.63 dB | 2.38 dB | -8.90 dB | 0.041 dB | -0.67 % | 0.08 % | 3.78 |
-| ss_cold | 7 (13) | 2 4 7 | 14.86 dB | 1.60 dB | -8.27 dB | 0.093 dB | -0.22 % | 0.06 % | 3.51 |
-| ff_cold | 23 (31) | 2 4 6 8 10 12 15 18 23 | 17.08 dB | 1.32 dB | -8.56 dB | 0.095 dB | +0.61 % | 0.06 % | 2.41 |
+| tt | 11 (15) | 3 6 11 | 16.37 dB | 1.80 dB | -12.86 dB | 0.080 dB | +1.33 % | 0.10 % | 2.09 |
+| ss_hot | 0 (7) | none | 14.58 dB | 2.34 dB | -13.50 dB | 0.211 dB | +3.05 % | 0.28 % | 2.62 |
+| ss_cold | 7 (11) | 3 7 | 15.95 dB | 1.58 dB | -13.83 dB | 0.047 dB | +1.05 % | 0.05 % | 2.37 |
+| ff_cold | 21 (27) | 2 4 6 8 10 13 16 21 | 18.14 dB | 1.34 dB | -11.70 dB | 0.082 dB | +1.21 % | 0.004 % | 1.63 |
 
 "Code (best)" is the searched code and, in brackets, the code of highest S21 at 2.44 GHz in the
 startup bench's sweep of all codes. The chosen code's peak distance is printed by the startup
-bench (cal_peak_err_pct) and judged by no row yet. The best code's peak distance is that of the
-tuning bench, whose best code is the one with its gain peak closest to 2.44 GHz. The search now
-ends 0.04 to 0.17 dB below the best code, where the clean-clone CI run of 5934825 ended 0.22 to
-0.88 dB below it and kept no code at ss_hot (Keep level set by the comparator's wiring).
+bench and judged by cal_peak. The best code's peak distance is that of the tuning bench, whose
+best code is the one with its gain peak closest to 2.44 GHz. With the input matched through the
+ESD diodes, the two best codes lie within 2 codes of each other, where the unmatched input had put
+them 5 to 7 codes apart (clean-clone CI run of 12bef03). The search ends 0.05 to 0.21 dB below the best code, but the
+gain curve over the codes is flat at its top, so the chosen code's peak lies 1 to 3 % above
+2.44 GHz, and at ss_hot no code was kept (Chosen code's gain peak off centre).
 
 tools/fixed_code.py reads the same all-codes sweeps and compares the search with every single
 fixed code:
 
-| Corner | Chosen code | Loss | Best code | Loss of fixed code 19 |
+| Corner | Chosen code | Loss | Best code | Loss of fixed code 17 |
 |---|---|---|---|---|
-| tt | 10 | 0.172 dB | 19 | 0.000 dB |
-| ss_hot | 6 | 0.041 dB | 9 | 0.271 dB |
-| ss_cold | 7 | 0.093 dB | 13 | 0.174 dB |
-| ff_cold | 23 | 0.095 dB | 31 | 0.269 dB |
+| tt | 11 | 0.080 dB | 15 | 0.023 dB |
+| ss_hot | 0 | 0.211 dB | 7 | 0.245 dB |
+| ss_cold | 7 | 0.047 dB | 11 | 0.147 dB |
+| ff_cold | 21 | 0.082 dB | 27 | 0.257 dB |
 
-The worst loss over the four corners is 0.172 dB for the search and 0.271 dB for code 19, the
+The worst loss over the four corners is 0.211 dB for the search and 0.257 dB for code 17, the
 best single fixed code. The plot marks each corner's chosen and best codes in its legend:
 
 ![gain_codes](doc/datasheet/gain_codes.png)
@@ -234,40 +242,40 @@ code from its own search, the transistors' from the transistor start-up search o
 
 | Corner | Model code, S21 | Transistor code, S21 | Difference | Model's peak distance |
 |---|---|---|---|---|
-| tt | 14, 15.419 dB | 10, 15.217 dB | +0.20 dB | 0.07 % |
-| ss_hot | 9, 13.753 dB | 6, 13.628 dB | +0.13 dB | 0.02 % |
-| ss_cold | 11, 15.017 dB | 7, 14.864 dB | +0.15 dB | 0.05 % |
-| ff_cold | 25, 17.177 dB | 23, 17.078 dB | +0.10 dB | 0.12 % |
+| tt | 10, 16.406 dB | 11, 16.371 dB | +0.04 dB | 0.04 % |
+| ss_hot | 4, 14.837 dB | 0, 14.583 dB | +0.25 dB | 0.06 % |
+| ss_cold | 9, 16.053 dB | 7, 15.950 dB | +0.10 dB | 0.12 % |
+| ff_cold | 19, 18.113 dB | 21, 18.143 dB | -0.03 dB | 0.06 % |
 
-The model's search ends on a code 2 to 4 above the transistors' at every corner, and its S21
-lies 0.10 to 0.20 dB above theirs. Of the 200 samples at ss_hot, 46 kept no code and ended on
-code 0, and no sample lost more than 0.30 dB. Every sample at ff_cold kept 4 to 11 codes.
+The model's search ends 1 to 4 codes from the transistors' at every corner, and its S21 lies
+-0.03 to +0.25 dB from theirs. Of the 200 samples at ss_hot, 89 kept no code and ended on
+code 0, and no sample lost more than 0.21 dB. Every sample at ff_cold kept 3 to 9 codes.
 
 The detector and mismatch rows, on the extracted core:
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| hold error after tracking, nominal | +0.93 to +2.32 mV | 0.5 to 3 mV | hold, four corners |
-| hold error after a 1 dB step, nominal | +1.36 to +2.67 mV | 0.5 to 3 mV | hold, four corners |
-| hold error after tracking | +1.90 to +2.25 mV (tt), +0.84 to +1.09 mV (ss_cold) | 0.5 to 3 mV | hold, 30 samples at each |
-| hold error after a 1 dB step | +2.31 to +2.64 mV (tt), +1.27 to +1.53 mV (ss_cold) | 0.5 to 3 mV | hold, 30 samples at each |
-| comparator offset, sigma | 0.74 mV (tt), 1.32 mV (ss_hot) | at most 4 mV | offset, 30 samples each |
-| hold error after eight codes, nominal | +0.57 to +0.97 mV | 0.5 to 3 mV | hold_search, four corners |
+| hold error after tracking, nominal | +1.00 to +2.55 mV | 0.5 to 3 mV | hold, four corners |
+| hold error after a 1 dB step, nominal | +1.41 to +2.88 mV | 0.5 to 3 mV | hold, four corners |
+| hold error after tracking | +2.04 to +2.40 mV (tt), +0.89 to +1.16 mV (ss_cold) | 0.5 to 3 mV | hold, 30 samples at each |
+| hold error after a 1 dB step | +2.44 to +2.78 mV (tt), +1.29 to +1.58 mV (ss_cold) | 0.5 to 3 mV | hold, 30 samples at each |
+| comparator offset, sigma | 1.77 mV (tt), 2.00 mV (ss_hot) | at most 4 mV | offset, 30 samples each |
+| hold error after eight codes, nominal | +0.55 to +1.08 mV | 0.5 to 3 mV | hold_search, four corners |
 | hold's drift over eight codes, env 5 mV above hold | +2.84 to +3.29 mV | -0.2 to 0.2 mV, open | hold_search, four corners |
 
-The keep level, the larger of the two thresholds that a keep must pass, averaged 0.84 mV at tt
-(2.48 mV at most) and 1.34 mV at ss_hot (3.39 mV at most) over the offset samples. In a few
-samples both thresholds lay below zero, down to -0.39 mV, which the hold error's floor of +0.5 mV
-still covers. The detector
-loads the tank by at most 0.095 % of frequency (tuning, ff_cold, detector_shift_pct), 0.47 of the
-least bank step, 0.201 % between codes 30 and 31 at ff_cold.
+The hold's kick capacitor grew from 2.05 to 2.1 um with this design, since the hold error after
+eight codes at ss_cold had fallen to +0.47 mV (`signoff sim signoff/osarel.toml hold_search`,
+ss_cold). The keep level, the larger of the two thresholds that a keep must pass, averaged
+1.23 mV at tt (4.18 mV at most) and 1.82 mV at ss_hot (4.26 mV at most) over the offset samples.
+The offset samples are other dies than those of the run of 12bef03, because the kit draws
+mismatch per device in netlist order and the stage lost its resistor, and a sigma from 30 samples
+carries about 13 % of its own value in sampling error. The detector loads the tank by at most
+0.088 % of frequency (tuning, ff_cold, detector_shift_pct), 0.40 of the least bank step, 0.218 %
+between codes 30 and 31 at ff_cold.
 
-The hold deck runs at a 35 ps maximum step. At ss_cold, in the clean-clone CI run of 5934825, it
-read the nominal errors as +0.13 and +0.47 mV, where the header's numerics gave +0.17 and
-+0.54 mV (Numerics of the plain decks, Maximum step). In the hold and offset samples the stage's
-and bank's fingers are merged, while the detector, the comparator and the mirror keep every finger
-(Stage and bank fingers in the hold and offset samples). A sigma from 30 samples carries about
-13 % of its own value in sampling error.
+In the hold and offset samples the stage's and bank's fingers are merged, while the detector, the
+comparator and the mirror keep every finger (Stage and bank fingers in the hold and offset
+samples).
 
 The coil tool gives these figures at 2.44 GHz:
 
@@ -328,7 +336,7 @@ signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF
 |---|---|
 | DRC (kit deck, KLayout) | no error |
 | LVS (Magic, netgen) | match |
-| Area | 466 440 um2 (lna_core.area_um2) |
+| Area | 464 089 um2 (lna_core.area_um2) |
 | Own rule scripts (LU.b, wide-line spacing) | no violation |
 | peak_in_band on the core (tt, ss_hot, ff_cold) | met |
 | Layout fault (missing TopVia1) | caught by LVS |
@@ -338,49 +346,49 @@ signoff/core.toml signs off the drawn core alone. In the CI run it ended SIGNOFF
 ## Simulation time
 
 CI must finish within 120 minutes on a machine with two cores, so the whole run is held to a
-budget of 10 000 CPU seconds. The clean-clone CI run of 12bef03 ran under `taskset -c 0-5`
-(nproc 6) on an eight-core machine with an empty HOME. It took 61.9 minutes of wall time (3 712 s)
-and 21 581 CPU seconds by GNU time's record of its phases, more than twice the budget. The tables
-below are what tools/cpu_table.py printed at the end of that run. A run's seconds are those from
-its command file, written as it starts, to its log's last write. A fault's "top" line spans the
-runs listed under it, so the runs' sum counts those twice, and the phases' total is the CI's own
-CPU time.
+budget of 10 000 CPU seconds. The clean-clone CI run of 7815735 ran under `taskset -c 0-5`
+(nproc 6) on an eight-core machine with an empty HOME, while the crossings of doc/crossings.rst
+ran two at a time on the other two cores. It took 63.5 minutes of wall time (3 810 s) and 22 104
+CPU seconds by GNU time's record of its phases, more than twice the budget. The tables below are
+what tools/cpu_table.py printed at the end of that run. A run's seconds are those from its command
+file, written as it starts, to its log's last write. A fault's "top" line spans the runs listed
+under it, so the runs' sum counts those twice, and the phases' total is the CI's own CPU time.
 
 Six runs at once share the machine's caches and memory, so a run took longer than it does with
-fewer beside it. Two Monte Carlo samples at ss_hot on two otherwise idle cores
-(`signoff sim signoff/osarel.toml mc --corner ss_hot --samples 2 -j 2` under `taskset -c 0,1`,
-same build) took 37 and 40 s, against 45 s a sample on average in the CI run. With every run
-shortened by that share, the run of 12bef03 would still need about 18 000 CPU seconds on two
-cores, about 2.5 hours, so it would not finish within CI's 120 minutes there. This is an estimate
-from the one pair of samples, not a two-core run. The budget stays open in signoff/pending.
+fewer beside it. In the run of 12bef03, two Monte Carlo samples at ss_hot on two otherwise idle
+cores (`signoff sim signoff/osarel.toml mc --corner ss_hot --samples 2 -j 2` under
+`taskset -c 0,1`, same build) took 37 and 40 s against 45 s a sample on average in its CI run. By
+that share the run of 7815735 would still need about 19 000 CPU seconds on two cores, about 2.6
+hours, so it would not finish within CI's 120 minutes. This is an estimate from that one pair of samples, not a
+two-core run. The budget stays open in signoff/pending.
 
 | Configuration | Part | Bench | Corner | Runs | Seconds |
 |---|---|---|---|---|---|
-| core | fault layout_missing_topvia1 | layout checks (extract) | bias_mirror | 1 | 0 |
+| core | fault layout_missing_topvia1 | layout checks (extract) | bias_mirror | 1 | 1 |
 | core | fault layout_missing_topvia1 | layout checks (extract) | lna_core | 1 | 2 |
-| core | fault layout_missing_topvia1 | top |  | 1 | 3 |
+| core | fault layout_missing_topvia1 | top |  | 1 | 4 |
 | core | fault layout_missing_topvia1 | top (build) |  | 0 | 2 |
 | core | fault layout_missing_topvia1 | top (patch) |  | 0 | 0 |
-| core | rows | drc (back) |  | 0 | 10 |
-| core | rows | drc (extra) |  | 0 | 8 |
-| core | rows | drc (front) |  | 0 | 5 |
-| core | rows | layout checks (extract) | bias_mirror | 1 | 0 |
+| core | rows | drc (back) |  | 0 | 12 |
+| core | rows | drc (extra) |  | 0 | 13 |
+| core | rows | drc (front) |  | 0 | 6 |
+| core | rows | layout checks (extract) | bias_mirror | 1 | 1 |
 | core | rows | layout checks (extract) | lna_core | 1 | 2 |
 | core | rows | layout checks (netgen) | bias_mirror | 0 | 0 |
 | core | rows | layout checks (netgen) | lna_core | 0 | 0 |
-| core | rows | rules | tt | 1 | 0 |
-| core | rows | tuning | ff_cold | 1 | 37 |
-| core | rows | tuning | ss_hot | 1 | 37 |
-| core | rows | tuning | tt | 1 | 42 |
+| core | rows | rules | tt | 1 | 4 |
+| core | rows | tuning | ff_cold | 1 | 55 |
+| core | rows | tuning | ss_hot | 1 | 58 |
+| core | rows | tuning | tt | 1 | 61 |
 | osarel | fault bank_cfix_size | layout checks (extract) | bias_mirror | 1 | 0 |
 | osarel | fault bank_cfix_size | layout checks (extract) | lna_core | 1 | 2 |
 | osarel | fault bank_cfix_size | layout checks (netgen) | bias_mirror | 0 | 0 |
 | osarel | fault bank_cfix_size | layout checks (netgen) | lna_core | 0 | 0 |
 | osarel | fault bank_cfix_size | model_tuning | ff_cold | 1 | 8 |
 | osarel | fault bank_cfix_size | model_tuning | ss_cold | 1 | 9 |
-| osarel | fault bank_cfix_size | model_tuning | ss_hot | 1 | 8 |
-| osarel | fault bank_cfix_size | model_tuning | tt | 1 | 9 |
-| osarel | fault bank_cfix_size | top |  | 1 | 21 |
+| osarel | fault bank_cfix_size | model_tuning | ss_hot | 1 | 9 |
+| osarel | fault bank_cfix_size | model_tuning | tt | 1 | 10 |
+| osarel | fault bank_cfix_size | top |  | 1 | 23 |
 | osarel | fault bank_cfix_size | top (build) |  | 0 | 2 |
 | osarel | fault bank_cfix_size | top (patch) |  | 0 | 0 |
 | osarel | fault logic_single_compare | logic | tt | 1 | 0 |
@@ -390,57 +398,57 @@ from the one pair of samples, not a two-core run. The budget stays open in signo
 | osarel | fault mirror_diode_width | layout checks (extract) | lna_core | 1 | 2 |
 | osarel | fault mirror_diode_width | layout checks (netgen) | bias_mirror | 0 | 0 |
 | osarel | fault mirror_diode_width | layout checks (netgen) | lna_core | 0 | 0 |
-| osarel | fault mirror_diode_width | power | tt | 1 | 13 |
-| osarel | fault mirror_diode_width | top |  | 1 | 16 |
+| osarel | fault mirror_diode_width | power | tt | 1 | 14 |
+| osarel | fault mirror_diode_width | top |  | 1 | 18 |
 | osarel | fault mirror_diode_width | top (build) |  | 0 | 2 |
 | osarel | fault mirror_diode_width | top (patch) |  | 0 | 0 |
-| osarel | rows | flow | tt | 1 | 103 |
-| osarel | rows | hold | ff_cold | 1 | 23 |
+| osarel | rows | flow | tt | 1 | 121 |
+| osarel | rows | hold | ff_cold | 1 | 29 |
 | osarel | rows | hold | ss_cold | 1 | 32 |
-| osarel | rows | hold | ss_cold samples | 30 | 953 |
-| osarel | rows | hold | ss_hot | 1 | 29 |
-| osarel | rows | hold | tt | 1 | 30 |
-| osarel | rows | hold | tt samples | 30 | 1010 |
-| osarel | rows | hold_search | ff_cold | 1 | 491 |
-| osarel | rows | hold_search | ss_cold | 1 | 477 |
-| osarel | rows | hold_search | ss_hot | 1 | 508 |
-| osarel | rows | hold_search | tt | 1 | 483 |
+| osarel | rows | hold | ss_cold samples | 30 | 1103 |
+| osarel | rows | hold | ss_hot | 1 | 32 |
+| osarel | rows | hold | tt | 1 | 31 |
+| osarel | rows | hold | tt samples | 30 | 1127 |
+| osarel | rows | hold_search | ff_cold | 1 | 518 |
+| osarel | rows | hold_search | ss_cold | 1 | 508 |
+| osarel | rows | hold_search | ss_hot | 1 | 532 |
+| osarel | rows | hold_search | tt | 1 | 558 |
 | osarel | rows | layout checks (extract) | bias_mirror | 1 | 0 |
 | osarel | rows | layout checks (extract) | lna_core | 1 | 2 |
 | osarel | rows | layout checks (netgen) | bias_mirror | 0 | 0 |
 | osarel | rows | layout checks (netgen) | lna_core | 0 | 0 |
 | osarel | rows | logic | tt | 1 | 0 |
-| osarel | rows | mc | ff_cold samples | 50 | 2309 |
-| osarel | rows | mc | ss_hot samples | 200 | 8993 |
-| osarel | rows | model | ff_cold | 1 | 47 |
-| osarel | rows | model | ss_cold | 1 | 42 |
-| osarel | rows | model | ss_hot | 1 | 58 |
-| osarel | rows | model | tt | 1 | 40 |
-| osarel | rows | model_tuning | ff_cold | 1 | 8 |
-| osarel | rows | model_tuning | ss_cold | 1 | 8 |
-| osarel | rows | model_tuning | ss_hot | 1 | 6 |
-| osarel | rows | model_tuning | tt | 1 | 6 |
-| osarel | rows | offset | ss_hot samples | 30 | 1382 |
-| osarel | rows | offset | tt samples | 30 | 1252 |
-| osarel | rows | p1db | tt | 1 | 109 |
-| osarel | rows | power | tt | 1 | 9 |
-| osarel | rows | startup | ff_cold | 1 | 738 |
-| osarel | rows | startup | ss_cold | 1 | 661 |
-| osarel | rows | startup | ss_hot | 1 | 631 |
-| osarel | rows | startup | tt | 1 | 683 |
-| osarel | rows | tuning | ff_cold | 1 | 39 |
-| osarel | rows | tuning | ss_cold | 1 | 58 |
-| osarel | rows | tuning | ss_hot | 1 | 40 |
-| osarel | rows | tuning | tt | 1 | 48 |
-| total of the runs | | | | | 21550 |
+| osarel | rows | mc | ff_cold samples | 50 | 2683 |
+| osarel | rows | mc | ss_hot samples | 200 | 8819 |
+| osarel | rows | model | ff_cold | 1 | 53 |
+| osarel | rows | model | ss_cold | 1 | 68 |
+| osarel | rows | model | ss_hot | 1 | 60 |
+| osarel | rows | model | tt | 1 | 58 |
+| osarel | rows | model_tuning | ff_cold | 1 | 10 |
+| osarel | rows | model_tuning | ss_cold | 1 | 12 |
+| osarel | rows | model_tuning | ss_hot | 1 | 11 |
+| osarel | rows | model_tuning | tt | 1 | 9 |
+| osarel | rows | offset | ss_hot samples | 30 | 1345 |
+| osarel | rows | offset | tt samples | 30 | 1324 |
+| osarel | rows | p1db | tt | 1 | 139 |
+| osarel | rows | power | tt | 1 | 16 |
+| osarel | rows | startup | ff_cold | 1 | 612 |
+| osarel | rows | startup | ss_cold | 1 | 580 |
+| osarel | rows | startup | ss_hot | 1 | 559 |
+| osarel | rows | startup | tt | 1 | 587 |
+| osarel | rows | tuning | ff_cold | 1 | 44 |
+| osarel | rows | tuning | ss_cold | 1 | 77 |
+| osarel | rows | tuning | ss_hot | 1 | 49 |
+| osarel | rows | tuning | tt | 1 | 50 |
+| total of the runs | | | | | 22084 |
 
 | Phase | CPU seconds | Wall seconds |
 |---|---|---|
 | build | 9 | 6 |
-| signoff_core | 150 | 51 |
-| signoff_osarel | 21383 | 3604 |
-| tests | 38 | 50 |
-| total | 21581 | 3712 |
+| signoff_core | 223 | 74 |
+| signoff_osarel | 21839 | 3677 |
+| tests | 34 | 53 |
+| total | 22104 | 3810 |
 
 Most of the time goes into transient runs that carry the 2.44 GHz carrier in every step:
 
@@ -466,16 +474,16 @@ Most of the time goes into transient runs that carry the 2.44 GHz carrier in eve
 
 The attempts on the budget, each part measured in the clean-clone CI runs named:
 
-| Part | c45ebdb, eight cores | cf838e2, two cores | 5934825, two cores | 12bef03, six at once |
-|---|---|---|---|---|
-| transistor search | 1 170 to 1 410 s each, eight a run | 435 to 453 s each, four a run | 500 to 504 s each, four a run | 631 to 738 s each, four a run |
-| Monte Carlo sample | 45 s, 8 900 s for 200 | 25 s, 5 035 s for 200 | 28.4 s, 5 686 s for 200 | 45 s, 8 993 s for 200 at ss_hot and 2 309 s for 50 at ff_cold |
-| hold mismatch row | about 48 s a sample | 1 422 s for 30 | 632 s for 30 | 1 963 s for 60, at tt and ss_cold |
-| offset mismatch row | about 3 000 s for 60 | 1 831 s for 60 | 1 067 s for 60 | 2 634 s for 60 |
-| hold search | | | 149 to 163 s each | 477 to 508 s each |
-| p1db | | 196 s | 76 s | 109 s |
-| core configuration | | 266 s | 115 s | 150 s |
-| whole CI | about 24 000 s, 78.5 minutes | 11 646 s, 98.6 minutes | 10 737 s, 90.6 minutes | 21 581 s, 61.9 minutes |
+| Part | c45ebdb, eight cores | cf838e2, two cores | 5934825, two cores | 12bef03, six at once | 7815735, six at once |
+|---|---|---|---|---|---|
+| transistor search | 1 170 to 1 410 s each, eight a run | 435 to 453 s each, four a run | 500 to 504 s each, four a run | 631 to 738 s each, four a run | 559 to 612 s each, four a run |
+| Monte Carlo sample | 45 s, 8 900 s for 200 | 25 s, 5 035 s for 200 | 28.4 s, 5 686 s for 200 | 45 s, 8 993 s for 200 at ss_hot and 2 309 s for 50 at ff_cold | 44 s, 8 819 s for 200 at ss_hot and 2 683 s for 50 at ff_cold |
+| hold mismatch row | about 48 s a sample | 1 422 s for 30 | 632 s for 30 | 1 963 s for 60, at tt and ss_cold | 2 230 s for 60 |
+| offset mismatch row | about 3 000 s for 60 | 1 831 s for 60 | 1 067 s for 60 | 2 634 s for 60 | 2 669 s for 60 |
+| hold search | | | 149 to 163 s each | 477 to 508 s each | 508 to 558 s each |
+| p1db | | 196 s | 76 s | 109 s | 139 s |
+| core configuration | | 266 s | 115 s | 150 s | 223 s |
+| whole CI | about 24 000 s, 78.5 minutes | 11 646 s, 98.6 minutes | 10 737 s, 90.6 minutes | 21 581 s, 61.9 minutes | 22 104 s, 63.5 minutes |
 
 Since 5934825 the comparator gained its preamplifier, whose devices every transistor search and
 every model search now carry, and the search keeps more codes and runs longer (4.31 to 4.78 us

@@ -16,6 +16,6 @@ extrapolation refused them. The other 30 samples and the nominal run settled wit
 ## Fix
 
 Windows whose two steps both lie below 0.05 mV count as settled, and the last window is the level.
-0.05 mV is well inside the envelope run's own numerical error (Envelope numerics in
-signoff/pending), and the drift over the rest of a code is of the same size. tests/test_model.py
+0.05 mV is well inside the envelope run's own numerical error, which stays an open numerics item
+at about 1 mV, and the drift over the rest of a code is of the same size. tests/test_model.py
 holds sample 2's steps as a case.
