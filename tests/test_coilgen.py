@@ -224,7 +224,10 @@ def test_couplings_below_one(generated):
 ])
 def test_port_inductance_at_1mhz_is_partial_inductance(config):
     WORK.mkdir(parents=True, exist_ok=True)
-    network = coilgen.generate(config, WORK / f"low_frequency_{config.stem}.sp")
+    check_port_inductance_at_1mhz(coilgen.generate(config, WORK / f"low_frequency_{config.stem}.sp"))
+
+
+def check_port_inductance_at_1mhz(network):
     for coil in coilgen.PORT_ORDER:
         inductance, _ = coilgen.solve_port(network, coil, 1.0, coilgen.TNOM, frequency=1e6)
         assert inductance == pytest.approx(network.inductance[coil, coil], rel=0.005), coil
@@ -350,9 +353,7 @@ def test_tight_spiral_matrix(tight):
 
 
 def test_tight_spiral_inductance_at_1mhz(tight):
-    for coil in coilgen.PORT_ORDER:
-        inductance, _ = coilgen.solve_port(tight, coil, 1.0, coilgen.TNOM, frequency=1e6)
-        assert inductance == pytest.approx(tight.inductance[coil, coil], rel=0.005), coil
+    check_port_inductance_at_1mhz(tight)
 
 
 def test_tight_spiral_is_passive(tight):
