@@ -20,9 +20,10 @@ XM2 d vdd x vss sg13_lv_nmos w=245u l=0.13u ng=35
 * OUTPUT TAP
 XCout d out cap_cmim w=24u l=24u
 * 0.87 pF into 50 ohm and the pad loads the tank in place of a resistor across it. The drain
-* swing stays at 6.5 times the source voltage (0.41 V peak at -20 dBm, tt, AC of the tuning deck
-* at the best code), as with 1 kohm across the tank and a 22 um tap, so the cascode keeps its
-* headroom and the gain that the resistor took goes to the output.
+* swing stays at 6.5 times the source voltage (0.41 V peak at -20 dBm, tt, best code, an AC run of
+* the extracted core made from the tuning deck with v(d) written, not a committed bench), as with
+* 1 kohm across the tank and a 22 um tap, so the cascode keeps its headroom and the gain that the
+* resistor took goes to the output.
 
 * SUPPLY DECOUPLING
 XCdec1 vdd vss cap_cmim w=65u l=65u
