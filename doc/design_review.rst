@@ -420,3 +420,9 @@ Review of the built specification
        slowed the detector at the slow corners (see the note on the hold creeping toward env).
      - rows hold_track and hold_step (tt and ss_cold, 30 samples), hold_track_corners,
        hold_step_corners, hold_search, hold_creep (signoff/pending)
+   * - G15
+     - The datasheet named no ground return, though its K figures assume vss on both ports'
+       ground, and did not say where iref's 100 kohm goes.
+     - low
+     - The datasheet now names both.
+     - none (documents only)

@@ -31,7 +31,7 @@ cmp_en and whose input is q. Every digital input of the core enters through the 
 |---|---|---|---|---|
 | rfin | input | 50 ohm source, AC coupled inside, ESD diodes to vdd and vss | -20 dBm tone at 2.44 GHz from the release of rst_n until done rises | RF input, through Lg to the gate of the common-source device |
 | rfout | output | 50 ohm load, AC coupled inside | | RF output from the tank |
-| iref | input | 100 uA into the port | present before rst_n is released | reference for the stage and detector bias |
+| iref | input | 100 uA source from ground into the port, with 100 kohm from iref to vss beside it | present before rst_n is released | reference for the stage and detector bias |
 | vdd | supply | 1.08 to 1.32 V | | supply of the core, the mirror and the load coil |
 | vss | ground | 0 V | | ground and substrate |
 | b0 to b4 | input | CMOS, 0 and vdd | change on a rising clk edge | bank code, b0 the least significant bit, a high bit adds its capacitors |
@@ -49,7 +49,8 @@ which the IP does not contain, since a discharge into rfin passes through that c
 noise.
 
 In the testbenches every digital input is driven through 1 kohm with 100 ps edges, q is loaded
-with 2 fF, and iref comes from a current source with 100 kohm beside it.
+with 2 fF, and iref comes from a 100 uA current source from ground, with 100 kohm from iref to vss
+beside it.
 
 ## Operating conditions
 
@@ -61,6 +62,7 @@ with 2 fF, and iref comes from a current source with 100 kohm beside it.
 | Search clock | 50 MHz |
 | Source and load | 50 ohm, each with 0.2 pF of pad capacitance |
 | Supply feed in the testbenches | 0.5 nH and 0.5 ohm |
+| Ground return in the testbenches | vss joined directly to the ground of both RF ports, with no inductance shared by the input and output returns |
 | Calibration tone | -20 dBm at 2.44 GHz |
 | Band | 2.40 to 2.48 GHz |
 
@@ -74,6 +76,13 @@ spread of the kit).
 | ss_hot | ss | 1.08 V | 85 C | wcs | 1.318 |
 | ss_cold | ss | 1.08 V | -20 C | wcs | 1.318 |
 | ff_cold | ff | 1.32 V | -20 C | bcs | 0.682 |
+
+## Stability
+
+The stability row under Results (Rollett K above 1 from 0.1 to 10 GHz) was run with the ground
+return of the operating conditions; inductance shared by the input and output returns, such as one
+ground bond between vss and a board ground that both RF ports return to, can lower K below 1 and is
+not covered by this datasheet's figures.
 
 ## Start-up sequence
 
